@@ -1,0 +1,44 @@
+# Sibtel build and checks
+
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all deps modulator test pytest signoff pending ron corners-crossing gmid clean
+
+all: modulator
+
+# Install the Python packages that the measurements and tests import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# Run the whole modulator at typical and print its density and power
+modulator: deps
+	signoff sim signoff/sibtel.toml modulator --corner tt
+
+# Run the Python tests, then sign-off on every configuration
+test: deps pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config -j $(JOBS); \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# Sweep the input switch resistance at ss_cold (run outside CI)
+ron:
+	signoff sim signoff/sibtel.toml switch_ron --corner ss_cold
+
+# Redraw the gm/ID curves that sized the OTA
+gmid: deps
+	$(PYTHON) scripts/gmid.py
+
+clean:
+	rm -rf build

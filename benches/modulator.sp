@@ -1,0 +1,60 @@
+* Modulator ones-density and power for 0.8 V in, 128 clocks from reset
+.include "$ROOT/spice/integrator.spice"
+.include "$ROOT/spice/modulator.spice"
+
+.param tclk=97.65625n
+.param trel={3.3*tclk}
+
+* supply and bias
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 10u
+RBIAS vdd ibias 10meg
+
+* references through the chip's own source impedance
+VREFP refp_src 0 1.1
+RREFP refp_src vrefp 50
+CREFP vrefp 0 10p
+VREFN refn_src 0 0.3
+RREFN refn_src vrefn 50
+CREFN vrefn 0 10p
+VVCM vcm_src 0 0.7
+RVCM vcm_src vcm 50
+CVCM vcm 0 10p
+
+* input, 0.8 V through 1 kOhm
+VIN vin_src 0 0.8
+RIN vin_src vin 1k
+
+* clock and reset with 200 ps edges through 50 Ohm
+VCLK clk_src 0 pulse(0 {vdd} {tclk/2} 200p 200p {tclk/2-200p} {tclk})
+RCLK clk_src clk 50
+VRST rst_src 0 pwl(0 0 {trel} 0 {trel+200p} {vdd})
+RRST rst_src rst_n 50
+
+XMOD vin vrefp vrefn vcm ibias clk rst_n bit vdd 0 modulator
+
+* kit flip-flop input on BIT
+CBIT bit 0 5f
+
+.control
+save vdd clk bit xmod.rsti xmod.xdac.selp xmod.xdac.seln i(vdd)
+tran 100p 13.4u
+let clk = v(clk)
+let bit = v(bit)
+let rsti = v(xmod.rsti)
+let selp = v(xmod.xdac.selp)
+let seln = v(xmod.xdac.seln)
+set numdgt=12
+wrdata modulator.txt clk rsti bit selp seln
+
+* power over the 128 counted clocks, from the first phi2 after release
+let vsupply = mean(v(vdd))
+let vhalf = vsupply/2
+meas tran trelease when v(xmod.rsti)=$&vhalf fall=1
+let tfirst = trelease + 97.65625n
+let tlast = tfirst + 128*97.65625n
+meas tran ivdd avg i(vdd) from=$&tfirst to=$&tlast
+let power_mw = -ivdd*vsupply*1000
+print power_mw
+.endc
+.end

@@ -1,0 +1,69 @@
+* Integrator settling for 0.4 V steps in both directions
+.include "$ROOT/spice/integrator.spice"
+
+* supply and bias
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 10u
+RBIAS vdd ibias 10meg
+
+* references through the chip's own source impedance
+VREFP refp_src 0 1.1
+RREFP refp_src vrefp 50
+CREFP vrefp 0 10p
+VREFN refn_src 0 0.3
+RREFN refn_src vrefn 50
+CREFN vrefn 0 10p
+VVCM vcm_src 0 0.7
+RVCM vcm_src vcm 50
+CVCM vcm 0 10p
+
+* Six normal clocks release reset, then four cycles of a 50 ns phi1 and a
+* 300 ns phi2. Each long phi2 steps VO by 0.5 * (VIN - VDAC) = 0.4 V, up from
+* VCM, back down, down from VCM and back up.
+VCLK clk_src 0 pwl(0 0 48.83n 0 49.03n {vdd} 97.66n {vdd} 97.86n 0 146.48n 0 146.68n {vdd} 195.31n {vdd}
++ 195.51n 0 244.14n 0 244.34n {vdd} 292.97n {vdd} 293.17n 0 341.80n 0 342.00n {vdd} 390.62n {vdd}
++ 390.82n 0 439.45n 0 439.65n {vdd} 488.28n {vdd} 488.48n 0 537.11n 0 537.31n {vdd} 585.94n {vdd}
++ 586.14n 0 635.94n 0 636.14n {vdd} 935.94n {vdd} 936.14n 0 985.94n 0 986.14n {vdd} 1285.94n {vdd}
++ 1286.14n 0 1335.94n 0 1336.14n {vdd} 1635.94n {vdd} 1636.14n 0 1685.94n 0 1686.14n {vdd} 1985.94n {vdd}
++ 1986.14n 0)
+RCLK clk_src clk 50
+VRST rst_src 0 pwl(0 0 225n 0 225.2n {vdd})
+RRST rst_src rst_n 50
+
+* held input, changed only while S1 is open
+VIN vin_src 0 pwl(0 0.3 545.94n 0.3 546.14n 1.1 895.94n 1.1 896.14n 0.3 1595.94n 0.3 1596.14n 1.1)
+RIN vin_src vin 1k
+
+* DAC level, changed only in phi1
+VBIT bit_src 0 pwl(0 0 955.94n 0 956.14n {vdd} 1655.94n {vdd} 1656.14n 0)
+RBIT bit_src bit 50
+
+XCLK clk rst_n phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rsti blank vdd 0 clockgen
+XINT vin vdac vcm vo vg ibias phi1 phi1d phi1db phi2 phi2d phi2db rsti vdd 0 integrator
+XDAC bit phi2d vrefp vrefn vdac vdd 0 dac
+
+* comparator as the integrator's load
+XCMP vo vcm phi1 blank cbit cbitb vdd 0 comparator
+CCBIT cbit 0 5f
+
+* wiring between blocks
+CWPHI1 phi1 0 10f
+CWPHI1B phi1b 0 10f
+CWPHI1D phi1d 0 10f
+CWPHI1DB phi1db 0 10f
+CWPHI2 phi2 0 10f
+CWPHI2B phi2b 0 10f
+CWPHI2D phi2d 0 10f
+CWPHI2DB phi2db 0 10f
+CWRSTI rsti 0 10f
+CWBLANK blank 0 10f
+CWVO vo 0 10f
+CWVDAC vdac 0 10f
+
+.control
+save vo phi2 phi2d
+tran 20p 2.03u
+set numdgt=12
+wrdata settle.txt vo phi2 phi2d
+.endc
+.end

@@ -1,0 +1,125 @@
+# Bench post-processing
+
+import os
+import sys
+from pathlib import Path
+
+from sibtel.density import ones_density, overlap_count
+from sibtel.rejection import magnitude_at, rejection_db
+from sibtel.settling import worst_settle
+from sibtel.waveform import MeasurementError, read_table
+
+
+class PartialFigures(MeasurementError):
+    def __init__(self, message, figures):
+        super().__init__(message)
+        self.figures = figures
+
+
+def progress(bench, message):
+    print(f"post {bench}: {message}", file=sys.stderr)
+
+
+def settle(folder, vdd):
+    record = read_table(folder / "settle.txt", ["time", "vo", "phi2", "phi2d"])
+    progress("settle", f"read {len(record['time'])} samples")
+    worst, steps = worst_settle(record["time"], record["vo"], record["phi2"], record["phi2d"], vdd)
+    for step in steps:
+        progress("settle", f"{step['direction']} step of {step['step']:+.3f} V at "
+                 f"{step['start'] * 1e9:.1f} ns settles in {step['time'] * 1e9:.2f} ns")
+
+    # report the slowest step each way
+    up = max((s for s in steps if s["direction"] == "up"), key=lambda s: s["time"])
+    down = max((s for s in steps if s["direction"] == "down"), key=lambda s: s["time"])
+    return {
+        "settle_ns": worst * 1e9,
+        "settle_up_ns": up["time"] * 1e9,
+        "settle_down_ns": down["time"] * 1e9,
+        "step_up_v": abs(up["step"]),
+        "step_down_v": abs(down["step"]),
+    }
+
+
+def modulator(folder, vdd):
+    record = read_table(folder / "modulator.txt", ["time", "clk", "rsti", "bit", "selp", "seln"])
+    progress("modulator", f"read {len(record['time'])} samples")
+    density, details = ones_density(record["time"], record["clk"], record["rsti"], record["bit"], vdd)
+    progress("modulator", "bits " + "".join(str(b) for b in details["bits"]))
+    overlap = overlap_count(record["time"], record["selp"], record["seln"], vdd)
+    return {
+        "density": density,
+        "first_bit": details["first_bit"],
+        "ones": details["ones"],
+        "dac_overlap": overlap,
+    }
+
+
+def psrr(folder, vdd):
+    sweep = read_table(folder / "psrr.txt", ["frequency", "h_vdd", "h_in"])
+    point = read_table(folder / "psrr_op.txt", ["vo", "vcm"], min_rows=1)
+    if len(point["vo"]) != 1:
+        raise MeasurementError(f"psrr_op.txt has {len(point['vo'])} rows, one expected")
+    vo, vcm = point["vo"][0], point["vcm"][0]
+    progress("psrr", f"read {len(sweep['frequency'])} frequencies, VO = {vo:.4f} V, VCM = {vcm:.4f} V")
+
+    # print the operating point even when the rejection is refused
+    checked = {
+        "vo_error_mv": (vo - vcm) * 1e3,
+        "h_in_80k": magnitude_at(sweep["frequency"], sweep["h_in"], 80e3),
+    }
+    try:
+        rejection = {
+            "psrr_80k_db": rejection_db(sweep["frequency"], sweep["h_vdd"], sweep["h_in"], 80e3, vo, vcm),
+            "psrr_5m_db": rejection_db(sweep["frequency"], sweep["h_vdd"], sweep["h_in"], 5e6, vo, vcm,
+                                       tolerance=None),
+        }
+    except MeasurementError as error:
+        raise PartialFigures(str(error), checked) from None
+    return checked | rejection
+
+
+BENCHES = {"settle": settle, "modulator": modulator, "psrr": psrr}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m sibtel.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench = arguments[0]
+
+    def fail(message):
+        print(f"post {bench}: error: {message}", file=sys.stderr)
+        return 1
+
+    # read the run folder and supply from sign-off
+    folder = os.environ.get("SIGNOFF_DIR")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd:
+        return fail("SIGNOFF_DIR and SIGNOFF_VDD must both be set")
+    try:
+        vdd = float(vdd)
+    except ValueError:
+        return fail(f"SIGNOFF_VDD is not a number: {vdd}")
+
+    # print figures only once the whole bench has been measured
+    try:
+        figures = BENCHES[bench](Path(folder), vdd)
+    except PartialFigures as error:
+        show(error.figures)
+        return fail(error)
+    except (MeasurementError, OSError) as error:
+        return fail(error)
+    except Exception as error:
+        return fail(f"{type(error).__name__}: {error}")
+    show(figures)
+    return 0
+
+
+def show(figures):
+    for name, value in figures.items():
+        text = str(value) if isinstance(value, int) else f"{value:.6g}"
+        print(f"{name} = {text}")
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

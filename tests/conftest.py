@@ -1,0 +1,117 @@
+# Synthetic bench records
+
+import numpy as np
+import pytest
+
+VDD = 1.8
+PERIOD = 97.66e-9
+EDGE = 0.2e-9
+DECISION_DELAY = 8e-9
+
+
+def ideal_bits(vin_mv, count):
+    # Work in whole millivolts so that the ties at VCM fall exactly.
+    vo = 700 + (vin_mv - 300) // 2
+    bits = []
+    for _ in range(count):
+        bit = int(vo > 700)
+        bits.append(bit)
+        vo += (vin_mv - (1100 if bit else 300)) // 2
+    return bits
+
+
+def logic(changes, initial=0, vdd=VDD, edge=EDGE):
+    points = [(0.0, initial * vdd)]
+    level = initial
+    for time, new in sorted(changes):
+        if new != level:
+            points += [(time - edge / 2, level * vdd), (time + edge / 2, new * vdd)]
+            level = new
+    return points
+
+
+def on_grid(grid, points):
+    times, values = zip(*points)
+    return np.interp(grid, times, values)
+
+
+def breakpoint_grid(signals, stop, extra=()):
+    times = [t for points in signals for t, _ in points] + list(extra) + [stop]
+    grid = np.unique(np.round(np.array(times), 12))
+    return grid[(grid >= 0) & (grid <= stop)]
+
+
+def modulator_record(pattern, reset_cycles=2, period=PERIOD, vdd=VDD, first_bit=0):
+    # CLK is high (phi2) in the first half of each period, so rising edges fall on multiples of the period
+    cycles = reset_cycles + len(pattern) + 3
+    stop = cycles * period
+    clk = logic([(k * period, 1) for k in range(1, cycles)]
+                + [(k * period + period / 2, 0) for k in range(1, cycles)], initial=0, vdd=vdd)
+
+    # release the reset inside a phi2, so that a whole phi1 follows
+    release = reset_cycles * period + period / 4
+    rsti = logic([(release, 0)], initial=1, vdd=vdd)
+
+    # decide each bit early in the phi1 before the phi2 that uses it
+    decisions = [(reset_cycles * period + period / 2 + DECISION_DELAY, first_bit)]
+    for index, bit in enumerate(pattern):
+        decisions.append(((reset_cycles + 1 + index) * period + period / 2 + DECISION_DELAY, bit))
+    bit = logic(decisions, vdd=vdd)
+
+    # drive the DAC selects in each phi2 with a non-overlap gap
+    held = [0] * (reset_cycles + 1) + [first_bit] + list(pattern) + [0] * 3
+    selp_changes, seln_changes = [], []
+    for k in range(1, cycles):
+        on, off = k * period + 2e-9, k * period + period / 2 - 2e-9
+        selected = selp_changes if held[k] else seln_changes
+        selected += [(on, 1), (off, 0)]
+    selp = logic(selp_changes, vdd=vdd)
+    seln = logic(seln_changes, vdd=vdd)
+
+    signals = {"clk": clk, "rsti": rsti, "bit": bit, "selp": selp, "seln": seln}
+    grid = breakpoint_grid(signals.values(), stop)
+    record = {"time": grid}
+    record.update({name: on_grid(grid, points) for name, points in signals.items()})
+    return record
+
+
+def settle_record(phases, v0=0.5, gap=50e-9, injection=-10e-3, fine=0.02e-9, coarse=0.5e-9, span=150e-9, vdd=VDD):
+    # Each phase is (phi2 length, target, tau). VO holds between phases and jumps by the injection at each phi2 fall.
+    starts, ends = [], []
+    time = gap
+    for length, _, _ in phases:
+        starts.append(time)
+        ends.append(time + length)
+        time += length + gap
+    stop = time
+
+    phi2 = logic([(s - 2e-9, 1) for s in starts] + [(e, 0) for e in ends], vdd=vdd)
+    phi2d = logic([(s, 1) for s in starts] + [(e + 2e-9, 0) for e in ends], vdd=vdd)
+    dense = [np.arange(s, s + span, fine) for s in starts]
+    grid = np.unique(np.round(np.concatenate(
+        [np.arange(0, stop, coarse), breakpoint_grid([phi2, phi2d], stop, ends + [e + 1e-9 for e in ends])] + dense), 13))
+
+    vo = np.full_like(grid, v0)
+    level = v0
+    for (length, target, tau), start, end in zip(phases, starts, ends):
+        settling = (grid >= start) & (grid <= end)
+        vo[settling] = target + (level - target) * np.exp(-(grid[settling] - start) / tau)
+        held = target + (level - target) * np.exp(-length / tau)
+        after = grid > end
+        vo[after] = held + injection * np.clip((grid[after] - end) / 1e-9, 0, 1)
+        level = held + injection
+
+    return {"time": grid, "vo": vo, "phi2": on_grid(grid, phi2), "phi2d": on_grid(grid, phi2d)}
+
+
+def write_table(path, record):
+    names = list(record)
+    rows = np.column_stack([record[name] for name in names])
+    lines = [" " + "  ".join(f"{name:<14}" for name in names).rstrip()]
+    lines += [" " + "  ".join(f"{value:.8e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.fixture
+def vdd():
+    return VDD
