@@ -37,8 +37,10 @@ XMOD vin vrefp vrefn vcm ibias clk rst_n bit vdd 0 modulator
 CBIT bit 0 5f
 
 .control
+set wr_singlescale
+set wr_vecnames
 save vdd clk bit xmod.rsti xmod.xdac.selp xmod.xdac.seln i(vdd)
-tran 100p 13.4u
+tran 1n 13.4u
 let clk = v(clk)
 let bit = v(bit)
 let rsti = v(xmod.rsti)

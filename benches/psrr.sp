@@ -50,11 +50,18 @@ CWVDAC vdac 0 10f
 CWBIT bit 0 10f
 CWBITB bitb 0 10f
 
-* Steer the operating point to a released reset with BIT at 0, as after a
-* normal start, because a held clock never clocks the synchroniser.
-.nodeset v(rsti)=0 v(blank)=0 v(bit)=0 v(bitb)={vdd}
+* Hold the synchroniser's slave nodes and the comparator's latch in the state
+* that a normal start leaves (reset released, BIT at 0), because a held clock
+* never clocks them and node sets do not survive ngspice's gmin steps. Each
+* hold agrees with the state its latch keeps, so it carries no DC current.
+RHOLD1 xclk.xsy1.s 0 1k
+RHOLD2 xclk.xsy2.s 0 1k
+RHOLD3 xclk.xsy3.s 0 1k
+RHOLDQ xcmp.q1 0 1k
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
 let vo = v(vo)
 let vcm = v(vcm)

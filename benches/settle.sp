@@ -61,8 +61,10 @@ CWVO vo 0 10f
 CWVDAC vdac 0 10f
 
 .control
+set wr_singlescale
+set wr_vecnames
 save vo phi2 phi2d
-tran 20p 2.03u
+tran 200p 2.03u
 set numdgt=12
 wrdata settle.txt vo phi2 phi2d
 .endc

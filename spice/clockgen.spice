@@ -1,0 +1,146 @@
+* Two-phase clock generator
+.subckt clockgen CLK RST_N PHI1 PHI1B PHI1D PHI1DB PHI2 PHI2B PHI2D PHI2DB RSTI BLANK VDD VSS
+
+* buffer the clock, ckn high while phi1 may run
+XICK1 CLK ckn VDD VSS clockgen_inv wn=1 wp=2 l=0.15
+XICK2 ckn ck VDD VSS clockgen_inv wn=1 wp=2 l=0.15
+
+* hold each phase off until the other phase's delayed copy has fallen
+XNOR1 ck fb2 a1 VDD VSS clockgen_nor2 wn=0.84 wp=3.36
+XNOR2 ckn fb1 a2 VDD VSS clockgen_nor2 wn=0.84 wp=3.36
+
+* buffer phi1
+XB11 a1 a1b VDD VSS clockgen_inv wn=0.84 wp=1.68 l=0.15
+XB12 a1b x1 VDD VSS clockgen_inv wn=1.68 wp=3.36 l=0.15
+XO1 x1 PHI1 PHI1B VDD VSS clockgen_pair
+
+* delay phi1d behind phi1, with long channels so it stays near 0.5 ns at ff_hot
+XD11 x1 d1a VDD VSS clockgen_inv wn=0.42 wp=0.84 l=0.6
+XD12 d1a d1b VDD VSS clockgen_inv wn=0.42 wp=0.84 l=0.6
+XD13 d1b d1c VDD VSS clockgen_inv wn=0.84 wp=1.68 l=0.15
+XD14 d1c x1d VDD VSS clockgen_inv wn=1.68 wp=3.36 l=0.15
+XO1D x1d PHI1D PHI1DB VDD VSS clockgen_pair
+
+* feed back from the phi1d pin itself, so its load counts in the gap
+XF11 PHI1D f1a VDD VSS clockgen_inv wn=0.42 wp=0.84 l=1
+XF12 f1a f1b VDD VSS clockgen_inv wn=0.42 wp=0.84 l=1
+XF13 f1b f1c VDD VSS clockgen_inv wn=0.42 wp=0.84 l=1
+XF14 f1c fb1 VDD VSS clockgen_inv wn=0.42 wp=0.84 l=0.15
+
+* buffer phi2
+XB21 a2 a2b VDD VSS clockgen_inv wn=0.84 wp=1.68 l=0.15
+XB22 a2b x2 VDD VSS clockgen_inv wn=1.68 wp=3.36 l=0.15
+XO2 x2 PHI2 PHI2B VDD VSS clockgen_pair
+
+* delay phi2d behind phi2
+XD21 x2 d2a VDD VSS clockgen_inv wn=0.42 wp=0.84 l=0.6
+XD22 d2a d2b VDD VSS clockgen_inv wn=0.42 wp=0.84 l=0.6
+XD23 d2b d2c VDD VSS clockgen_inv wn=0.84 wp=1.68 l=0.15
+XD24 d2c x2d VDD VSS clockgen_inv wn=1.68 wp=3.36 l=0.15
+XO2D x2d PHI2D PHI2DB VDD VSS clockgen_pair
+
+* feed back from the phi2d pin
+XF21 PHI2D f2a VDD VSS clockgen_inv wn=0.42 wp=0.84 l=1
+XF22 f2a f2b VDD VSS clockgen_inv wn=0.42 wp=0.84 l=1
+XF23 f2b f2c VDD VSS clockgen_inv wn=0.42 wp=0.84 l=1
+XF24 f2c fb2 VDD VSS clockgen_inv wn=0.42 wp=0.84 l=0.15
+
+* buffer the reset input
+XIR1 RST_N rstb VDD VSS clockgen_inv wn=0.42 wp=0.84 l=0.15
+XIR2 rstb rn VDD VSS clockgen_inv wn=0.42 wp=0.84 l=0.15
+
+* synchronise the release to CLK falling edges, two stages for RSTI and a third for BLANK
+XSY1 VDD ck ckn rn rstb q1 VDD VSS clockgen_dff
+XSY2 q1 ck ckn rn rstb q2 VDD VSS clockgen_dff
+XSY3 q2 ck ckn rn rstb q3 VDD VSS clockgen_dff
+
+* drive RSTI and BLANK, active high
+XOR1 q2 RSTI VDD VSS clockgen_inv wn=0.84 wp=1.68 l=0.15
+XOR2 q3 BLANK VDD VSS clockgen_inv wn=0.84 wp=1.68 l=0.15
+
+* add wiring on the input pins
+CWCLK CLK VSS 1f
+CWRST RST_N VSS 1f
+.ends clockgen
+
+* Inverter
+.subckt clockgen_inv A Y VDD VSS wn=0.42 wp=0.84 l=0.15
+* size from the instance
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+* twice the nfet width for the lower hole mobility
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+CWY Y VSS 1f
+.ends clockgen_inv
+
+* Two-input NOR
+.subckt clockgen_nor2 A B Y VDD VSS wn=0.42 wp=1.68
+* parallel pull-down
+XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+* parallel pull-down
+XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+* series pull-up, doubled for the stack
+XMPA s A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+* series pull-up, doubled for the stack
+XMPB Y B s VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+CWS s VSS 1f
+CWY Y VSS 1f
+.ends clockgen_nor2
+
+* Two-input NAND
+.subckt clockgen_nand2 A B Y VDD VSS wn=0.84 wp=0.84
+* series pull-down, doubled for the stack
+XMNA Y A s VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+* series pull-down, doubled for the stack
+XMNB s B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+* parallel pull-up
+XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+* parallel pull-up
+XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+CWS s VSS 1f
+CWY Y VSS 1f
+.ends clockgen_nand2
+
+* Transmission gate, on when EN is high
+.subckt clockgen_tg A Y EN ENB VDD VSS
+* minimum nfet, the latch nodes it passes are light
+XMN A EN Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pfet twice the nfet for a symmetric pass
+XMP A ENB Y VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends clockgen_tg
+
+* Phase output with its complement
+.subckt clockgen_pair X PHI PHIB VDD VSS
+* The complement goes through an always-on pass gate in place of the true
+* side's first inverter, so both outputs switch within a few tens of ps.
+XI1 X y VDD VSS clockgen_inv wn=0.84 wp=1.68 l=0.15
+XP1 X z VDD VSS clockgen_pass
+XIT y PHI VDD VSS clockgen_inv wn=1.68 wp=3.36 l=0.15
+XIC z PHIB VDD VSS clockgen_inv wn=1.68 wp=3.36 l=0.15
+.ends clockgen_pair
+
+* Always-on pass gate, matched to one inverter delay
+.subckt clockgen_pass A Y VDD VSS
+* width set so the pass delay matches the true side's first inverter
+XMN A VDD Y VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* pfet twice the nfet
+XMP A VSS Y VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+CWY Y VSS 1f
+.ends clockgen_pass
+
+* Flip-flop on the falling edge of CLK, cleared while RN is low
+.subckt clockgen_dff D CK CKN RN R Q VDD VSS
+* sample in the master while CLK is high
+XTM D m CK CKN VDD VSS clockgen_tg
+XGM m RN mb VDD VSS clockgen_nand2
+XIM mb mf VDD VSS clockgen_inv wn=0.42 wp=0.84 l=0.15
+XTMF mf m CKN CK VDD VSS clockgen_tg
+
+* pass to the slave while CLK is low
+XTS mb s CKN CK VDD VSS clockgen_tg
+XGS s R Q VDD VSS clockgen_nor2 wn=0.42 wp=1.68
+XIS Q sf VDD VSS clockgen_inv wn=0.42 wp=0.84 l=0.15
+XTSF sf s CK CKN VDD VSS clockgen_tg
+
+CWM m VSS 1f
+CWS s VSS 1f
+.ends clockgen_dff

@@ -1,0 +1,64 @@
+* Two-stage Miller OTA
+.subckt ota INN INP OUT IBIAS VDD VSS
+
+* wide-swing cascode reference
+* 27 kOhm puts the cascode gate 0.27 V above the reference drain.
+* Both gates hang on IBIAS alone, so the bias has no zero-current state to rest in.
+XRB IBIAS nref VSS sky130_fd_pr__res_high_po w=0.35 l=26
+* gm/ID 11, 10 uA, long for matching to MN2
+XMN1 nc1 nref VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* low VGS keeps MN1 just out of triode
+XMNC1 nref IBIAS nc1 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* mirror output, 12 uA into the diode
+* 1.2 times MN1, same bin
+XMN2 nc2 nref VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* matches MNC1 density
+XMNC2 vbp IBIAS nc2 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* VBP diode
+* gm/ID 10 at 12 uA, lvt keeps VBP near 0.8 V at ss_cold, L = 2 to match the load
+XMPD vbp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58
+* VBP rides on VDD through this cap, never on ground, so the sources track supply ripple
+XCBP vbp VDD sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* tail
+* twice the diode, 24 uA
+XMP5 tail vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=2 ad=16.24 as=16.24 pd=112.58 ps=112.58
+
+* input pair, n-well on the common source
+* WL = 80 um^2 for 1.7 mV of offset, gm/ID 15 at 12 uA for 180 uS
+XM1 d1 INN tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XM2 n1 INP tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+
+* mirror load
+* WL = 14 um^2 for matching, gm/ID 12 at 12 uA
+XM3 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM4 n1 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* second stage
+* W/L 6.67 times M4 by the systematic offset rule, gm/ID 11.5 at 80 uA for 900 uS
+XM6 OUT n1 VSS VSS sky130_fd_pr__nfet_01v8 w=23.3 l=1 ad=6.757 as=6.757 pd=47.18 ps=47.18
+* 6.67 times the diode, 80 uA, L = 2 for 4 dB more gain at ff_hot
+XM7 OUT vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=186.6 l=2 ad=54.114 as=54.114 pd=373.78 ps=373.78
+
+* compensation
+* 4.4 kOhm, above (1 + CL/Cc)/gm6, so the zero also offsets the mirror pole at ff_hot
+XRZ n1 nz VSS sky130_fd_pr__res_high_po w=1.41 l=18
+* 0.4 pF, above 0.22 of the 0.52 pF load, for phase margin at ff_hot
+XCC nz OUT sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
+* wiring estimates
+CWINN INN VSS 1f
+CWINP INP VSS 1f
+CWOUT OUT VSS 1f
+CWIBIAS IBIAS VSS 1f
+CWNREF nref VSS 1f
+CWNC1 nc1 VSS 1f
+CWNC2 nc2 VSS 1f
+CWVBP vbp VSS 1f
+CWTAIL tail VSS 1f
+CWD1 d1 VSS 1f
+CWN1 n1 VSS 1f
+CWNZ nz VSS 1f
+.ends ota
