@@ -11,7 +11,7 @@ RCLK clk_src clk 50
 VRST rst_src 0 pwl(0 0 {trel} 0 {trel+200p} {vdd})
 RRST rst_src rst_n 50
 
-XCG clk rst_n phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rsti blank vdd 0 clockgen
+XCG clk rst_n phi1 phi1b phi1d phi1db phi2 phi2x phi2d phi2db rsti blank vdd 0 clockgen
 
 * references and inputs through the chip's own source impedance
 VVCM vcm_src 0 0.7
@@ -31,8 +31,8 @@ XS1 vin bp phi1d phi1db vdd 0 switch_tg
 XS3 vdac bp phi2d phi2db vdd 0 switch_tg
 CBP bp 0 0.5p
 XS2 vcm vcm phi1 0 switch_n
-XS4 vcm vcm phi2 0 switch_n
-XSR vcm vcm rsti 0 switch_n
+XS4 vcm vcm phi2 phi2x 0 switch_vg
+XSR vcm vcm rsti 0 switch_reset
 
 * comparator on phi1 and BLANK, DAC on phi2d
 XCMP vin vcm phi1 blank bit bitb vdd 0 comparator
@@ -45,7 +45,7 @@ CWPHI1B phi1b 0 10f
 CWPHI1D phi1d 0 10f
 CWPHI1DB phi1db 0 10f
 CWPHI2 phi2 0 10f
-CWPHI2B phi2b 0 10f
+CWPHI2X phi2x 0 10f
 CWPHI2D phi2d 0 10f
 CWPHI2DB phi2db 0 10f
 CWRSTI rsti 0 10f
@@ -53,7 +53,7 @@ CWBLANK blank 0 10f
 CWVDAC vdac 0 10f
 
 .control
-save vdd clk rst_n phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rsti blank
+save vdd clk rst_n phi1 phi1b phi1d phi1db phi2 phi2x phi2d phi2db rsti blank
 tran 100p 610n
 let tclk = 97.65625n
 let vhalf = mean(v(vdd))/2
@@ -99,16 +99,21 @@ meas tran c1r when v(phi1b)=vhalf fall=1 td=$&tw
 meas tran c1f when v(phi1b)=vhalf rise=1 td=$&tw
 meas tran c1dr when v(phi1db)=vhalf fall=1 td=$&tw
 meas tran c1df when v(phi1db)=vhalf rise=1 td=$&tw
-meas tran c2r when v(phi2b)=vhalf fall=1 td=$&tw
-meas tran c2f when v(phi2b)=vhalf rise=2 td=$&tw
 meas tran c2dr when v(phi2db)=vhalf fall=1 td=$&tw
 meas tran c2df when v(phi2db)=vhalf rise=2 td=$&tw
 let sk1 = max(abs(c1r - t1r1), abs(c1f - t1f1))
 let sk1d = max(abs(c1dr - t1dr1), abs(c1df - t1df1))
-let sk2 = max(abs(c2r - t2r1), abs(c2f - t2f2))
 let sk2d = max(abs(c2dr - t2dr1), abs(c2df - t2df2))
-let skew_ns = max(max(sk1, sk1d), max(sk2, sk2d))*1e9
+let skew_ns = max(max(sk1, sk1d), sk2d)*1e9
 print skew_ns
+
+* boost pulse for the wide half of S4, inside PHI2 at both edges
+meas tran txr when v(phi2x)=vhalf rise=1 td=$&tw
+meas tran txf when v(phi2x)=vhalf fall=1 td=$&txr
+let boost_ns = (txf - txr)*1e9
+let boost_lead_ns = (txr - t2r1)*1e9
+let boost_end_ns = (t2f2 - txf)*1e9
+print boost_ns boost_lead_ns boost_end_ns
 
 * reset release: RSTI falls at the second CLK fall after RST_N rises,
 * BLANK one period later, both before phi1 rises

@@ -23,7 +23,7 @@ VAC drive 0 dc 0 ac 1
 
 * phi2 network with S3 and S4 closed
 XCI vg out sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XS4 vg cs_top vdd 0 switch_n
+XS4 cs_top vg vdd 0 0 switch_vg
 XCS cs_top cs_bot sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XS3 cs_bot ref vdd 0 vdd 0 switch_tg
 CCMP out 0 5f

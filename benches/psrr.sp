@@ -25,14 +25,16 @@ RCLK clk_src clk 50
 VRST rst_src 0 {vdd}
 RRST rst_src rst_n 50
 
-XCLK clk rst_n phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rsti blank vdd 0 clockgen
-XINT vin vdac vcm vo vg ibias phi1 phi1d phi1db phi2 phi2d phi2db rsti vdd 0 integrator
+XCLK clk rst_n phi1 phi1b phi1d phi1db phi2 phi2x phi2d phi2db rsti blank vdd 0 clockgen
+XINT vin vdac vcm vo vg ibias phi1 phi1d phi1db phi2 phi2x phi2d phi2db rsti vdd 0 integrator
 XCMP vo vcm phi1 blank bit bitb vdd 0 comparator
 XDAC bit phi2d vrefp vrefn vdac vdd 0 dac
 CBIT bit 0 5f
 
-* DC path across CI, sized from the 125 C leakage, pole at 1.6 kHz
-RDC vg vo 100meg
+* DC path across CI, sized from the 125 C junction leakage on the virtual
+* ground (about 0.24 nA at ss_hot), which puts 5 mV across it. Its pole at
+* 8 kHz sits a decade under 80 kHz.
+RDC vg vo 20meg
 
 * wiring between blocks
 CWPHI1 phi1 0 10f
@@ -40,7 +42,7 @@ CWPHI1B phi1b 0 10f
 CWPHI1D phi1d 0 10f
 CWPHI1DB phi1db 0 10f
 CWPHI2 phi2 0 10f
-CWPHI2B phi2b 0 10f
+CWPHI2X phi2x 0 10f
 CWPHI2D phi2d 0 10f
 CWPHI2DB phi2db 0 10f
 CWRSTI rsti 0 10f

@@ -38,8 +38,8 @@ RIN vin_src vin 1k
 VBIT bit_src 0 pwl(0 0 955.94n 0 956.14n {vdd} 1655.94n {vdd} 1656.14n 0)
 RBIT bit_src bit 50
 
-XCLK clk rst_n phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rsti blank vdd 0 clockgen
-XINT vin vdac vcm vo vg ibias phi1 phi1d phi1db phi2 phi2d phi2db rsti vdd 0 integrator
+XCLK clk rst_n phi1 phi1b phi1d phi1db phi2 phi2x phi2d phi2db rsti blank vdd 0 clockgen
+XINT vin vdac vcm vo vg ibias phi1 phi1d phi1db phi2 phi2x phi2d phi2db rsti vdd 0 integrator
 XDAC bit phi2d vrefp vrefn vdac vdd 0 dac
 
 * comparator as the integrator's load
@@ -52,7 +52,7 @@ CWPHI1B phi1b 0 10f
 CWPHI1D phi1d 0 10f
 CWPHI1DB phi1db 0 10f
 CWPHI2 phi2 0 10f
-CWPHI2B phi2b 0 10f
+CWPHI2X phi2x 0 10f
 CWPHI2D phi2d 0 10f
 CWPHI2DB phi2db 0 10f
 CWRSTI rsti 0 10f

@@ -23,7 +23,7 @@ XDN 0 vdd refp refn outn vdd 0 dac
 VG4 g4 0 dc {vdd} ac 1
 VTP4 tp4 0 dc 0.7 ac 0
 VVG4 vg4 0 dc 0.7 ac 0
-XS4 tp4 vg4 g4 0 switch_n
+XS4 tp4 vg4 g4 0 0 switch_vg
 
 * drive 0.5 pF through the DAC and S3, references through 50 Ohm with 10 pF
 * at the pin, and reset the plate to 0.7 V before each phi2d

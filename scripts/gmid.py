@@ -19,6 +19,8 @@ LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 DEVICES = [
     ("pfet_01v8_lvt", 1.0, 20),
     ("pfet_01v8_lvt", 2.0, 20),
+    ("pfet_01v8_lvt", 4.0, 20),
+    ("pfet_01v8_lvt", 8.0, 20),
     ("nfet_01v8", 1.0, 10),
     ("nfet_01v8", 2.0, 10),
 ]
@@ -28,9 +30,10 @@ DESIGN = [
     ("input pair M1 M2", "pfet_01v8_lvt", 1.0, 80, 12),
     ("mirror load M3 M4", "nfet_01v8", 2.0, 7, 12),
     ("second stage M6", "nfet_01v8", 1.0, 23.3, 80),
-    ("VBP diode MPD", "pfet_01v8_lvt", 2.0, 28, 12),
-    ("tail MP5", "pfet_01v8_lvt", 2.0, 56, 24),
-    ("load M7", "pfet_01v8_lvt", 2.0, 186.6, 80),
+    ("VBP diode MPD", "pfet_01v8_lvt", 8.0, 224, 12),
+    ("replica MR", "pfet_01v8_lvt", 1.0, 80, 12),
+    ("tail MP5", "pfet_01v8_lvt", 8.0, 448, 24),
+    ("load M7", "pfet_01v8_lvt", 4.0, 660, 80),
     ("reference MN1", "nfet_01v8", 2.0, 5, 10),
     ("cascode MNC1", "nfet_01v8", 1.0, 10, 10),
 ]

@@ -1,5 +1,5 @@
 * Two-phase clock generator
-.subckt clockgen CLK RST_N PHI1 PHI1B PHI1D PHI1DB PHI2 PHI2B PHI2D PHI2DB RSTI BLANK VDD VSS
+.subckt clockgen CLK RST_N PHI1 PHI1B PHI1D PHI1DB PHI2 PHI2X PHI2D PHI2DB RSTI BLANK VDD VSS
 
 * buffer the clock, ckn high while phi1 may run
 XICK1 CLK ckn VDD VSS clockgen_inv wn=1 wp=2 l=0.15
@@ -30,7 +30,8 @@ XF14 f1c fb1 VDD VSS clockgen_inv wn=0.42 wp=0.84 l=0.15
 * buffer phi2
 XB21 a2 a2b VDD VSS clockgen_inv wn=0.84 wp=1.68 l=0.15
 XB22 a2b x2 VDD VSS clockgen_inv wn=1.68 wp=3.36 l=0.15
-XO2 x2 PHI2 PHI2B VDD VSS clockgen_pair
+XO21 x2 y2 VDD VSS clockgen_inv wn=0.84 wp=1.68 l=0.15
+XO22 y2 PHI2 VDD VSS clockgen_inv wn=1.68 wp=3.36 l=0.15
 
 * delay phi2d behind phi2
 XD21 x2 d2a VDD VSS clockgen_inv wn=0.42 wp=0.84 l=0.6
@@ -38,6 +39,18 @@ XD22 d2a d2b VDD VSS clockgen_inv wn=0.42 wp=0.84 l=0.6
 XD23 d2b d2c VDD VSS clockgen_inv wn=0.84 wp=1.68 l=0.15
 XD24 d2c x2d VDD VSS clockgen_inv wn=1.68 wp=3.36 l=0.15
 XO2D x2d PHI2D PHI2DB VDD VSS clockgen_pair
+
+* Boost pulse PHI2X for the wide half of S4, from just after PHI2 rises until
+* an RC delay of about 17 to 28 ns has run out. It carries the bulk of the charge
+* while the top plate is kicked high, and both its edges fall inside PHI2.
+XPX1 PHI2 px1 VDD VSS clockgen_inv wn=0.42 wp=0.84 l=0.15
+* 165 kOhm with 0.2 pF, a 33 ns time constant
+XRPX px1 px2 VSS sky130_fd_pr__res_high_po w=0.35 l=160
+XCPX px2 VSS sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XPX3 px2 px3 VDD VSS clockgen_inv wn=0.42 wp=0.84 l=0.15
+XPX4 px3 px4 VDD VSS clockgen_inv wn=0.42 wp=0.84 l=0.15
+XPX5 PHI2 px4 px5 VDD VSS clockgen_nand2 wn=0.84 wp=0.84
+XPX6 px5 PHI2X VDD VSS clockgen_inv wn=0.84 wp=1.68 l=0.15
 
 * feed back from the phi2d pin
 XF21 PHI2D f2a VDD VSS clockgen_inv wn=0.42 wp=0.84 l=1
@@ -58,7 +71,8 @@ XSY3 q2 ck ckn rn rstb q3 VDD VSS clockgen_dff
 XOR1 q2 RSTI VDD VSS clockgen_inv wn=0.84 wp=1.68 l=0.15
 XOR2 q3 BLANK VDD VSS clockgen_inv wn=0.84 wp=1.68 l=0.15
 
-* add wiring on the input pins
+* add wiring on the input pins and the RC node
+CWPX2 px2 VSS 1f
 CWCLK CLK VSS 1f
 CWRST RST_N VSS 1f
 .ends clockgen

@@ -1,10 +1,10 @@
-* VCM-side nfet switch
+* Top-plate switch S2
 .subckt switch_n A B EN VSS
-* Held at 0.6 um because narrower lvt devices lose most of their drive to the
-* narrow-width threshold rise (19 kOhm at 0.42 um against 11 kOhm here at
-* ss_cold), while the whole gate stays near 0.75 fF, the main VDD path into
-* the virtual ground when this is S4.
-XMN A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* 1.4 um, because when the input steps above the last DAC level the top plate
+* is kicked above VCM and this device must pull it back within phi1 with its
+* source near 0.7 V. Its gate is low through phi2, so its width adds no VDD
+* path into the virtual ground there.
+XMN A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * wiring estimate
 CWA A VSS 1f

@@ -1,0 +1,74 @@
+# Sibtel
+
+Sibtel is the housekeeping ADC of a power-management chip. It reads battery, rail and die-temperature voltages beside the buck gate drivers, so supply rejection drives its design. It is a first-order single-ended switched-capacitor delta-sigma modulator on SKY130 1.8 V devices, clocked at 10.24 MHz with an oversampling ratio of 64, and a sinc-squared decimator gives a 13-bit word at 160 kHz over an 80 kHz band. The supply range is 1.62 V to 1.98 V and the temperature range is -40 C to 125 C.
+
+```
+              phi1d                 phi2
+  VIN  --[S1]--+                 +--[S4]--+------||------+       CI = 1 pF
+               |-- Cs 0.5 pF ----|        |              |
+  VDAC --[S3]--+                 +--[S2]--VCM  (-)       |
+        phi2d                      phi1   +---(-)\       |
+                                   VCM -------(+) OTA ---+-- VO --> StrongARM --> SR latch --> BIT
+  VREFP/VREFN, chosen by BIT in phi2d -------------------------------(VO vs VCM, phi1)       |
+  ^------------------------------------------------------------------------------------------+
+```
+
+In phi1 the input is sampled onto Cs and the comparator decides on the held integrator output. In phi2 the reference chosen by the last decision is switched onto Cs, and the charge difference moves onto CI, so VO[n+1] = VO[n] + 0.5 (VIN[n] - VDAC[n]). Full scale is 0.3 V to 1.1 V, and 0.8 V in gives a ones-density of 0.625.
+
+The integrator's OTA carries the design. It is a two-stage Miller OTA sized from gm/ID curves of the kit's own devices (`make gmid`, which draws doc/plots/gmid.png): a pfet_01v8_lvt input pair with its n-well on its common source, an nfet_01v8 mirror load, an nfet_01v8 common-source second stage with a pfet_01v8_lvt current-source load, and Rz in series with Cc. Its bias is an NMOS wide-swing cascode mirror fed only by the 10 uA at IBIAS, whose cascode gate is lifted by IBIAS through a resistor, so the bias starts from IBIAS alone. The mirror feeds a pfet_01v8_lvt diode whose gate VBP is decoupled to VDD and biases the tail and the second-stage load.
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| ota | spice/ota.spice | two-stage Miller OTA with its bias mirror |
+| switch_tg | spice/switch_tg.spice | lvt transmission gate for S1 and S3 |
+| switch_n | spice/switch_n.spice | nfet_01v8_lvt switch for S2 and S4, which carry only VCM |
+| switch_reset | spice/switch_reset.spice | narrow nfet_01v8_lvt reset switch across CI |
+| dac | spice/dac.spice | two reference gates selected by BIT during phi2d, never on together |
+| clockgen | spice/clockgen.spice | non-overlapping two-phase generator and reset synchroniser |
+| comparator | spice/comparator.spice | StrongARM latch on phi1 into a NOR latch, cleared by BLANK |
+| integrator | spice/integrator.spice | level: Cs, CI, S1 to S4, the reset switch and the OTA |
+| modulator | spice/modulator.spice | level: integrator, DAC, clock generator and comparator |
+
+## Ports of the modulator
+
+| Pin | Direction | Level | Description |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, 0 V | one supply for analog and logic |
+| VIN | analog in | 0.3 to 1.1 V | sampled input |
+| VREFP, VREFN | analog in | 1.1 V, 0.3 V | DAC references |
+| VCM | analog in | 0.7 V | virtual ground and comparator threshold |
+| IBIAS | analog in | 10 uA into the pin | reference current for the OTA bias |
+| CLK | digital in | 10.24 MHz, 50% | sampling clock, phi1 while low and phi2 while high |
+| RST_N | digital in | low is reset | asynchronous, released on a CLK falling edge through a two-stage synchroniser |
+| BIT | digital out | CMOS | bitstream, held at 0 through the first phi1 after release |
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+Two commands set up and run everything. Each installs the Python packages that the project imports (numpy, scipy, pytest and matplotlib, all from PyPI) before it starts.
+
+| Command | What it does |
+|---|---|
+| `make modulator` | runs the whole modulator on transistors at the typical corner and prints its density and power |
+| `make test` | runs the Python tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+
+The project needs `signoff`, the sign-off command of this machine, with ngspice 45 and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason, and that list is printed at the end of every test run. While you work on one block, `signoff sim signoff/sibtel.toml BENCH --corner tt` runs one bench at one corner.
+
+Other targets: `make ron` sweeps the input switch resistance at ss_cold, and `make gmid` redraws the gm/ID curves.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one hand-written subcircuit a block, and the two levels above them |
+| benches/ | plain ngspice decks, one for each bench of signoff/sibtel.toml |
+| sibtel/ | Python measurements of density, settling and rejection, and the post step of the benches |
+| tests/ | tests of the measurements, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the configuration, the locked limits and the list of open items |
+| scripts/ | the gm/ID sweep |
+| doc/ | design notes, the design review table and plots |

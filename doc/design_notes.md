@@ -1,0 +1,110 @@
+# Design notes
+
+These notes keep each design failure met while building Sibtel, with its cause and its fix, and each recorded attempt at a limit that was missed. Figures are from `signoff sim signoff/sibtel.toml BENCH --corner CORNER` on the schematics unless a note says otherwise, and each names its bench and corner.
+
+## OTA
+
+**Phase margin at ff_hot.** With the planned Cc of 0.35 pF and Rz of about 3 kOhm, ota_ac gave 56.9 degrees at ff_hot. The mirror load M3 and M4 at L = 2 um put about 190 fF on their gate node, and that pole sits near 100 MHz, close to the unity-gain frequency. Cc was raised to 0.40 pF and Rz to 4.42 kOhm, which moves the zero above the second pole, and ota_ac gave 65.5 degrees at ff_hot.
+
+**DC gain at ff_hot.** With the PMOS current sources at L = 1 um, ota_ac gave 61.8 dB at ff_hot, because the lvt threshold near 0.2 V leaves the pair only 0.25 V of VSD there. The diode, tail and second-stage load moved to L = 2 um at the same current density, which gained about 4 dB at every corner.
+
+**Bias mirror headroom at the hot corners.** With 20 kOhm between the cascode gate and the reference drain, MN1 sat only 20 to 60 mV above its saturation voltage at ss_hot and ff_hot. The resistor was raised to 26.8 kOhm.
+
+**Start-up bench reference.** The first startup bench printed a VBP error of 1148 mV because its reference operating point took the ramped sources at their zero-time value. The sources now carry DC values for the operating point.
+
+## Switches, DAC, comparator and clock generator
+
+**Input transmission gate.** The first switch_tg (nfet 4 um, pfet 8 um) reached 3.4 kOhm near 0.85 V at ss_cold, where the nfet is cut off by its source-to-body voltage and the pfet has only 0.85 V of VSG. Widths of 16 um and 44 um hold it at 610 Ohm or less from 0.3 V to 1.1 V. The switch_ron sweep at ss_cold, run once outside CI with `make ron` on the final switches, gave 610 Ohm at worst for switch_tg, 189 Ohm at mid-range, 3.39 kOhm for S2 at 0.7 V, 203 Ohm and 150 Ohm for the two DAC legs, and 1.27 fF from VDD into the virtual ground through the narrow half of S4. That coupling is above the plan's 1 fF, and the psrr bench still meets its row because the OTA's own path is better than the plan's 0.5 supply gain.
+
+**Narrow VCM switch.** switch_n at 0.42 um measured 18.9 kOhm at 0.7 V at ss_cold, because the narrow-width threshold rise of nfet_01v8_lvt is large. At 0.6 um it measured 10.8 kOhm.
+
+**DAC reference leg.** A 12 um pfet on the VREFP leg gave 816 Ohm and 6.8 ns of bottom-plate settling at ss_cold. A 48 um pfet with a stronger NAND on its gate brings the DAC and S3 path to about 2.2 ns at the worst corner.
+
+**Comparator decision time.** With a 2 um input pair and standard-threshold cross-coupled nfets, a 1 mV decision took 3.84 ns at ss_cold. A 4 um pair and tail and lvt cross-coupled nfets bring it to 1.86 ns.
+
+**Clock gap at ff_hot.** With 0.8 um feedback inverters in the clock generator, the gap between phases was 1.13 ns at ff_hot. Lengthening them to 1 um gives 1.51 ns while every phase stays at 45.16 ns or more.
+
+**Comparator kickback with a real source.** With INP fed through 1 kOhm and 0.5 pF at tt, kickback reached 3.5 mV and three of six 1 mV decisions were wrong. The comparator bench feeds both inputs through 50 Ohm and 10 pF, so its rows judge the comparator alone. In the modulator the kickback acts as a comparator offset of a few millivolts, which a first-order loop tolerates.
+
+## Benches
+
+**ngspice control language.** A `>` in a `.control` expression is read as an output redirection, so the benches compare with `gt` and `lt`. Deck parameters such as `{vdd}` are not visible in `.control`, so half the supply is taken from `mean(v(vdd))/2`. A failed `meas` inside a loop kept the previous clock's value, which could pass a stuck BIT, so the comparator bench clears it first and counts a missing edge as a late one.
+
+**Waveform files without names.** The first settle and psrr runs failed in the post step with "first line is not a header of column names", because `wrdata` writes the vector names only with `set wr_vecnames`. Every bench that writes a waveform now sets `wr_vecnames` and `wr_singlescale`.
+
+**Settle bench run time.** The first settle run took 2 min 15 s for 2 us, because a 20 ps print step also caps ngspice's largest time step. A 200 ps step gives 20 s with about 10,000 points.
+
+**Rejection bench DC path.** The plan's 100 MOhm across CI held VO within 6 mV of VG until the boost half of S4 was added, and then put it 24 mV off at ss_hot and ff_hot. It is now 20 MOhm, see the settling section.
+
+**Rejection bench operating point.** With CLK held high the synchroniser never clocks, and node sets on its outputs did not survive ngspice's gmin steps. At ss_cold and ff_hot the operating point left BLANK at 1.19 V and the third synchroniser's slave node at 1.07 V, half way between its states. The psrr bench now holds the three slave nodes and the comparator's latch node through 1 kOhm to the level that a normal start leaves, and it writes its operating point only when RSTI and BLANK are released, phi2 is high and BIT is low. Each hold agrees with its latch's own state, so it carries no DC current.
+
+## Closing the corners
+
+The first whole set of corner runs met every OTA row but missed two locked rows at the slow corners. Each attempt below names what changed and what the benches then gave.
+
+### Supply rejection at ss_cold
+
+The psrr bench gave 48.0 dB at tt and 37.3 dB at ss_cold, against 45 dB. The cause was the OTA's tail source. At ss_cold the lvt pair needs about 0.7 V of VSG, so the tail node sits at 1.40 V and the tail source MP5 has only 0.22 V of VSD, close to triode. VDD then moves the tail current, the tail node moves about 29 mV for each volt of VDD, and that ripple couples through the pair's gate capacitance (about 0.35 pF) onto the virtual ground, where its charge lands on CI. With S4's gate path taken out (a quiet DC source on its gate), the OTA path alone gave 38.2 dB at ss_cold.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | pair 160/0.5 for more tail headroom | psrr 45.8 dB at ss_cold, but the pair's VSG collapsed at ff_hot |
+| 2 | pair 200/0.35 | DC gain 57.5 dB at tt and 53.8 dB at ss_hot, no figure at ff_hot, rejected |
+| 3 | pair 200/0.35 with an lvt mirror load and second stage | DC gain 46.4 dB at ff_hot, rejected |
+| 4 | pair 120/0.7 | DC gain 58.8 dB at ff_hot, rejected, so the pair stays near L = 1 um |
+| 5 | diode, tail and second-stage load at L = 4 um | OTA path 39.8 dB at ss_cold, the tail still in triode |
+| 6 | as 5 with W/L doubled | OTA path 43.3 dB at ss_cold, tail ripple 16 mV/V |
+| 7 | as 6 with a replica of an input device (MR) between the diode's drain and VBP | OTA path 55.7 dB at ss_cold |
+| 8 | diode and tail at L = 8 um, second-stage load 660/4, Rz 5.9 kOhm | OTA path 63.5, 61.0, 62.6 and 56.7 dB at tt, ss_cold, ss_hot and ff_hot |
+
+The replica MR carries the diode's current with its gate on INP, so the diode's drain sits at the tail node's voltage and the diode sees the tail's VSD. Where the tail runs out of headroom, VBP then moves with VDD exactly as the tail source needs to hold its current, and the tail ripple at ss_cold fell from 29 mV/V to 1 mV/V. Where the tail has headroom, MR sits in triode and MPD behaves as a plain diode. The diode, tail and second-stage load are larger than the plan's, which the layout must carry.
+
+### Settling at the slow corners
+
+The settle bench gave 23.8 ns at tt but 84.5 ns at ss_cold and 62.9 ns at ss_hot, against 40 ns, and the slow step was always the down step. When the DAC raises the bottom plate of Cs by up to 0.8 V, the top plate is kicked above the virtual ground, and S4, a 0.6 um nfet_01v8_lvt whose gate is at 1.62 V, is then nearly off with its source near 1 V and its threshold raised by body effect. The charge crossed it in subthreshold, about 7 V/us at the output. S2 meets the same kick in phi1 when the input steps above the last DAC level.
+
+| Attempt | S4 | Settling at ss_cold | Rejection |
+|---|---|---|---|
+| 1 | nfet 1.2 um | 44.1 ns | |
+| 2 | nfet 1.5 um | 37.3 ns | 49 dB path from S4's gate alone |
+| 3 | nfet 2 um | 31.9 ns | 46.5 dB path from S4's gate alone |
+| 4 | nfet 1 um with a 3 um pfet, n-well on VDD | 30.7 ns | 34.3 dB at ss_cold in all, the pfet junctions couple VDD |
+| 5 | nfet 1.4 um (S2 alike) with attempt 8 of the OTA | 38.7 ns (35.9 at ss_hot) | 44.8 dB at ff_hot, a miss |
+| 6 | nfet 0.6 um with a 4 um pfet whose n-well sits on the top plate | 28.7 ns (29.6 at ss_hot) | 50.1 dB at ff_hot on the static bench, about 37 to 39 dB clocked |
+| 7 | as 6, with the pfet's gate pulse nested inside PHI2 | 30.2 ns | offset still 14.5 mV at tt |
+| 8 | nfet 1 um for all of phi2, with an 8 um nfet on a boost pulse at its start | 24.7 ns (31.9 at ss_hot) | 47.1 dB at ff_hot, 49.5 dB at tt |
+
+The gate of a wider nfet, held at VDD through phi2, couples VDD into the virtual ground at about 1.2 fF per um at ss and 1.6 fF per um at ff_hot, so settling and rejection traded against each other through the width of an nfet-only S4 (attempts 1 to 5).
+
+Attempt 6 passed every row on the static benches, but a review of the change with the clock running showed two faults. In phi1 the pfet's gate sits at VDD over a well that is on the top plate, so about 12 fF of accumulated charge follows VDD and is handed to the virtual ground each phi2. With VIN and VDAC held and VDD stepped by 50 mV, that gave 37 to 39 dB of rejection with the clock running, which the static bench cannot see because there the pfet's gate never carries VDD. The same charge gave an input-referred offset of 17 mV at tt (VO drift per idle cycle, VIN = VDAC = 0.3 V), and the modulator counted 83 ones at tt and 84 at ff_hot, over the density row. Attempt 7 delayed the PHI2 chain so that the pfet's gate edges both fell inside the nfet's, but the offset stayed at 14.5 mV, so the pfet was dropped.
+
+Attempt 8 keeps S4 an nfet throughout. A 1 um nfet stays on for all of phi2, and an 8 um nfet in parallel is on only for a boost pulse (PHI2X) that the clock generator makes from PHI2 and an RC delay of 165 kOhm and 0.2 pF. The pulse lasts 15.5 ns at ff_hot and 24 ns at ss_cold, and rises 0.1 to 0.2 ns after PHI2 (clockgen bench). The wide half carries the bulk of the charge while the top plate is kicked high. Both of its edges fall while the narrow half joins the top plate to the virtual ground, so the charge that its gate moves at turn-on comes back at turn-off and VDD drops out of the sum, and the held phi2 of the static bench sees only the narrow half. A longer pulse was worse (39.1 ns at ss_hot with a 200 um resistor), because the wide half's turn-off then falls too close to the end of settling. The idle-cycle offset is 0.8 to 2.1 mV over the corners.
+
+The 8 um half adds junction leakage on the summing node, about 0.18 nA at ss_hot out of 0.24 nA in all, which put VO 24 mV from VCM across the psrr bench's 100 MOhm. That DC path is now 20 MOhm, sized from that leakage, with its pole at 8 kHz.
+
+S2 stays a 1.4 um nfet, whose gate is low in phi2. A pfet of the same kind on S2 was tried with attempt 6 and cost 10 dB of rejection, because its gate sits at VDD in phi2 and a pfet in accumulation couples its whole gate into the well on the top plate. The settle bench shows the top plate within 0.01 mV of VCM at the end of every phi1 at ss_cold and ss_hot, including the 0.8 V input steps.
+
+### Compensation after the changes
+
+With the new OTA and S4, the phase margin at ff_hot was 60.9 degrees. Cc was swept with Rz:
+
+| Rz length | Cc | Phase margin at ff_hot | Settling at ss_cold, ss_hot |
+|---|---|---|---|
+| 24 um | 14 x 14 um | 60.9 deg | 28.7, 29.6 ns |
+| 24 um | 14.5 x 14.5 um | 64.4 deg | 30.3, 31.9 ns |
+| 24 um | 15 x 15 um | 67.7 deg | 31.9, 34.2 ns |
+| 26 um | 16 x 16 um | 75.1 deg | 36.2, 40.2 ns |
+
+Cc of 14.5 x 14.5 um (0.43 pF) with Rz of 5.9 kOhm was kept, because it leaves about 4 degrees of margin at ff_hot and 8 ns of settling margin at ss_hot.
+
+## Run times
+
+| Bench | Corner | Wall time, one core |
+|---|---|---|
+| modulator, 13.4 us | tt | 2 min 8 s (ngspice alone) |
+| settle, 2.03 us | tt | 20 s |
+| psrr | tt | 3 s |
+| ota_ac | tt | 1.3 s |
+| ota_offset, 30 samples | tt | 6 s in all |
+| clockgen, 610 ns | tt | 13 s |
+| comparator, 1 us | tt | 14 s |
