@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn up, by reading and by hand
 calculation from the kit's model files, and a second reading of the plan added
-cases S-1 and S-2. Each finding below has a failing case, the change that the
+cases S-1 and S-2. Case S-3 came from the first corner runs and changed S4 and
+the OTA bias, and those changes were reviewed again in the same way, with
+short simulations of scratch copies, which gave R-1 to R-3. Each finding below has a failing case, the change that the
 design carries for it, and the bench, row or test that now shows it. A finding
 whose check belongs to a part that is not built yet says so, and its part
 stands in ``signoff/pending``.
@@ -22,8 +24,9 @@ stands in ``signoff/pending``.
        (1.6 pA at tt, about 20 pA at 125 C) push VO to a rail, so the AC
        rejection describes a triode output stage.
      - Blocks supply_rejection
-     - 100 MOhm across CI (pole at 1.6 kHz). The bench writes its operating
-       point and the measurement refuses a VO more than 20 mV from VCM.
+     - A DC path across CI sized from the 125 C leakage, now 20 MOhm with its
+       pole at 8 kHz. The bench writes its operating point and the
+       measurement refuses a VO more than 20 mV from VCM.
      - psrr bench at every corner (``vo_error_mv``), test
        ``test_rejection`` refusing an off operating point.
    * - DR-2
@@ -31,8 +34,9 @@ stands in ``signoff/pending``.
        rejection is at most Cs/C_dd. Wide transmission gates for S2 and S4
        and a pair well on VDD give 33 to 39 dB whatever the OTA does.
      - Blocks supply_rejection
-     - S2, S4 and the reset switch are single narrow nfet_01v8_lvt devices,
-       the pair's n-well is on its common source, C_dd is budgeted at 1 fF.
+     - S2, S4 and the reset switch are nfet_01v8_lvt devices only, S4's
+       part that stays on through phi2 is 1 um (1.27 fF measured at ss_cold),
+       and the pair's n-well is on its common source.
      - psrr bench at every corner, with CLK held high so that the chip's own
        clock generator drives S4 from the perturbed VDD.
    * - DR-3
@@ -113,3 +117,41 @@ stands in ``signoff/pending``.
        when it is more than 5% from 0.5.
      - psrr bench (``h_in_80k``), test ``test_rejection`` refusing an off
        input gain.
+   * - S-3
+     - A DAC step that raises the bottom plate by 0.8 V kicks the top plate
+       above the virtual ground, and a 0.6 um S4 with its gate at 1.62 V
+       is then nearly off, so the down step took 84.5 ns at ss_cold and
+       62.9 ns at ss_hot. A wider S4 couples VDD through its gate.
+     - Blocked integrator_settling, then supply_rejection
+     - S4 is a 1 um nfet for all of phi2 with an 8 um nfet on a boost pulse
+       at the start of phi2, both edges inside PHI2. The OTA's diode has a
+       replica of an input device in its drain for the tail's headroom.
+     - settle and psrr benches at every corner, clockgen rows
+       ``clock_boost_nested`` and ``clock_boost_end``.
+   * - R-1
+     - An interim S4 with a pfet whose n-well sat on the top plate passed the
+       static rejection bench at 50 dB, but in phi1 its gate at VDD held
+       about 12 fF of charge over the well and handed it to the virtual
+       ground each phi2. With the clock running and a 50 mV supply step the
+       rejection was 37 to 39 dB.
+     - Would have hidden a missed supply_rejection
+     - The pfet was dropped for the nfet boost of S-3. A clocked supply bench
+       now holds the integrator and steps VDD with the clock running.
+     - Row ``clocked_supply_rejection`` on the supply_step bench at every
+       corner, tests ``test_supply``.
+   * - R-2
+     - The same pfet charge gave 14 to 19 mV of input-referred offset, and
+       the modulator counted 83 and 84 ones where 80 or 81 are expected.
+     - Would block the density rows at ff_hot
+     - Removed with the pfet. The idle offset is now 0.8 to 2.2 mV.
+     - supply_step bench (``idle_offset_mv``) and the density rows at every
+       corner.
+   * - R-3
+     - With that pfet, the virtual ground rose up to 0.53 V above the top
+       plate at ss_hot for about 0.5 ns, enough to forward-bias the pfet's
+       drain junction to its well.
+     - Low
+     - Removed with the pfet. S4 now has no junction on a floating well.
+     - Not needed any more. The MR replica in the OTA bias was checked in
+       the same review for start-up with VCM late or absent, mirror headroom
+       and the second-stage current at every corner, and held.

@@ -7,6 +7,7 @@ from pathlib import Path
 from sibtel.density import ones_density, overlap_count
 from sibtel.rejection import magnitude_at, rejection_db
 from sibtel.settling import worst_settle
+from sibtel.supply import clocked_rejection
 from sibtel.waveform import MeasurementError, read_table
 
 
@@ -78,7 +79,19 @@ def psrr(folder, vdd):
     return checked | rejection
 
 
-BENCHES = {"settle": settle, "modulator": modulator, "psrr": psrr}
+def supply_step(folder, vdd):
+    record = read_table(folder / "supply_step.txt", ["time", "vo", "vdd"])
+    progress("supply_step", f"read {len(record['time'])} samples")
+    rejection, details = clocked_rejection(record["time"], record["vo"], record["vdd"], PERIOD, STEP_TIME)
+    progress("supply_step", f"supply step {details['step'] * 1e3:+.1f} mV, "
+             f"{details['sensitivity'] * 1e3:+.3f} mV of input per volt")
+    return {"clocked_rejection_db": rejection, "idle_offset_mv": details["offset"] * 1e3}
+
+
+PERIOD = 97.65625e-9
+STEP_TIME = 5e-6
+
+BENCHES = {"settle": settle, "modulator": modulator, "psrr": psrr, "supply_step": supply_step}
 
 
 def main(arguments):

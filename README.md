@@ -15,7 +15,9 @@ Sibtel is the housekeeping ADC of a power-management chip. It reads battery, rai
 
 In phi1 the input is sampled onto Cs and the comparator decides on the held integrator output. In phi2 the reference chosen by the last decision is switched onto Cs, and the charge difference moves onto CI, so VO[n+1] = VO[n] + 0.5 (VIN[n] - VDAC[n]). Full scale is 0.3 V to 1.1 V, and 0.8 V in gives a ones-density of 0.625.
 
-The integrator's OTA carries the design. It is a two-stage Miller OTA sized from gm/ID curves of the kit's own devices (`make gmid`, which draws doc/plots/gmid.png): a pfet_01v8_lvt input pair with its n-well on its common source, an nfet_01v8 mirror load, an nfet_01v8 common-source second stage with a pfet_01v8_lvt current-source load, and Rz in series with Cc. Its bias is an NMOS wide-swing cascode mirror fed only by the 10 uA at IBIAS, whose cascode gate is lifted by IBIAS through a resistor, so the bias starts from IBIAS alone. The mirror feeds a pfet_01v8_lvt diode whose gate VBP is decoupled to VDD and biases the tail and the second-stage load.
+S4 is split in two. A 1 um nfet is closed for all of phi2, and an 8 um nfet beside it is closed only for a boost pulse of 15 to 24 ns at the start of phi2, when a rising bottom plate kicks the top plate high and the narrow switch is nearly off at the slow corners. The narrow switch keeps the VDD coupling of S4's gate into the virtual ground near 1.3 fF, and both edges of the boost pulse fall while the narrow switch joins the two plates, so the wide switch's gate charge cancels over each phase.
+
+The integrator's OTA carries the design. It is a two-stage Miller OTA sized from gm/ID curves of the kit's own devices (`make gmid`, which draws doc/plots/gmid.png): a pfet_01v8_lvt input pair with its n-well on its common source, an nfet_01v8 mirror load, an nfet_01v8 common-source second stage with a pfet_01v8_lvt current-source load, and Rz in series with Cc. Its bias is an NMOS wide-swing cascode mirror fed only by the 10 uA at IBIAS, whose cascode gate is lifted by IBIAS through a resistor, so the bias starts from IBIAS alone. The mirror feeds a pfet_01v8_lvt diode whose gate VBP is decoupled to VDD and biases the tail and the second-stage load. A replica of an input device in the diode's drain holds the diode at the tail's source-drain voltage, so at 1.62 V and -40 C, where the tail has only 0.22 V, VBP still moves with VDD as the tail needs and the tail current does not follow the supply.
 
 ## Blocks
 
@@ -23,10 +25,11 @@ The integrator's OTA carries the design. It is a two-stage Miller OTA sized from
 |---|---|---|
 | ota | spice/ota.spice | two-stage Miller OTA with its bias mirror |
 | switch_tg | spice/switch_tg.spice | lvt transmission gate for S1 and S3 |
-| switch_n | spice/switch_n.spice | nfet_01v8_lvt switch for S2 and S4, which carry only VCM |
+| switch_n | spice/switch_n.spice | nfet_01v8_lvt switch S2 from the top plate to VCM |
+| switch_vg | spice/switch_vg.spice | S4, a narrow nfet_01v8_lvt for all of phi2 with a wide one on the boost pulse PHI2X |
 | switch_reset | spice/switch_reset.spice | narrow nfet_01v8_lvt reset switch across CI |
 | dac | spice/dac.spice | two reference gates selected by BIT during phi2d, never on together |
-| clockgen | spice/clockgen.spice | non-overlapping two-phase generator and reset synchroniser |
+| clockgen | spice/clockgen.spice | non-overlapping two-phase generator, the S4 boost pulse and the reset synchroniser |
 | comparator | spice/comparator.spice | StrongARM latch on phi1 into a NOR latch, cleared by BLANK |
 | integrator | spice/integrator.spice | level: Cs, CI, S1 to S4, the reset switch and the OTA |
 | modulator | spice/modulator.spice | level: integrator, DAC, clock generator and comparator |
@@ -46,7 +49,24 @@ The integrator's OTA carries the design. It is a two-stage Miller OTA sized from
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the `signoff run signoff/sibtel.toml` of `make test` on 2026-12-25, on the schematics with junction areas and wire estimates (its table is build/signoff/sibtel/spec/table.md). The last line of that run is SIGNOFF OPEN, because the model, the decimator and the drawn OTA are not built yet and stand in signoff/pending. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C).
+
+| Row | Limit | Worst | At | Status |
+|---|---|---|---|---|
+| OTA DC gain | at least 60 dB | 67.3 dB | ff_hot | met |
+| OTA unity-gain frequency | at least 45 MHz | 64.3 MHz | ff_hot | met |
+| OTA phase margin | at least 60 deg | 64.3 deg | ff_hot | met |
+| 0.4 V integrator step to 1% | at most 40 ns | 31.9 ns | ss_hot | met |
+| Supply rejection at 80 kHz, input-referred | at least 45 dB | 47.1 dB | ff_hot | met |
+| Supply rejection at 5 MHz (stretch) | at least 15 dB | 36.9 dB | ff_hot | met |
+| OTA offset, one sigma of 30 samples | at most 3 mV | 2.29 mV | tt | met |
+| Power | at most 0.4 mW | 0.273 mW | tt | met |
+| Ones-density for 0.8 V, 128 clocks | 0.595 to 0.655 | 0.633 | every corner, 5 samples at tt | met |
+| SNDR, -6 dBFS, model | at least 44 dB | | | not built |
+| Model against transistors | at most 0.015 | | | not built |
+| Decimator bench, reset and flow | | | | not built |
+
+The project adds rows of its own on the blocks, each met at every corner in the same run: bias start-up from a supply ramp, clock gap (1.49 ns at ff_hot, at least 1 ns), shortest phase (45.2 ns, at least 44 ns), reset release and blanking, the S4 boost pulse inside PHI2, comparator decision for 1 mV (1.83 ns at ss_cold, at most 5 ns) with no wrong decision, no overlap of the DAC selects, the first bit after reset at 0, and the clocked supply rejection of the held integrator (at least 45 dB).
 
 ## Using it
 

@@ -86,7 +86,7 @@ S2 stays a 1.4 um nfet, whose gate is low in phi2. A pfet of the same kind on S2
 
 ### Compensation after the changes
 
-With the new OTA and S4, the phase margin at ff_hot was 60.9 degrees. Cc was swept with Rz:
+With the replica-biased OTA, the phase margin at ff_hot was 60.9 degrees. Cc was swept with Rz, on the interim S4 of attempt 6:
 
 | Rz length | Cc | Phase margin at ff_hot | Settling at ss_cold, ss_hot |
 |---|---|---|---|
@@ -95,7 +95,12 @@ With the new OTA and S4, the phase margin at ff_hot was 60.9 degrees. Cc was swe
 | 24 um | 15 x 15 um | 67.7 deg | 31.9, 34.2 ns |
 | 26 um | 16 x 16 um | 75.1 deg | 36.2, 40.2 ns |
 
-Cc of 14.5 x 14.5 um (0.43 pF) with Rz of 5.9 kOhm was kept, because it leaves about 4 degrees of margin at ff_hot and 8 ns of settling margin at ss_hot.
+Cc of 14.5 x 14.5 um (0.43 pF) with Rz of 5.9 kOhm was kept. With the boosted S4 of attempt 8, ota_ac gives 64.3 degrees at ff_hot and the settle bench 24.7 ns at ss_cold and 31.9 ns at ss_hot.
+
+### Clocked supply test
+
+The rejection row is measured on the held phi2 network, which cannot see charge that a switch moves each cycle. The supply_step bench therefore holds the integrator (VIN and VDAC at 0.3 V, BIT at 0) with the clock running, steps VDD by 50 mV at 5 us, and refers the change in VO's drift per cycle to the input. It gave 53.3 dB at ss_cold and 67.8 dB at tt on the final design, against 37 to 39 dB for the interim pfet of attempt 6, and its idle offset of 0.8 to 2.2 mV is the figure that the model's offset term will take.
+
 
 ## Run times
 
@@ -106,5 +111,7 @@ Cc of 14.5 x 14.5 um (0.43 pF) with Rz of 5.9 kOhm was kept, because it leaves a
 | psrr | tt | 3 s |
 | ota_ac | tt | 1.3 s |
 | ota_offset, 30 samples | tt | 6 s in all |
+| supply_step, 7.5 us | tt | about 75 s |
+| whole `make test`, 8 cores | all | 4 min 35 s before supply_step was added |
 | clockgen, 610 ns | tt | 13 s |
 | comparator, 1 us | tt | 14 s |
