@@ -39,15 +39,16 @@ CBIT bit 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd clk bit xmod.rsti xmod.xdac.selp xmod.xdac.seln i(vdd)
+save vdd clk bit xmod.rsti xmod.xdac.selp xmod.xdac.seln xmod.vo i(vdd)
 tran 1n 13.4u
 let clk = v(clk)
 let bit = v(bit)
 let rsti = v(xmod.rsti)
 let selp = v(xmod.xdac.selp)
 let seln = v(xmod.xdac.seln)
+let vo = v(xmod.vo)
 set numdgt=12
-wrdata modulator.txt clk rsti bit selp seln
+wrdata modulator.txt clk rsti bit selp seln vo
 
 * power over the 128 counted clocks, from the first phi2 after release
 let vsupply = mean(v(vdd))
