@@ -112,6 +112,6 @@ The rejection row is measured on the held phi2 network, which cannot see charge 
 | ota_ac | tt | 1.3 s |
 | ota_offset, 30 samples | tt | 6 s in all |
 | supply_step, 7.5 us | tt | about 75 s |
-| whole `make test`, 8 cores | all | 4 min 35 s before supply_step was added |
+| whole `make test`, 8 cores, fresh clone | all | 2 min 46 s |
 | clockgen, 610 ns | tt | 13 s |
 | comparator, 1 us | tt | 14 s |
