@@ -102,6 +102,23 @@ Cc of 14.5 x 14.5 um (0.43 pF) with Rz of 5.9 kOhm was kept. With the boosted S4
 The rejection row is measured on the held phi2 network, which cannot see charge that a switch moves each cycle. The supply_step bench therefore holds the integrator (VIN and VDAC at 0.3 V, BIT at 0) with the clock running, steps VDD by 50 mV at 5 us, and refers the change in VO's drift per cycle to the input. It gave 53.3 dB at ss_cold and 67.8 dB at tt on the final design, against 37 to 39 dB for the interim pfet of attempt 6, and its idle offset of 0.8 to 2.2 mV is the figure that the model's offset term will take.
 
 
+## Crossings of the ranges
+
+Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow. Slow and cold is the ss_cold corner of every CI run. Fast and hot at low supply is ff_hot with `--at vdd=1.62`. Passives against transistors reran the CI decks of ss_cold and ss_hot with the kit's low resistor and capacitor corners, and of ff_hot with the high ones.
+
+| Bench | ff_hot at 1.62 V | ss_cold, low R and C | ss_hot, low R and C | ff_hot, high R and C |
+|---|---|---|---|---|
+| ota_ac (gain, unity gain, margin) | 67.3 dB, 62.6 MHz, 64.5 deg | 74.1 dB, 105 MHz, 71.3 deg | 72.0 dB, 63.7 MHz, 63.4 deg | 67.3 dB, 66.3 MHz, 77.1 deg |
+| settle | 19.0 ns | 18.4 ns | 22.8 ns | 29.8 ns |
+| psrr at 80 kHz | 47.5 dB | 48.5 dB | 48.5 dB | 49.4 dB |
+| supply_step | 75.9 dB | | | |
+| clockgen (gap, boost end) | 2.12 ns, 31.1 ns | 2.71 ns, 27.1 ns | 2.69 ns, 30.9 ns | 1.49 ns, 26.7 ns |
+| startup | met | met | met | met |
+| modulator | 81 ones, 0.257 mW | | | |
+| comparator | misses, see below | | | |
+
+Every row held except the comparator's at ff_hot with 1.62 V. There it decided wrongly for +/-1 mV and +/-2 mV inputs, always 0 for +/-3 mV, and rightly at +/-5 mV. The StrongARM outputs themselves decide wrongly there, so the cause is ahead of the latch. The suspected cause is the load that the latch puts on the two output inverters, which differs between the NOR3 and AOI21 inputs and with the latch's state, so the StrongARM sees an offset and a memory of a few millivolts at its weakest regeneration. A first-order loop tolerates that, and the modulator counted 81 ones at the same crossing, but the comparator's own rows miss. The case stands in signoff/pending until the comparator is mended.
+
 ## Run times
 
 | Bench | Corner | Wall time, one core |
