@@ -34,7 +34,7 @@ CWBLANK blank 0 10f
 
 .control
 save vdd phi1 bit bitb inp inn
-tran 100p 1000n
+tran 100p 1000n 0 10p
 let tclk = 97.65625n
 let vhalf = mean(v(vdd))/2
 

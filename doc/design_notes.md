@@ -115,9 +115,11 @@ Each block's shortest bench was run once outside CI at the crossings that the sp
 | clockgen (gap, boost end) | 2.12 ns, 31.1 ns | 2.71 ns, 27.1 ns | 2.69 ns, 30.9 ns | 1.49 ns, 26.7 ns |
 | startup | met | met | met | met |
 | modulator | 81 ones, 0.257 mW | | | |
-| comparator | misses, see below | | | |
+| comparator | met after the bench's step fix, see below | | | |
 
-Every row held except the comparator's at ff_hot with 1.62 V. There it decided wrongly for +/-1 mV and +/-2 mV inputs, always 0 for +/-3 mV, and rightly at +/-5 mV. The StrongARM outputs themselves decide wrongly there, so the cause is ahead of the latch. The suspected cause is the load that the latch puts on the two output inverters, which differs between the NOR3 and AOI21 inputs and with the latch's state, so the StrongARM sees an offset and a memory of a few millivolts at its weakest regeneration. A first-order loop tolerates that, and the modulator counted 81 ones at the same crossing, but the comparator's own rows miss. The case stands in signoff/pending until the comparator is mended.
+Every row held except the comparator's at ff_hot with 1.62 V, where the bench read wrong decisions for +/-1 mV and +/-2 mV inputs and no figure at all. The StrongARM's outputs had decided wrongly, ahead of the latch. Cutting the latch off or giving both outputs identical dummy loads changed nothing. The cause was the bench's 100 ps print step, which also capped ngspice's time step. The decision was over within one or two steps, and a 1 mV input lay inside the per-step voltage tolerance (about 1.6 mV). With the step capped at 10 ps, the same comparator decided +/-1 mV and +/-0.5 mV rightly, and 5 ps gave the same answer. The comparator bench now caps the step at 10 ps, which makes a run about 107 s long instead of 13 s. The comparator was changed as well, for two reasons. Its tail is now a quarter of the pair's width, so the pair integrates for several hundred picoseconds before the latch regenerates, and the kickback onto VO falls from 0.25 mV to 0.18 mV at ff_hot with 1.62 V. Its two latch halves now use the same AOI211 gate, because s1 had driven an AOI21 and s2 a NOR3. The crossing is kept as the project row comparator_low_supply, with no wrong decision for +/-1 mV at 1.62 V on every corner. It is met everywhere, with decisions of 1.00, 2.26, 1.43 and 0.70 ns at tt, ss_cold, ss_hot and ff_hot at their own supplies. The modulator at tt still counts 81 ones.
+
+The same caution applies to the modulator bench, whose 1 ns step is far coarser than a decision. A decision made on a few millivolts, such as a tie at VCM, is not resolved there. The density tolerance covers that, but the model's agreement case must take it into account.
 
 ## Run times
 
@@ -131,4 +133,4 @@ Every row held except the comparator's at ff_hot with 1.62 V. There it decided w
 | supply_step, 7.5 us | tt | about 75 s |
 | whole `make test`, 8 cores, fresh clone | all | 2 min 46 s |
 | clockgen, 610 ns | tt | 13 s |
-| comparator, 1 us | tt | 14 s |
+| comparator, 1 us, 10 ps step | tt | about 107 s |
