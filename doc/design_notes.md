@@ -99,7 +99,7 @@ Cc of 14.5 x 14.5 um (0.43 pF) with Rz of 5.9 kOhm was kept. With the boosted S4
 
 ### Clocked supply test
 
-The rejection row is measured on the held phi2 network, which cannot see charge that a switch moves each cycle. The supply_step bench therefore holds the integrator (VIN and VDAC at 0.3 V, BIT at 0) with the clock running, steps VDD by 50 mV at 5 us, and refers the change in VO's drift per cycle to the input. It gave 53.3 dB at ss_cold and 67.8 dB at tt on the final design, against 37 to 39 dB for the interim pfet of attempt 6, and its idle offset of 0.8 to 2.2 mV is the figure that the model's offset term will take.
+The rejection row is measured on the held phi2 network, which cannot see charge that a switch moves each cycle. The supply_step bench therefore holds the integrator (VIN and VDAC at 0.3 V, BIT at 0) with the clock running, steps VDD by 50 mV at 5 us, and refers the change in VO's drift per cycle to the input. In the final CI run it gave 54.5 dB at ss_cold, its worst corner, against 37 to 39 dB for the interim pfet of attempt 6, and its idle offset of 0.8 to 2.2 mV is the figure that the model's offset term will take.
 
 
 ## Crossings of the ranges
@@ -131,6 +131,6 @@ The same caution applies to the modulator bench, whose 1 ns step is far coarser 
 | ota_ac | tt | 1.3 s |
 | ota_offset, 30 samples | tt | 6 s in all |
 | supply_step, 7.5 us | tt | about 75 s |
-| whole `make test`, 8 cores, fresh clone | all | 2 min 46 s |
+| whole `make test`, 8 cores, fresh clone | all | 4 min 30 s |
 | clockgen, 610 ns | tt | 13 s |
 | comparator, 1 us, 10 ps step | tt | about 107 s |
