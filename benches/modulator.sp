@@ -5,21 +5,9 @@
 .param tclk=97.65625n
 .param trel={3.3*tclk}
 
-* supply and bias
+* supply, references and bias
 VDD vdd 0 {vdd}
-IBIAS vdd ibias 10u
-RBIAS vdd ibias 10meg
-
-* references through the chip's own source impedance
-VREFP refp_src 0 1.1
-RREFP refp_src vrefp 50
-CREFP vrefp 0 10p
-VREFN refn_src 0 0.3
-RREFN refn_src vrefn 50
-CREFN vrefn 0 10p
-VVCM vcm_src 0 0.7
-RVCM vcm_src vcm 50
-CVCM vcm 0 10p
+.include "$ROOT/benches/sources.spice"
 
 * input, 0.8 V through 1 kOhm
 VIN vin_src 0 0.8

@@ -1,21 +1,10 @@
 * Integrator settling for 0.4 V steps in both directions
 .include "$ROOT/spice/integrator.spice"
+.include "$ROOT/benches/integrator_rig.spice"
 
-* supply and bias
+* supply, references and bias
 VDD vdd 0 {vdd}
-IBIAS vdd ibias 10u
-RBIAS vdd ibias 10meg
-
-* references through the chip's own source impedance
-VREFP refp_src 0 1.1
-RREFP refp_src vrefp 50
-CREFP vrefp 0 10p
-VREFN refn_src 0 0.3
-RREFN refn_src vrefn 50
-CREFN vrefn 0 10p
-VVCM vcm_src 0 0.7
-RVCM vcm_src vcm 50
-CVCM vcm 0 10p
+.include "$ROOT/benches/sources.spice"
 
 * Six normal clocks release reset, then four cycles of a 50 ns phi1 and a
 * 300 ns phi2. Each long phi2 steps VO by 0.5 * (VIN - VDAC) = 0.4 V, up from
@@ -38,33 +27,15 @@ RIN vin_src vin 1k
 VBIT bit_src 0 pwl(0 0 955.94n 0 956.14n {vdd} 1655.94n {vdd} 1656.14n 0)
 RBIT bit_src bit 50
 
-XCLK clk rst_n phi1 phi1b phi1d phi1db phi2 phi2x phi2d phi2db rsti blank vdd 0 clockgen
-XINT vin vdac vcm vo vg ibias phi1 phi1d phi1db phi2 phi2x phi2d phi2db rsti vdd 0 integrator
-XDAC bit phi2d vrefp vrefn vdac vdd 0 dac
-
-* comparator as the integrator's load
-XCMP vo vcm phi1 blank cbit cbitb vdd 0 comparator
-CCBIT cbit 0 5f
-
-* wiring between blocks
-CWPHI1 phi1 0 10f
-CWPHI1B phi1b 0 10f
-CWPHI1D phi1d 0 10f
-CWPHI1DB phi1db 0 10f
-CWPHI2 phi2 0 10f
-CWPHI2X phi2x 0 10f
-CWPHI2D phi2d 0 10f
-CWPHI2DB phi2db 0 10f
-CWRSTI rsti 0 10f
-CWBLANK blank 0 10f
-CWVO vo 0 10f
-CWVDAC vdac 0 10f
+XRIG clk rst_n vin bit vrefp vrefn vcm ibias vo vg vdd 0 integrator_rig
 
 .control
 set wr_singlescale
 set wr_vecnames
-save vo phi2 phi2d
+save vo xrig.phi2 xrig.phi2d
 tran 200p 2.03u
+let phi2 = v(xrig.phi2)
+let phi2d = v(xrig.phi2d)
 set numdgt=12
 wrdata settle.txt vo phi2 phi2d
 .endc

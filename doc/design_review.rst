@@ -112,9 +112,10 @@ stands in ``signoff/pending``.
        switch shorts CI, VO sits at VCM and a poor circuit passes with the
        plan's assumed input gain of 0.5.
      - Could pass a circuit with 34 dB rejection
-     - The bench steers the operating point to a released reset with BIT at
-       0, checks that state, and measures the input gain, refusing a figure
-       when it is more than 5% from 0.5.
+     - The bench holds the synchroniser in its released state, takes BIT at 0
+       from the bench, checks that every control sits at a full logic level,
+       and measures the input gain, refusing a figure when it is more than 5%
+       from 0.5.
      - psrr bench (``h_in_80k``), test ``test_rejection`` refusing an off
        input gain.
    * - S-3

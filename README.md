@@ -88,8 +88,8 @@ Other targets: `make ron` sweeps the input switch resistance at ss_cold, and `ma
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the two levels above them |
-| benches/ | plain ngspice decks, one for each bench of signoff/sibtel.toml |
-| sibtel/ | Python measurements of density, settling and rejection, and the post step of the benches |
+| benches/ | plain ngspice decks, one for each bench of signoff/sibtel.toml, with the integrator rig and the bench sources that several of them include |
+| sibtel/ | Python measurements of density, settling, rejection and clocked supply drift, and the post step of the benches |
 | tests/ | tests of the measurements, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the configuration, the locked limits and the list of open items |
 | scripts/ | the gm/ID sweep |

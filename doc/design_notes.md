@@ -32,11 +32,13 @@ These notes keep each design failure met while building Sibtel, with its cause a
 
 **Waveform files without names.** The first settle and psrr runs failed in the post step with "first line is not a header of column names", because `wrdata` writes the vector names only with `set wr_vecnames`. Every bench that writes a waveform now sets `wr_vecnames` and `wr_singlescale`.
 
+**Benches written twice.** The settle, psrr and supply_step benches each carried the same clock generator, integrator, DAC, comparator load and wiring, and four benches the same references and bias. They now share benches/integrator_rig.spice and benches/sources.spice, and their figures did not move (psrr, settle and supply_step at their worst corners, modulator at tt).
+
 **Settle bench run time.** The first settle run took 2 min 15 s for 2 us, because a 20 ps print step also caps ngspice's largest time step. A 200 ps step gives 20 s with about 10,000 points.
 
 **Rejection bench DC path.** The plan's 100 MOhm across CI held VO within 6 mV of VG until the boost half of S4 was added, and then put it 24 mV off at ss_hot and ff_hot. It is now 20 MOhm, see the settling section.
 
-**Rejection bench operating point.** With CLK held high the synchroniser never clocks, and node sets on its outputs did not survive ngspice's gmin steps. At ss_cold and ff_hot the operating point left BLANK at 1.19 V and the third synchroniser's slave node at 1.07 V, half way between its states. The psrr bench now holds the three slave nodes and the comparator's latch node through 1 kOhm to the level that a normal start leaves, and it writes its operating point only when RSTI and BLANK are released, phi2 is high and BIT is low. Each hold agrees with its latch's own state, so it carries no DC current.
+**Rejection bench operating point.** With CLK held high the synchroniser never clocks, and node sets on its outputs did not survive ngspice's gmin steps. At ss_cold and ff_hot the operating point left BLANK at 1.19 V and the third synchroniser's slave node at 1.07 V, half way between its states. The psrr bench now holds the three slave nodes through 1 kOhm at the level that a normal start leaves, and takes BIT at 0 from the bench, so the comparator is only the integrator's load. A first version of the check compared RSTI, BLANK and phi2 with VDD/2 and let through an operating point with RSTI at 0.28 V (the bench without its holds at ss_cold). The bench now writes its operating point only when RSTI and BLANK are under 10% of VDD and phi2 is over 90%. It also compares with `lt` and `gt`, because `<` and `>` in `.control` are the output redirections.
 
 ## Closing the corners
 
