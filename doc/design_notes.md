@@ -1,6 +1,6 @@
 # Design notes
 
-These notes keep each design failure met while building Sibtel, with its cause and its fix, and each recorded attempt at a limit that was missed. Figures are from `signoff sim signoff/sibtel.toml BENCH --corner CORNER` on the schematics unless a note says otherwise, and each names its bench and corner.
+These notes keep each design failure met while building Sibtel, with its cause and its fix, and each recorded attempt at a limit that was missed. Figures are from `signoff sim signoff/sibtel.toml BENCH --corner CORNER` on the schematics, each naming its bench and corner. The rows of the attempt tables were run on scratch copies of those run folders with only the named devices changed, and each chosen change was then run again through `signoff sim`.
 
 ## OTA
 
@@ -75,6 +75,8 @@ The settle bench gave 23.8 ns at tt but 84.5 ns at ss_cold and 62.9 ns at ss_hot
 | 6 | nfet 0.6 um with a 4 um pfet whose n-well sits on the top plate | 28.7 ns (29.6 at ss_hot) | 50.1 dB at ff_hot on the static bench, about 37 to 39 dB clocked |
 | 7 | as 6, with the pfet's gate pulse nested inside PHI2 | 30.2 ns | offset still 14.5 mV at tt |
 | 8 | nfet 1 um for all of phi2, with an 8 um nfet on a boost pulse at its start | 24.7 ns (31.9 at ss_hot) | 47.1 dB at ff_hot, 49.5 dB at tt |
+
+Two more attempts were dropped on the way to attempt 8. An nfet-only S4 with its body on the virtual ground, in an isolated p-well over deep n-well, settled in 34.1 ns at ss_cold and 37.5 ns at ss_hot at 1 um, but the kit's deep n-well diode on the summing node, with a 64 um^2 area estimate, put VO 163 mV off VCM at 125 C across the psrr bench's 100 MOhm. Slowing the DAC edge with 5 kOhm or 10 kOhm in series with S3, so that the top plate is kicked less, made settling worse (60.7 to 101.8 ns at ss_cold), because the charge still has to cross S4. The boost half was sized on the settle bench at ss_hot: 3 um for a 16 ns pulse gave 38.4 ns, 4 um for a 22 ns pulse 37.9 ns, and 8 um for a 22 ns pulse with a 1 um narrow half 31.8 ns.
 
 The gate of a wider nfet, held at VDD through phi2, couples VDD into the virtual ground at about 1.2 fF per um at ss and 1.6 fF per um at ff_hot, so settling and rejection traded against each other through the width of an nfet-only S4 (attempts 1 to 5).
 
