@@ -66,7 +66,7 @@ The figures below come from the `signoff run signoff/sibtel.toml` of `make test`
 | Model against transistors | at most 0.015 | | | not built |
 | Decimator bench, reset and flow | | | | not built |
 
-The project adds rows of its own on the blocks, each met at every corner in the same run: bias start-up from a supply ramp, clock gap (1.49 ns at ff_hot, at least 1 ns), shortest phase (45.2 ns, at least 44 ns), reset release and blanking, the S4 boost pulse inside PHI2, comparator decision for 1 mV (2.26 ns at ss_cold, at most 5 ns) with no wrong decision at the corners' own supplies or at 1.62 V, no overlap of the DAC selects, the first bit after reset at 0, and the clocked supply rejection of the held integrator (54.5 dB at ss_cold, at least 45 dB). The whole `make test` took 4 min 30 s on 8 cores.
+The project adds rows of its own on the blocks, each met at every corner in the same run: bias start-up from a supply ramp, clock gap (1.49 ns at ff_hot, at least 1 ns), shortest phase (45.2 ns, at least 44 ns), reset release and blanking, the S4 boost pulse inside PHI2, comparator decision for 1 mV (2.26 ns at ss_cold, at most 5 ns) with no wrong decision at the corners' own supplies or at 1.62 V, no overlap of the DAC selects, the first bit after reset at 0, and the clocked supply rejection of the held integrator (54.5 dB at ss_cold, at least 45 dB). The whole `make test` took 4 min 32 s on 8 cores.
 
 Each block's shortest bench was also run once outside CI at the crossings of the ranges (fast and hot at 1.62 V, and the passives at the other extreme from the transistors). Those runs are recorded in doc/design_notes.md. The comparator's miss at fast and hot with 1.62 V came from too coarse a time step in its bench. It is mended, and it is kept as the row comparator_low_supply.
 

@@ -135,6 +135,6 @@ The same caution applies to the modulator bench, whose 1 ns step is far coarser 
 | ota_ac | tt | 1.3 s |
 | ota_offset, 30 samples | tt | 6 s in all |
 | supply_step, 7.5 us | tt | about 75 s |
-| whole `make test`, 8 cores, fresh clone | all | 4 min 30 s |
+| whole `make test`, 8 cores, fresh clone | all | 4 min 32 s |
 | clockgen, 610 ns | tt | 13 s |
 | comparator, 1 us, 10 ps step | tt | about 107 s |
