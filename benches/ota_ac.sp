@@ -1,4 +1,6 @@
 * OTA open-loop gain in the phi2 network
+.include "$ROOT/spice/switch_vg.spice"
+.include "$ROOT/spice/switch_tg.spice"
 
 * supply and bias
 VDD vdd 0 {vdd}
