@@ -4,7 +4,7 @@
 * wide-swing cascode reference
 * 27 kOhm puts the cascode gate 0.27 V above the reference drain.
 * Both gates hang on IBIAS alone, so the bias has no zero-current state to rest in.
-XRB IBIAS nref VSS sky130_fd_pr__res_high_po w=0.35 l=26
+XRB IBIAS nref VSS sky130_fd_pr__res_high_po_0p35 l=26
 * gm/ID 11, 10 uA, long for matching to MN2
 XMN1 nc1 nref VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * low VGS keeps MN1 just out of triode
@@ -51,22 +51,8 @@ XM7 OUT vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=660 l=4 ad=191.4 as=191.4 pd=1
 
 * compensation
 * 5.9 kOhm, above (1 + CL/Cc)/gm6, so the zero also offsets the mirror pole at ff_hot
-XRZ n1 nz VSS sky130_fd_pr__res_high_po w=1.41 l=24
+XRZ n1 nz VSS sky130_fd_pr__res_high_po_1p41 l=24
 * 0.43 pF, above 0.22 of the 0.52 pF load, for phase margin at ff_hot
 XCC nz OUT sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 
-* wiring estimates
-CWINN INN VSS 1f
-CWINP INP VSS 1f
-CWOUT OUT VSS 1f
-CWIBIAS IBIAS VSS 1f
-CWNREF nref VSS 1f
-CWNC1 nc1 VSS 1f
-CWNC2 nc2 VSS 1f
-CWVBP vbp VSS 1f
-CWRT rt VSS 1f
-CWTAIL tail VSS 1f
-CWD1 d1 VSS 1f
-CWN1 n1 VSS 1f
-CWNZ nz VSS 1f
 .ends ota
