@@ -356,6 +356,13 @@ def draw():
             cv.rect("m1", x - 130, y_cascode + 1000, x + 130, y + 160)
             cv.rect("via1", x - 75, y - 75, x + 75, y + 75)
 
+    # substrate strip above the cascodes, which also ties their dummy islands
+    y_cascode_tap = y_vbp + 400
+    tap_strip(cv, x_bias, islands[-1][1].x1, y_cascode_tap, "p")
+    for kind, island in islands:
+        if kind == "dummy":
+            island.extend(VSS, y_cascode_tap + 200)
+
     # links between the mirror and cascode rows on metal3
     via(cv, 72000, y_mn_nc1, "m2", "m3")
     via(cv, 72000, y_mnc_nc1, "m2", "m3")
