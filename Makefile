@@ -1,10 +1,11 @@
 # Sibtel build and checks
 
 PYTHON ?= python3
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps modulator test pytest signoff pending ron corners-crossing gmid clean
+.PHONY: all deps modulator test pytest layout signoff pending ron corners-crossing gmid clean
 
 all: modulator
 
@@ -16,11 +17,17 @@ deps:
 modulator: deps
 	signoff sim signoff/sibtel.toml modulator --corner tt
 
-# Run the Python tests, then sign-off on every configuration
-test: deps pytest signoff pending
+# Run the Python tests, draw the layout, then sign-off on every configuration
+test: deps pytest layout signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# Draw the OTA into build/layout/ota.gds
+layout: build/layout/ota.gds
+
+build/layout/ota.gds: layout/ota.py
+	$(KLAYOUT_PYTHON) layout/ota.py
 
 signoff:
 	@set -e; for config in $(CONFIGS); do \

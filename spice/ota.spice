@@ -54,5 +54,4 @@ XM7 OUT vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=660 l=4 ad=191.4 as=191.4 pd=1
 XRZ n1 nz VSS sky130_fd_pr__res_high_po_1p41 l=24
 * 0.43 pF, above 0.22 of the 0.52 pF load, for phase margin at ff_hot
 XCC nz OUT sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
-
 .ends ota
