@@ -77,17 +77,18 @@ Two commands set up and run everything. Each installs the Python packages that t
 | Command | What it does |
 |---|---|
 | `make modulator` | runs the whole modulator on transistors at the typical corner and prints its density and power |
-| `make test` | runs the Python tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make test` | runs the Python tests, draws the OTA layout, then runs `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
 The project needs `signoff`, the sign-off command of this machine, with ngspice 45 and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason, and that list is printed at the end of every test run. While you work on one block, `signoff sim signoff/sibtel.toml BENCH --corner tt` runs one bench at one corner.
 
-Other targets: `make ron` sweeps the input switch resistance at ss_cold, and `make gmid` redraws the gm/ID curves.
+Other targets: `make layout` draws the OTA into build/layout/ota.gds, `make ron` sweeps the input switch resistance at ss_cold, and `make gmid` redraws the gm/ID curves.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the two levels above them |
+| layout/ | the klayout.db script that draws the OTA |
 | benches/ | plain ngspice decks, one for each bench of signoff/sibtel.toml, with the integrator rig and the bench sources that several of them include |
 | sibtel/ | Python measurements of density, settling, rejection and clocked supply drift, and the post step of the benches |
 | tests/ | tests of the measurements, their inputs in tests/cases/, and the planted faults in tests/faults/ |

@@ -125,6 +125,80 @@ Every row held except the comparator's at ff_hot with 1.62 V, where the bench re
 
 The same caution applies to the modulator bench, whose 1 ns step is far coarser than a decision. A decision made on a few millivolts, such as a tie at VCM, is not resolved there. The density tolerance covers that, but the model's agreement case must take it into account.
 
+## OTA layout
+
+layout/ota.py draws the OTA with its bias mirror from plain klayout.db shapes into build/layout/ota.gds (`make layout`). The cell is 121.88 um by 134.54 um, 16,397 um^2, the ota.area_um2 figure of `signoff run signoff/ota.toml --only drc,lvs,pex`.
+
+The NMOS devices sit along the bottom edge on a substrate tap strip: the mirror load, M6, and the bias mirror with its cascodes, with RZ and RB above them and CC between M6 and the bias. The input pair occupies its own n-well on the tail node at the left edge, and MR its own n-well on rt to the right of it, level with the upper pair row. The VDD well fills the top of the cell with two rows of MPD and MP5 under one vbp gate line and a row of M7 above them, and CBP sits just below the MPD/MP5 rows at the right. Vertical metal3 risers carry tail, rt, d1, n1, vbp, nref, IBIAS and OUT between these tiers, and OUT comes down the right edge to the CC bottom plate and M6.
+
+INN is a single li bar between the two pair rows, where the INN gate contacts of both rows face each other, and it leaves the cell at the left edge after about 16 um. No VDD, vbp, OUT or IBIAS wire runs within 10 um of it, and the VDD well begins 13 um above it.
+
+| Device | W/L (um) | Fingers | Unit W (um) | Arrangement |
+|---|---|---|---|---|
+| MPD | 224/8 | 8 | 28 | two rows of finger pairs B A B B A B with MP5, one vbp gate line, a VDD dummy at each row end |
+| MP5 | 448/8 | 16 | 28 | as MPD |
+| M7 | 660/4 | 24 | 27.5 | one row, a VDD dummy at each end |
+| M1, M2 | 80/1 each | 8 each | 10 | two rows of finger pairs, ABBA over BAAB, a tail dummy at each row end |
+| MR | 80/1 | 8 | 10 | one row in the rt well |
+| M3, M4 | 7/2 each | 4 each | 1.75 | finger pairs ABBA, a VSS dummy at each end |
+| M6 | 23.3/1 | 4 | 5.825 | one row |
+| MN1, MN2 | 5/2, 6/2 | 5, 6 | 1 | interdigitated on one diffusion, a VSS dummy at each end |
+| MNC1, MNC2 | 10/1, 12/1 | 10, 12 | 1 | two-finger islands B A B ... B, a VSS dummy island at each end |
+| RB | 0.35 x 26 | one body | | res_high_po_0p35 |
+| RZ | 1.41 x 24 | one body | | res_high_po_1p41 |
+| CBP | 22.2 x 22.2 | | | MIM, top plate vbp, bottom plate VDD |
+| CC | 14.5 x 14.5 | | | MIM, top plate nz, bottom plate OUT |
+
+The PMOS fingers are kept near 28 um wide because the middle of every finger must lie within 15 um of a tap contact (Magic LU.3), with n-tap strips above and below each row. MN1 has an odd number of fingers, so its last finger ends the shared diffusion on a drain, and the right dummy stands on an island of its own. MNC1 and MNC2 share no source or drain, so each unit is an island of two fingers. The resistors are drawn as single bodies, because the kit's model adds a head resistance for each instance, and two series segments would have raised RZ by about 5%.
+
+spice/ota.spice lost its wire estimates, and RB and RZ now use the width-specific names that Magic extracts (sky130_fd_pr__res_high_po_0p35 and _1p41, with l only). No device size was changed. tests/faults/ota_no_rz.patch was regenerated against the new schematic.
+
+### Failures met on the way
+
+| Check | Seen | Cause | Fix |
+|---|---|---|---|
+| KLayout nsdm.1 | 13 spacings of 0.02 um | each MNC island grew its own nsdm, and the islands are 0.27 um apart | one nsdm over each NMOS bias row |
+| KLayout li.3, Magic li.3 and li.c2 | li notches at every dummy | the li that ties a dummy gate started at the diff edge, while the centred contact column left the strip's li short of it | the tie li starts from the middle of the strip |
+| KLayout m1.4, Magic met1.4 | mcons outside metal1 | the cascode gate line had mcons past the end of its metal1 | metal1 covers every contacted gate |
+| KLayout via.4a, Magic via.5a | via1 without metal1 enclosure | via1 dropped on the 0.23 um tap metal and at the start of the MN gate line | every via1 on metal1 gets a 0.26 by 0.32 um landing pad |
+| LVS | 9 nfet_01v8 in the layout against 7, 19 nets against 15 | the MNC dummy islands had no path to VSS | a substrate tap strip above the cascodes, with the dummy strips run onto it |
+
+No tool fault was met. Both DRC decks, LVS and the extraction are now clean:
+
+```
+PASS  pex          1 of 1 items passed, 2 s
+PASS  lvs          1 of 1 items passed, 2 s
+PASS  drc          1 of 1 items passed, 6 s
+figures: ota.area_um2=16397
+```
+
+### Extracted capacitance
+
+The figures below come from build/extracted/ota.spice, written by `signoff extract signoff/ota.toml ota` on the final layout. It is the same netlist that `signoff sim signoff/ota.toml ota_ac` simulated. The nwell of the VDD well is part of the VDD net in the extraction, so its coupling to INN is counted in the VDD column.
+
+| Net | Total | Largest parts |
+|---|---|---|
+| INN | 14.0 fF | tail 7.0, d1 4.8, INP 1.2 |
+| n1 | 26.0 fF | VSS 7.6, tail 6.7, INP 5.3, d1 4.1, OUT 1.8 |
+| OUT | 136.1 fF | vbp 62.5, VDD 32.0, VSS 21.6, nz 18.2 |
+
+INN couples 0.016 fF to VDD (the VDD well included) and 0.010 fF to vbp, 0.026 fF in all against the 0.5 fF budget.
+
+### Drawn OTA against the schematic
+
+`signoff sim signoff/ota.toml ota_ac` gave these figures on the extracted netlist, and with `--schematic` on spice/ota.spice without its wire estimates.
+
+| Corner | Netlist | DC gain | Unity-gain frequency | Phase margin |
+|---|---|---|---|---|
+| tt | extracted | 72.9 dB | 74.5 MHz | 71.2 deg |
+| tt | schematic | 73.2 dB | 82.6 MHz | 73.2 deg |
+| ff_hot | extracted | 67.1 dB | 59.7 MHz | 63.0 deg |
+| ff_hot | schematic | 67.3 dB | 64.3 MHz | 64.5 deg |
+| ss_cold | extracted | 73.7 dB | 114.3 MHz | 74.5 deg |
+| ss_hot | extracted | 71.7 dB | 59.0 MHz | 77.5 deg |
+
+The extraction puts 136 fF on OUT, 18 fF of it from OUT to nz beside CC, and the unity-gain frequency falls by 7 to 10%. signoff/sibtel.toml does not yet simulate the drawn OTA. A scratch copy of it with the OTA's layout key (under build/, not committed) gave supply rejection at 80 kHz of 49.0, 50.1, 50.2 and 46.5 dB at tt, ss_cold, ss_hot and ff_hot on the psrr bench, against 47.1 dB at ff_hot on the schematic in the same tree, and 24.6 ns and 33.3 ns of settling at ss_cold and ss_hot on the settle bench.
+
 ## Run times
 
 | Bench | Corner | Wall time, one core |
