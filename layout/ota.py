@@ -141,7 +141,6 @@ class Row:
             x += length
         self.regions.append((x, x + SD, nets[-1]))
         self.x1 = x + SD
-        self.gates = gates
 
         # diffusion and implants
         cv.rect("diff", x0, self.y0, self.x1, self.y1)
