@@ -5,7 +5,7 @@ KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps modulator test pytest layout signoff pending ron corners-crossing gmid clean
+.PHONY: all deps modulator test pytest layout layout-plot signoff pending ron gmid clean
 
 all: modulator
 
@@ -23,11 +23,13 @@ test: deps pytest layout signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Draw the OTA into build/layout/ota.gds
-layout: build/layout/ota.gds
-
-build/layout/ota.gds: layout/ota.py
+# Draw the OTA into build/layout/ota.gds, every time, so a changed script is never skipped
+layout:
 	$(KLAYOUT_PYTHON) layout/ota.py
+
+# Redraw the layout picture of the docs from the GDS
+layout-plot: layout
+	$(KLAYOUT_PYTHON) doc/plots/ota_layout.py
 
 signoff:
 	@set -e; for config in $(CONFIGS); do \
