@@ -11,7 +11,7 @@ RCLK clk_src clk 50
 VRST rst_src 0 pwl(0 0 {trel} 0 {trel+200p} {vdd})
 RRST rst_src rst_n 50
 
-XCG clk rst_n phi1 phi1b phi1d phi1db phi2 phi2x phi2d phi2db rsti blank vdd 0 clockgen
+XCG clk rst_n phi1 phi1b phi1r phi1d phi1db phi2 phi2x phi2d phi2db rsti blank vdd 0 clockgen
 
 * references and inputs through the chip's own source impedance
 VVCM vcm_src 0 0.7
@@ -30,7 +30,7 @@ RIN vin_src vin 1k
 XS1 vin bp phi1d phi1db vdd 0 switch_tg
 XS3 vdac bp phi2d phi2db vdd 0 switch_tg
 CBP bp 0 0.5p
-XS2 vcm vcm phi1 0 switch_n
+XS2 vcm vcm phi1r 0 switch_n
 XS4 vcm vcm phi2 phi2x 0 switch_vg
 XSR vcm vcm rsti 0 switch_reset
 
@@ -42,6 +42,7 @@ XDAC bit phi2d vrefp vrefn vdac vdd 0 dac
 * wiring between blocks
 CWPHI1 phi1 0 10f
 CWPHI1B phi1b 0 10f
+CWPHI1R phi1r 0 10f
 CWPHI1D phi1d 0 10f
 CWPHI1DB phi1db 0 10f
 CWPHI2 phi2 0 10f
@@ -53,7 +54,7 @@ CWBLANK blank 0 10f
 CWVDAC vdac 0 10f
 
 .control
-save vdd clk rst_n phi1 phi1b phi1d phi1db phi2 phi2x phi2d phi2db rsti blank
+save vdd clk rst_n phi1 phi1b phi1r phi1d phi1db phi2 phi2x phi2d phi2db rsti blank
 tran 100p 610n
 let tclk = 97.65625n
 let vhalf = mean(v(vdd))/2
@@ -67,31 +68,35 @@ let tw = 4.75*tclk
 meas tran t2f1 when v(phi2)=vhalf fall=1 td=$&tw
 meas tran t2df1 when v(phi2d)=vhalf fall=1 td=$&tw
 meas tran t1r1 when v(phi1)=vhalf rise=1 td=$&tw
+meas tran t1sr1 when v(phi1r)=vhalf rise=1 td=$&tw
 meas tran t1dr1 when v(phi1d)=vhalf rise=1 td=$&tw
 meas tran t1f1 when v(phi1)=vhalf fall=1 td=$&tw
+meas tran t1sf1 when v(phi1r)=vhalf fall=1 td=$&tw
 meas tran t1df1 when v(phi1d)=vhalf fall=1 td=$&tw
 meas tran t2r1 when v(phi2)=vhalf rise=1 td=$&tw
 meas tran t2dr1 when v(phi2d)=vhalf rise=1 td=$&tw
 meas tran t2f2 when v(phi2)=vhalf fall=2 td=$&tw
 meas tran t2df2 when v(phi2d)=vhalf fall=2 td=$&tw
 meas tran t1r2 when v(phi1)=vhalf rise=2 td=$&tw
+meas tran t1sr2 when v(phi1r)=vhalf rise=2 td=$&tw
 meas tran t1dr2 when v(phi1d)=vhalf rise=2 td=$&tw
 
 * gaps, the last of one phase falling to the first of the other rising
-let gap21a = min(t1r1, t1dr1) - max(t2f1, t2df1)
-let gap12 = min(t2r1, t2dr1) - max(t1f1, t1df1)
-let gap21b = min(t1r2, t1dr2) - max(t2f2, t2df2)
+let gap21a = min(min(t1r1, t1sr1), t1dr1) - max(t2f1, t2df1)
+let gap12 = min(t2r1, t2dr1) - max(max(t1f1, t1sf1), t1df1)
+let gap21b = min(min(t1r2, t1sr2), t1dr2) - max(t2f2, t2df2)
 let gap_ns = min(min(gap21a, gap12), gap21b)*1e9
 
 * high time of each phase output
-let ph1 = t1f1 - t1r1
+let ph1 = min(t1f1 - t1r1, t1sf1 - t1sr1)
 let ph1d = t1df1 - t1dr1
 let ph2 = t2f2 - t2r1
 let ph2d = t2df2 - t2dr1
 let phase_ns = min(min(ph1, ph1d), min(ph2, ph2d))*1e9
 
-* phi1 ahead of phi1d and phi2 ahead of phi2d at the falling edge
-let early_ns = min(min(t1df1 - t1f1, t2df1 - t2f1), t2df2 - t2f2)*1e9
+* phi1 and phi1r ahead of phi1d and phi2 ahead of phi2d at the falling edge
+let early1 = min(t1df1 - t1f1, t1df1 - t1sf1)
+let early_ns = min(min(early1, t2df1 - t2f1), t2df2 - t2f2)*1e9
 print gap_ns phase_ns early_ns
 
 * complement against its phase, both edges of each pair
@@ -133,10 +138,23 @@ let blank_margin_ns = (tphi1r2 - tblank)*1e9
 let edges_after_release = (tclkf - trel)/tclk
 print rsti_delay_ns blank_delay_ns blank_period_ns blank_margin_ns edges_after_release
 
+* Check that S3 and S4 stay open and S2 closed from the start through the
+* first phi1 after release, so Cs only samples. The window ends before that
+* phi1's closing CLK edge.
+let tgate = tclkf + 0.45*tclk
+meas tran gate_phi2 max v(phi2) from=1n to=$&tgate
+meas tran gate_phi2x max v(phi2x) from=1n to=$&tgate
+meas tran gate_phi2d max v(phi2d) from=1n to=$&tgate
+meas tran gate_phi1r min v(phi1r) from=1n to=$&tgate
+let vlow = 0.2*vhalf
+let vhigh = 1.8*vhalf
+let ok_phi2 = (gate_phi2 lt vlow) and (gate_phi2x lt vlow) and (gate_phi2d lt vlow)
+let ok_gate = ok_phi2 and (gate_phi1r gt vhigh)
+
 let ok_held = (rsti_held gt vhalf) and (blank_held gt vhalf)
 let ok_rsti = (rsti_delay_ns gt 0) and (trst lt tphi1r) and (edges_after_release gt 1) and (edges_after_release lt 2)
 let ok_blank = (abs(blank_period_ns - tclk*1e9) lt 0.5) and (blank_margin_ns gt 0)
-let reset_ok = ok_held and ok_rsti and ok_blank
+let reset_ok = ok_held and ok_rsti and ok_blank and ok_gate
 print reset_ok
 .endc
 .end

@@ -11,7 +11,7 @@ VRST rst_src 0 pwl(0 0 {0.3*tclk} 0 {0.3*tclk+200p} {vdd})
 RRST rst_src rst_n 50
 
 * own clock generator, so the comparator sees phi1 and BLANK as in the modulator
-XCG clk rst_n phi1 phi1b phi1d phi1db phi2 phi2x phi2d phi2db rsti blank vdd 0 clockgen
+XCG clk rst_n phi1 phi1b phi1r phi1d phi1db phi2 phi2x phi2d phi2db rsti blank vdd 0 clockgen
 
 * INN at VCM through 50 Ohm with 10 pF, INP 1 mV above and below it in
 * alternate clocks, stepping in mid phi2 while the comparator is reset
@@ -28,8 +28,9 @@ XCMP inp inn phi1 blank bit bitb vdd 0 comparator
 CBIT bit 0 5f
 
 * rest of the clock generator's load
-XS2 inn inn phi1 0 switch_n
+XS2 inn inn phi1r 0 switch_n
 CWPHI1 phi1 0 10f
+CWPHI1R phi1r 0 10f
 CWBLANK blank 0 10f
 
 .control

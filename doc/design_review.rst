@@ -5,8 +5,10 @@ The plan was reviewed before any circuit was drawn up, by reading and by hand
 calculation from the kit's model files, and a second reading of the plan added
 cases S-1 and S-2. Case S-3 came from the first corner runs and changed S4 and
 the OTA bias, and those changes were reviewed again in the same way, with
-short simulations of scratch copies, which gave R-1 to R-3. Each finding below has a failing case, the change that the
-design carries for it, and the bench, row or test that now shows it. A finding
+short simulations of scratch copies, which gave R-1 to R-3. A review of the
+first landing of the whole modulator gave L-1. Each finding below has a failing
+case, the change that the design carries for it, and the bench, row or test
+that now shows it. A finding
 whose check belongs to a part that is not built yet says so, and its part
 stands in ``signoff/pending``.
 
@@ -156,3 +158,19 @@ stands in ``signoff/pending``.
      - Not needed any more. The MR replica in the OTA bias was checked in
        the same review for start-up with VCM late or absent, mirror headroom
        and the second-stage current at every corner, and held.
+   * - L-1
+     - The phases ran through reset, so each phi2 moved Cs (VIN - VREFN) onto
+       CI, and the 0.6 um reset switch, nearly off with its source near
+       0.7 V, had not removed it by the next phi2. At ss_cold with VIN at
+       1.05 V, VO was 64.6 mV above VCM where RSTI fell, and the first step
+       read 433.5 mV where 375 mV is due (reset bench on the unchanged
+       circuit).
+     - Reset left VO 65 mV off VCM at ss_cold, against 4 mV
+     - The clock generator holds PHI2, PHI2X and PHI2D low through reset and
+       drives S2 from PHI1R, which stays high through reset, so Cs only
+       samples. The gate is a latch that passes RSTI's complement only while
+       CLK is high, so the phases start at the end of the first phi1 after
+       release without a glitch, and BIT stays blanked through that phi1.
+     - Row ``reset_clears_integrator`` on the reset bench at every corner
+       with VIN at 0.3 V and 1.1 V, clockgen row ``clock_reset`` (phases
+       held through reset), and ``first_bit_blanked``.

@@ -1,5 +1,5 @@
 * Two-phase clock generator
-.subckt clockgen CLK RST_N PHI1 PHI1B PHI1D PHI1DB PHI2 PHI2X PHI2D PHI2DB RSTI BLANK VDD VSS
+.subckt clockgen CLK RST_N PHI1 PHI1B PHI1R PHI1D PHI1DB PHI2 PHI2X PHI2D PHI2DB RSTI BLANK VDD VSS
 
 * buffer the clock, ckn high while phi1 may run
 XICK1 CLK ckn VDD VSS clockgen_inv wn=1 wp=2 l=0.15
@@ -13,6 +13,13 @@ XNOR2 ckn fb1 a2 VDD VSS clockgen_nor2 wn=0.84 wp=3.36
 XB11 a1 a1b VDD VSS clockgen_inv wn=0.84 wp=1.68 l=0.15
 XB12 a1b x1 VDD VSS clockgen_inv wn=1.68 wp=3.36 l=0.15
 XO1 x1 PHI1 PHI1B VDD VSS clockgen_pair
+
+* Drive S2 with phi1 that is also held high through reset, so Cs only samples.
+* The NAND takes a1b, which is x1's complement one stage early, so PHI1R keeps
+* PHI1's three stages from a1b and the same final inverter.
+XR1 a1b run r1 VDD VSS clockgen_nand2 wn=0.84 wp=0.84
+XR2 r1 r2 VDD VSS clockgen_inv wn=0.84 wp=1.68 l=0.15
+XR3 r2 PHI1R VDD VSS clockgen_inv wn=1.68 wp=3.36 l=0.15
 
 * delay phi1d behind phi1, with long channels so it stays near 0.5 ns at ff_hot
 XD11 x1 d1a VDD VSS clockgen_inv wn=0.42 wp=0.84 l=0.6
@@ -30,20 +37,26 @@ XF14 f1c fb1 VDD VSS clockgen_inv wn=0.42 wp=0.84 l=0.15
 * buffer phi2
 XB21 a2 a2b VDD VSS clockgen_inv wn=0.84 wp=1.68 l=0.15
 XB22 a2b x2 VDD VSS clockgen_inv wn=1.68 wp=3.36 l=0.15
-XO21 x2 y2 VDD VSS clockgen_inv wn=0.84 wp=1.68 l=0.15
+* gate phi2 off through reset, so S4 stays open and no charge reaches CI
+* (nfets doubled for the stack, x2 on the top input)
+XO21 x2 run y2 VDD VSS clockgen_nand2 wn=1.68 wp=1.68
 XO22 y2 PHI2 VDD VSS clockgen_inv wn=1.68 wp=3.36 l=0.15
 
-* delay phi2d behind phi2
+* delay phi2d behind phi2, gated off through reset like phi2
+* (nfets doubled for the stack)
 XD21 x2 d2a VDD VSS clockgen_inv wn=0.42 wp=0.84 l=0.6
 XD22 d2a d2b VDD VSS clockgen_inv wn=0.42 wp=0.84 l=0.6
-XD23 d2b d2c VDD VSS clockgen_inv wn=0.84 wp=1.68 l=0.15
+XD23 d2b run d2c VDD VSS clockgen_nand2 wn=1.68 wp=1.68
 XD24 d2c x2d VDD VSS clockgen_inv wn=1.68 wp=3.36 l=0.15
 XO2D x2d PHI2D PHI2DB VDD VSS clockgen_pair
 
 * Boost pulse PHI2X for the wide half of S4, from just after PHI2 rises until
 * an RC delay of about 17 to 28 ns has run out. It carries the bulk of the charge
 * while the top plate is kicked high, and both its edges fall inside PHI2.
-XPX1 PHI2 px1 VDD VSS clockgen_inv wn=0.42 wp=0.84 l=0.15
+* The RC is driven from x2, ahead of the reset gate, so it keeps cycling
+* through reset. Driven from PHI2, it would rest at VDD there and stretch the
+* first boost after release by about 9 ns at ss_cold.
+XPX1 x2 px1 VDD VSS clockgen_inv wn=0.42 wp=0.84 l=0.15
 * 165 kOhm with 0.2 pF, a 33 ns time constant
 XRPX px1 px2 VSS sky130_fd_pr__res_high_po w=0.35 l=160
 XCPX px2 VSS sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
@@ -70,6 +83,14 @@ XSY3 q2 ck ckn rn rstb q3 VDD VSS clockgen_dff
 * drive RSTI and BLANK, active high
 XOR1 q2 RSTI VDD VSS clockgen_inv wn=0.84 wp=1.68 l=0.15
 XOR2 q3 BLANK VDD VSS clockgen_inv wn=0.84 wp=1.68 l=0.15
+
+* Pass q2 to the gates of PHI1R, PHI2 and PHI2D only while CLK is high. RSTI falls
+* at a CLK falling edge while x2 is still falling and before x1 rises, so
+* gating with q2 itself would race both. Through this latch, run rises only
+* at the end of the first phi1, where PHI1R falls with x1 and x2 has yet to
+* rise. RN clears it as it clears the synchroniser, so its state is known
+* from power-up.
+XRUN q2 ck ckn rn run VDD VSS clockgen_latch
 
 * add wiring on the input pins and the RC node
 CWPX2 px2 VSS 1f
@@ -140,6 +161,16 @@ XMN A VDD Y VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.2
 XMP A VSS Y VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 CWY Y VSS 1f
 .ends clockgen_pass
+
+* Latch, transparent while CK is high, cleared while RN is low
+.subckt clockgen_latch D CK CKN RN Q VDD VSS
+XT D m CK CKN VDD VSS clockgen_tg
+XG m RN mb VDD VSS clockgen_nand2
+* doubled, because Q also drives the gates of PHI1R, PHI2 and PHI2D
+XQ mb Q VDD VSS clockgen_inv wn=0.84 wp=1.68 l=0.15
+XTF Q m CKN CK VDD VSS clockgen_tg
+CWM m VSS 1f
+.ends clockgen_latch
 
 * Flip-flop on the falling edge of CLK, cleared while RN is low
 .subckt clockgen_dff D CK CKN RN R Q VDD VSS

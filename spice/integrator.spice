@@ -1,5 +1,5 @@
 * Switched-capacitor integrator
-.subckt integrator VIN VDAC VCM VO VG IBIAS PHI1 PHI1D PHI1DB PHI2 PHI2X PHI2D PHI2DB RSTI VDD VSS
+.subckt integrator VIN VDAC VCM VO VG IBIAS PHI1R PHI1D PHI1DB PHI2 PHI2X PHI2D PHI2DB RSTI VDD VSS
 
 * input and DAC switches on the bottom plate
 XS1 VIN bp PHI1D PHI1DB VDD VSS switch_tg
@@ -9,7 +9,7 @@ XS3 VDAC bp PHI2D PHI2DB VDD VSS switch_tg
 XCS tp bp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * top-plate switches, both carry only VCM, S4 with its boost half on PHI2X
-XS2 tp VCM PHI1 VSS switch_n
+XS2 tp VCM PHI1R VSS switch_n
 XS4 tp VG PHI2 PHI2X VSS switch_vg
 
 * integrating capacitor, 1 pF, top plate on the virtual ground

@@ -7,13 +7,15 @@ Sibtel is the housekeeping ADC of a power-management chip. It reads battery, rai
   VIN  --[S1]--+                 +--[S4]--+------||------+       CI = 1 pF
                |-- Cs 0.5 pF ----|        |              |
   VDAC --[S3]--+                 +--[S2]--VCM  (-)       |
-        phi2d                      phi1   +---(-)\       |
+        phi2d                      phi1r  +---(-)\       |
                                    VCM -------(+) OTA ---+-- VO --> StrongARM --> SR latch --> BIT
   VREFP/VREFN, chosen by BIT in phi2d -------------------------------(VO vs VCM, phi1)       |
   ^------------------------------------------------------------------------------------------+
 ```
 
 In phi1 the input is sampled onto Cs and the comparator decides on the held integrator output. In phi2 the reference chosen by the last decision is switched onto Cs, and the charge difference moves onto CI, so VO[n+1] = VO[n] + 0.5 (VIN[n] - VDAC[n]). Full scale is 0.3 V to 1.1 V, and 0.8 V in gives a ones-density of 0.625.
+
+While RSTI is high, the clock generator holds PHI2, PHI2X and PHI2D low and keeps S2 closed through its own drive PHI1R, so Cs only samples the input and no charge reaches CI while the reset switch clears it. The first phi2 starts after the first whole phi1 that follows the release, and it uses VREFN because BIT is still blanked.
 
 S4 is split in two. A 1 um nfet is closed for all of phi2, and an 8 um nfet beside it is closed only for a boost pulse of 15 to 24 ns at the start of phi2, when a rising bottom plate kicks the top plate high and the narrow switch is nearly off at the slow corners. The narrow switch keeps the VDD coupling of S4's gate into the virtual ground near 1.3 fF, and both edges of the boost pulse fall while the narrow switch joins the two plates, so the wide switch's gate charge cancels over each phase.
 
@@ -29,7 +31,7 @@ The integrator's OTA carries the design. It is a two-stage Miller OTA sized from
 | switch_vg | spice/switch_vg.spice | S4, a narrow nfet_01v8_lvt for all of phi2 with a wide one on the boost pulse PHI2X |
 | switch_reset | spice/switch_reset.spice | narrow nfet_01v8_lvt reset switch across CI |
 | dac | spice/dac.spice | two reference gates selected by BIT during phi2d, never on together |
-| clockgen | spice/clockgen.spice | non-overlapping two-phase generator, the S4 boost pulse and the reset synchroniser |
+| clockgen | spice/clockgen.spice | non-overlapping two-phase generator, the S4 boost pulse, the reset synchroniser and the phase gating through reset |
 | comparator | spice/comparator.spice | StrongARM latch on phi1 into a NOR latch, cleared by BLANK |
 | integrator | spice/integrator.spice | level: Cs, CI, S1 to S4, the reset switch and the OTA |
 | modulator | spice/modulator.spice | level: integrator, DAC, clock generator and comparator |
