@@ -14,7 +14,7 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # Run the whole modulator at typical and print its density and power
-modulator: deps
+modulator: deps layout
 	signoff sim signoff/sibtel.toml modulator --corner tt
 
 # Run the Python tests, draw the layout, then sign-off on every configuration

@@ -6,7 +6,9 @@ calculation from the kit's model files, and a second reading of the plan added
 cases S-1 and S-2. Case S-3 came from the first corner runs and changed S4 and
 the OTA bias, and those changes were reviewed again in the same way, with
 short simulations of scratch copies, which gave R-1 to R-3. A review of the
-first landing of the whole modulator gave L-1. Each finding below has a failing
+first landing of the whole modulator gave L-1 to L-6. L-1 and L-2 belong to
+reset and to the drawn OTA, and L-3 to L-6 to the model, which is not built
+yet. Each finding below has a failing
 case, the change that the design carries for it, and the bench, row or test
 that now shows it. A finding
 whose check belongs to a part that is not built yet says so, and its part
@@ -174,3 +176,54 @@ stands in ``signoff/pending``.
      - Row ``reset_clears_integrator`` on the reset bench at every corner
        with VIN at 0.3 V and 1.1 V, clockgen row ``clock_reset`` (phases
        held through reset), and ``first_bit_blanked``.
+   * - L-2
+     - At ff_hot the schematic gave 47.1 dB of supply rejection at 80 kHz.
+       S4's 1 um gate there is 1.6 fF from VDD (49.9 dB alone) and the OTA's
+       own path gives 56.7 dB, nearly in phase, so 45 dB leaves about 0.5 fF
+       more from VDD, VBP or the VDD n-well onto INN. A 20 um INN wire beside
+       a VDD or VBP wire adds about 1 fF and would give 43.9 dB.
+     - Would block supply_rejection on the drawn OTA
+     - INN has a budget of 0.5 fF in all to VDD, VBP and the VDD well. The
+       layout keeps INN off the VDD well and away from VDD and VBP wires,
+       and the extraction gives 0.016 fF to VDD (its well included) and
+       0.010 fF to VBP, 0.026 fF in all, recorded in the design notes before
+       the first extracted psrr run.
+     - The INN sum in the design notes (OTA layout, extracted capacitance),
+       and row ``supply_rejection`` on the psrr bench at every corner with
+       the OTA extracted.
+   * - L-3
+     - In a first-order loop the DC gain acts only through the leak, so a
+       gain slip of the OTA costs under 0.1 dB of SNDR, and a planted fault
+       failing ``spec:sndr`` through gain is never caught.
+     - Would leave the SNDR fault uncaught
+     - A slip that acts through slewing or settling, such as the tail source
+       at an eighth of its width.
+     - Not yet covered: the model and the SNDR fault are not built
+       (``model`` and ``fault_sndr`` in ``signoff/pending``).
+   * - L-4
+     - A term-alone SNDR run measures the noise seed as much as the term:
+       130 uV rms of input noise moves the worst ideal tone by up to 0.9 dB.
+     - Would make the error budget meaningless
+     - Input-referred terms reported as in-band power in dBFS, leak and
+       settling as the SNDR change at one tone averaged over seeds, with the
+       power sum beside ``sndr_db``.
+     - Not yet covered: the model and its budget are not built (``model``
+       and ``datasheet`` in ``signoff/pending``).
+   * - L-5
+     - ``sndr_db`` is the bitstream's SNDR to 80 kHz, while DATA passes the
+       sinc-squared filter, which droops 7.8 dB at 80 kHz and folds shaped
+       noise into the band.
+     - Would let the datasheet promise more than DATA gives
+     - The model bench also prints SNDR on the model filter's words at each
+       tone, and the datasheet gives both and shows the droop.
+     - Not yet covered: the model and the datasheet are not built
+       (``model`` and ``datasheet`` in ``signoff/pending``).
+   * - L-6
+     - One count of density is 0.0078 against a limit of 0.015, so a model
+       that ignores every block run, or has its offset of the wrong sign,
+       still agrees with the transistors.
+     - Would leave the model's parameters unchecked
+     - A project row on the model's integrator driven by the transistors'
+       own bits, against VO of the same run.
+     - Not yet covered: the model is not built (``model`` in
+       ``signoff/pending``).

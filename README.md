@@ -8,9 +8,13 @@ Sibtel is the housekeeping ADC of a power-management chip. It reads battery, rai
                |-- Cs 0.5 pF ----|        |              |
   VDAC --[S3]--+                 +--[S2]--VCM  (-)       |
         phi2d                      phi1r  +---(-)\       |
-                                   VCM -------(+) OTA ---+-- VO --> StrongARM --> SR latch --> BIT
+                                   VCM -------(+) OTA* --+-- VO --> StrongARM --> SR latch --> BIT
   VREFP/VREFN, chosen by BIT in phi2d -------------------------------(VO vs VCM, phi1)       |
   ^------------------------------------------------------------------------------------------+
+
+  * drawn and extracted: every bench that holds the OTA simulates the netlist that Magic
+    extracts from its layout. The switches, capacitors, DAC, clock generator and comparator
+    are simulated on their schematics.
 ```
 
 In phi1 the input is sampled onto Cs and the comparator decides on the held integrator output. In phi2 the reference chosen by the last decision is switched onto Cs, and the charge difference moves onto CI, so VO[n+1] = VO[n] + 0.5 (VIN[n] - VDAC[n]). Full scale is 0.3 V to 1.1 V, and 0.8 V in gives a ones-density of 0.625.
@@ -25,7 +29,7 @@ The integrator's OTA carries the design. It is a two-stage Miller OTA sized from
 
 | Block | File | Contents |
 |---|---|---|
-| ota | spice/ota.spice | two-stage Miller OTA with its bias mirror |
+| ota | spice/ota.spice, layout/ota.py | two-stage Miller OTA with its bias mirror, drawn and extracted |
 | switch_tg | spice/switch_tg.spice | lvt transmission gate for S1 and S3 |
 | switch_n | spice/switch_n.spice | nfet_01v8_lvt switch S2 from the top plate to VCM |
 | switch_vg | spice/switch_vg.spice | S4, a narrow nfet_01v8_lvt for all of phi2 with a wide one on the boost pulse PHI2X |
@@ -51,26 +55,33 @@ The integrator's OTA carries the design. It is a two-stage Miller OTA sized from
 
 ## Results
 
-The figures below come from the `signoff run signoff/sibtel.toml` of `make test` on 2026-12-25 in a fresh clone, on the schematics with junction areas and wire estimates (its table is build/signoff/sibtel/spec/table.md). The last line of that run is SIGNOFF OPEN, because the model, the decimator and the drawn OTA are not built yet and stand in signoff/pending. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C).
+The figures below come from the per-corner runs `signoff sim signoff/sibtel.toml BENCH --corner C` of 2026-12-25 on the tree of this commit, and the final `make test` in a fresh clone gave the same figures (its table is build/signoff/sibtel/spec/table.md). The OTA is simulated as extracted from its layout, and the other blocks on their schematics with junction areas and wire estimates. The last line of the sibtel run is SIGNOFF OPEN, because the model and the decimator are not built yet and stand in signoff/pending. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C).
 
-| Row | Limit | Worst | At | Status |
-|---|---|---|---|---|
-| OTA DC gain | at least 60 dB | 67.3 dB | ff_hot | met |
-| OTA unity-gain frequency | at least 45 MHz | 64.3 MHz | ff_hot | met |
-| OTA phase margin | at least 60 deg | 64.3 deg | ff_hot | met |
-| 0.4 V integrator step to 1% | at most 40 ns | 31.9 ns | ss_hot | met |
-| Supply rejection at 80 kHz, input-referred | at least 45 dB | 47.1 dB | ff_hot | met |
-| Supply rejection at 5 MHz (stretch) | at least 15 dB | 36.9 dB | ff_hot | met |
-| OTA offset, one sigma of 30 samples | at most 3 mV | 2.29 mV | tt | met |
-| Power | at most 0.4 mW | 0.273 mW | tt | met |
-| Ones-density for 0.8 V, 128 clocks | 0.595 to 0.655 | 0.633 | every corner, 5 samples at tt | met |
-| SNDR, -6 dBFS, model | at least 44 dB | | | not built |
-| Model against transistors | at most 0.015 | | | not built |
-| Decimator bench, reset and flow | | | | not built |
+| Row | Limit | Worst | At | View of the OTA | Status |
+|---|---|---|---|---|---|
+| OTA DC gain | at least 60 dB | 67.1 dB | ff_hot | extracted | met |
+| OTA DC gain on the drawn OTA (signoff/ota.toml) | at least 60 dB | 67.1 dB | ff_hot | extracted | met |
+| OTA unity-gain frequency | at least 45 MHz | 59.0 MHz | ss_hot | extracted | met |
+| OTA phase margin | at least 60 deg | 63.0 deg | ff_hot | extracted | met |
+| 0.4 V integrator step to 1% | at most 40 ns | 33.4 ns | ss_hot | extracted | met |
+| Supply rejection at 80 kHz, input-referred | at least 45 dB | 46.5 dB | ff_hot | extracted | met |
+| Supply rejection at 5 MHz (stretch) | at least 15 dB | 34.8 dB | ff_hot | extracted | met |
+| OTA offset, one sigma of 30 samples | at most 3 mV | 2.41 mV | tt | extracted, with the kit's mismatch | met |
+| Power | at most 0.4 mW | 0.356 mW | ff_hot | extracted | met |
+| Ones-density for 0.8 V, 128 clocks | 0.595 to 0.655 | 0.625 | every corner, 5 samples at each | extracted | met |
+| SNDR, -6 dBFS, model | at least 44 dB | | | | not built |
+| Model against transistors | at most 0.015 | | | | not built |
+| Decimator bench, reset and flow | | | | | not built |
 
-The project adds rows of its own on the blocks, each met at every corner in the same run: bias start-up from a supply ramp, clock gap (1.49 ns at ff_hot, at least 1 ns), shortest phase (45.2 ns, at least 44 ns), reset release and blanking, the S4 boost pulse inside PHI2, comparator decision for 1 mV (2.26 ns at ss_cold, at most 5 ns) with no wrong decision at the corners' own supplies or at 1.62 V, no overlap of the DAC selects, the first bit after reset at 0, and the clocked supply rejection of the held integrator (54.5 dB at ss_cold, at least 45 dB). The whole `make test` took 4 min 32 s on 8 cores.
+The offset row is a mismatch run at tt only, as the specification sets it. Its bench holds the extracted OTA, whose devices carry the kit's mismatch models, and gave 2.41 mV, against 2.29 mV on the schematic before the OTA was drawn.
 
-Each block's shortest bench was also run once outside CI at the crossings of the ranges (fast and hot at 1.62 V, and the passives at the other extreme from the transistors). Those runs are recorded in doc/design_notes.md. The comparator's miss at fast and hot with 1.62 V came from too coarse a time step in its bench. It is mended, and it is kept as the row comparator_low_supply.
+The project adds rows of its own on the blocks, each met at every corner in the same runs. On the extracted OTA: bias start-up from a supply ramp, the clocked supply rejection of the held integrator (51.4 dB at ss_cold, at least 45 dB), the reset residue (|VO - VCM| where RSTI falls, 0.60 mV at tt and at most 0.60 mV at every corner, at most 4 mV, for VIN at 0.3 V and 1.1 V), no overlap of the DAC selects and the first bit after reset at 0. On blocks without the OTA, all on schematics: clock gap (1.50 ns at ff_hot, at least 1 ns), shortest phase (45.17 ns at ss_cold, at least 44 ns), reset release with the phases held through reset and blanking, the S4 boost pulse inside PHI2, comparator decision for 1 mV (2.26 ns at ss_cold, at most 5 ns) with no wrong decision at the corners' own supplies or at 1.62 V.
+
+The drawn OTA is 121.88 um by 134.54 um, 16,397 um^2 (ota.area_um2 of `signoff run signoff/ota.toml`), with zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match in netgen. Its floorplan, finger plan and extracted capacitances are in doc/design_notes.md. The picture below is drawn from build/layout/ota.gds by `make layout-plot`.
+
+![OTA layout: the NMOS rows and bias along the bottom on a substrate tap strip, the input pair and MR in their own n-wells, the VDD well with MPD, MP5 and M7 at the top](doc/plots/ota_layout.png)
+
+Each block's shortest bench was also run once outside CI at the crossings of the ranges (fast and hot at 1.62 V, and the passives at the other extreme from the transistors), on the schematics before the OTA was drawn. Those runs are recorded in doc/design_notes.md. The comparator's miss at fast and hot with 1.62 V came from too coarse a time step in its bench. It is mended, and it is kept as the row comparator_low_supply.
 
 ## Using it
 
@@ -83,7 +94,7 @@ Two commands set up and run everything. Each installs the Python packages that t
 
 The project needs `signoff`, the sign-off command of this machine, with ngspice 45 and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason, and that list is printed at the end of every test run. While you work on one block, `signoff sim signoff/sibtel.toml BENCH --corner tt` runs one bench at one corner.
 
-Other targets: `make layout` draws the OTA into build/layout/ota.gds, `make ron` sweeps the input switch resistance at ss_cold, and `make gmid` redraws the gm/ID curves.
+Other targets: `make layout` draws the OTA into build/layout/ota.gds, `make layout-plot` redraws doc/plots/ota_layout.png from it, `make ron` sweeps the input switch resistance at ss_cold, and `make gmid` redraws the gm/ID curves.
 
 ## Layout of the repository
 

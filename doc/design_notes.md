@@ -125,6 +125,14 @@ Every row held except the comparator's at ff_hot with 1.62 V, where the bench re
 
 The same caution applies to the modulator bench, whose 1 ns step is far coarser than a decision. A decision made on a few millivolts, such as a tie at VCM, is not resolved there. The density tolerance covers that, but the model's agreement case must take it into account.
 
+## Reset
+
+**Reset left charge on CI (L-1 of the design review).** The clock generator ran both phases through reset, so each phi2 moved Cs (VIN - VREFN) onto CI, and the 0.6 um reset switch, nearly off with its source near 0.7 V, had not removed that charge by the next phi2. The reset bench was run on a scratch copy of the tree before the fix (commit 0c12e4a with benches/reset.sp and its bench entry added, `signoff sim signoff/sibtel.toml reset --corner ss_cold`): VO stood 68.7 mV above VCM where RSTI fell with VIN at 1.1 V, and the first phi2 after release read 462.5 mV where 400 mV is due. With VIN at 1.05 V (`--at vin=1.05`) it gave 64.6 mV and 433.5 mV where 375 mV is due.
+
+The fix stops the charge at its cause. A latch in the clock generator, transparent while CLK is high and cleared with the synchroniser, passes RSTI's complement as `run` to NAND gates in the PHI2 and PHI2D chains, so S3 and S4 stay open through reset. S2 is driven from its own phase PHI1R, the PHI1 chain with a NAND on `run`, which stays high through reset, so Cs only samples the input. Because `run` can change only while CLK is high, the phases start at the end of the first phi1 after release, where PHI1R falls with PHI1 and PHI2 has yet to rise, with no short pulse on either. BIT stays blanked through that phi1 as before. The RC of the S4 boost pulse is driven from x2, ahead of the reset gate, so it keeps cycling through reset. Driven from PHI2, it rests at VDD through reset, and on a scratch copy of the clockgen run at ss_cold the first boost after release lasted 33.5 ns and ended 11.5 ns before PHI2 fell (the row asks 15 ns), against 23.9 ns and 21.1 ns driven from x2.
+
+With the fix and the OTA extracted, the reset bench (`signoff sim signoff/sibtel.toml reset --corner C`) gives a residue of 0.60, 0.42, 0.28 and 0.22 mV at tt, ss_cold, ss_hot and ff_hot, the same for VIN at 0.3 V and 1.1 V, against 4 mV. At ss_cold the first phi2 reads 401.3 mV where 400 mV is due for 1.1 V, -0.41 mV where 0 mV is due for 0.3 V, and 376.2 mV where 375 mV is due for 1.05 V. The clockgen rows (gap 1.50 ns at ff_hot, shortest phase 45.17 ns at ss_cold, reset release, boost inside PHI2), the first-bit and density rows stay met at every corner in the same runs.
+
 ## OTA layout
 
 layout/ota.py draws the OTA with its bias mirror from plain klayout.db shapes into build/layout/ota.gds (`make layout`). The cell is 121.88 um by 134.54 um, 16,397 um^2, the ota.area_um2 figure of `signoff run signoff/ota.toml --only drc,lvs,pex`.
@@ -151,7 +159,7 @@ INN is a single li bar between the two pair rows, where the INN gate contacts of
 
 The PMOS fingers are kept near 28 um wide because the middle of every finger must lie within 15 um of a tap contact (Magic LU.3), with n-tap strips above and below each row. MN1 has an odd number of fingers, so its last finger ends the shared diffusion on a drain, and the right dummy stands on an island of its own. MNC1 and MNC2 share no source or drain, so each unit is an island of two fingers. The resistors are drawn as single bodies, because the kit's model adds a head resistance for each instance, and two series segments would have raised RZ by about 5%.
 
-spice/ota.spice lost its wire estimates, and RB and RZ now use the width-specific names that Magic extracts (sky130_fd_pr__res_high_po_0p35 and _1p41, with l only). No device size was changed. tests/faults/ota_no_rz.patch was regenerated against the new schematic.
+spice/ota.spice lost its wire estimates, and RB and RZ now use the width-specific names that Magic extracts (sky130_fd_pr__res_high_po_0p35 and _1p41, with l only). No device size was changed. The planted fault tests/faults/ota_no_rz.patch now patches both views, the CC top-plate strap in layout/ota.py and CC in spice/ota.spice, so that the drawn OTA still passes DRC and LVS under it. On a scratch copy with the patch applied, `make layout` and the ota_ac bench on the extracted netlist gave 38.1 degrees of phase margin at tt.
 
 ### Failures met on the way
 
@@ -197,7 +205,25 @@ INN couples 0.016 fF to VDD (the VDD well included) and 0.010 fF to vbp, 0.026 f
 | ss_cold | extracted | 73.7 dB | 114.3 MHz | 74.5 deg |
 | ss_hot | extracted | 71.7 dB | 59.0 MHz | 77.5 deg |
 
-The extraction puts 136 fF on OUT, 18 fF of it from OUT to nz beside CC, and the unity-gain frequency falls by 7 to 10%. signoff/sibtel.toml does not yet simulate the drawn OTA. A scratch copy of it with the OTA's layout key (under build/, not committed) gave supply rejection at 80 kHz of 49.0, 50.1, 50.2 and 46.5 dB at tt, ss_cold, ss_hot and ff_hot on the psrr bench, against 47.1 dB at ff_hot on the schematic in the same tree, and 24.6 ns and 33.3 ns of settling at ss_cold and ss_hot on the settle bench.
+The extraction puts 136 fF on OUT, 18 fF of it from OUT to nz beside CC, and the unity-gain frequency falls by 7 to 10%.
+
+### The modulator on the drawn OTA
+
+signoff/sibtel.toml now gives the OTA its layout key, so every bench that holds the OTA simulates the netlist that Magic extracts from build/layout/ota.gds, and the other blocks stay on their schematics. Every bench was run once at each corner with `signoff sim signoff/sibtel.toml BENCH --corner C` after the reset fix had landed. The INN sum above was read before the first of those psrr runs. No row broke, so no attempt was needed.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| OTA DC gain | at least 60 dB | 72.9 | 73.7 | 71.7 | 67.1 |
+| unity-gain frequency | at least 45 MHz | 74.5 | 114.3 | 59.0 | 59.7 |
+| phase margin | at least 60 deg | 71.2 | 74.5 | 77.5 | 63.0 |
+| settling to 1% | at most 40 ns | 21.0 | 24.4 | 33.4 | 20.9 |
+| supply rejection at 80 kHz | at least 45 dB | 49.0 | 50.1 | 50.2 | 46.5 |
+| clocked supply rejection | at least 45 dB | 60.9 | 51.4 | 59.3 | 64.0 |
+| power | at most 0.4 mW | 0.269 | 0.236 | 0.236 | 0.356 |
+| density for 0.8 V, and 5 samples | 0.595 to 0.655 | 0.633, 0.625 to 0.633 | 0.633, 0.625 to 0.633 | 0.633, 0.625 to 0.633 | 0.633, 0.625 to 0.633 |
+| reset residue | at most 4 mV | 0.60 | 0.42 | 0.28 | 0.22 |
+
+Supply rejection at 5 MHz (stretch) was 34.8 dB at ff_hot, its worst corner, the OTA offset 2.41 mV (one sigma of 30 samples at tt), and the bias start-up, DAC overlap and first-bit rows were met at every corner. Supply rejection at ff_hot, the worst corner, was 47.1 dB on the schematic with wire estimates (the final CI run of the first landing) and is 46.5 dB on the drawn OTA. The design review (L-2) finds the OTA's own path and S4's gate nearly in phase at that corner, so the margin is small, and the 0.026 fF on INN uses little of the 0.5 fF budget that it set.
 
 ## Run times
 
