@@ -55,7 +55,7 @@ The integrator's OTA carries the design. It is a two-stage Miller OTA sized from
 
 ## Results
 
-The figures below come from the per-corner runs `signoff sim signoff/sibtel.toml BENCH --corner C` of 2026-12-25 on the tree of this commit, and the final `make test` in a fresh clone gave the same figures (its table is build/signoff/sibtel/spec/table.md). The OTA is simulated as extracted from its layout, and the other blocks on their schematics with junction areas and wire estimates. The last line of the sibtel run is SIGNOFF OPEN, because the model and the decimator are not built yet and stand in signoff/pending. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C).
+The figures below come from the `signoff run signoff/sibtel.toml` and `signoff run signoff/ota.toml` of the final `make test` on 2026-12-25 in a fresh clone (their tables are build/signoff/sibtel/spec/table.md and build/signoff/ota/spec/table.md). The per-corner runs `signoff sim signoff/sibtel.toml BENCH --corner C` made before it gave the same figures, and more at the corners where the specification sets a row at tt only. The OTA is simulated as extracted from its layout, and the other blocks on their schematics with junction areas and wire estimates. The last line of the sibtel run is SIGNOFF OPEN, because the model and the decimator are not built yet and stand in signoff/pending. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C).
 
 | Row | Limit | Worst | At | View of the OTA | Status |
 |---|---|---|---|---|---|
@@ -67,15 +67,15 @@ The figures below come from the per-corner runs `signoff sim signoff/sibtel.toml
 | Supply rejection at 80 kHz, input-referred | at least 45 dB | 46.5 dB | ff_hot | extracted | met |
 | Supply rejection at 5 MHz (stretch) | at least 15 dB | 34.8 dB | ff_hot | extracted | met |
 | OTA offset, one sigma of 30 samples | at most 3 mV | 2.41 mV | tt | extracted, with the kit's mismatch | met |
-| Power | at most 0.4 mW | 0.356 mW | ff_hot | extracted | met |
-| Ones-density for 0.8 V, 128 clocks | 0.595 to 0.655 | 0.625 | every corner, 5 samples at each | extracted | met |
+| Power | at most 0.4 mW | 0.269 mW | tt, as the specification sets | extracted | met |
+| Ones-density for 0.8 V, 128 clocks | 0.595 to 0.655 | 0.625 | every corner, 5 samples at tt | extracted | met |
 | SNDR, -6 dBFS, model | at least 44 dB | | | | not built |
 | Model against transistors | at most 0.015 | | | | not built |
 | Decimator bench, reset and flow | | | | | not built |
 
-The offset row is a mismatch run at tt only, as the specification sets it. Its bench holds the extracted OTA, whose devices carry the kit's mismatch models, and gave 2.41 mV, against 2.29 mV on the schematic before the OTA was drawn.
+The offset row is a mismatch run at tt only, as the specification sets it. Its bench holds the extracted OTA, whose devices carry the kit's mismatch models, and gave 2.41 mV, against 2.29 mV on the schematic before the OTA was drawn. The per-corner runs also gave 0.236, 0.236 and 0.356 mW at ss_cold, ss_hot and ff_hot, and 5 mismatch samples at each of those corners counted 80 or 81 ones (0.625 to 0.633).
 
-The project adds rows of its own on the blocks, each met at every corner in the same runs. On the extracted OTA: bias start-up from a supply ramp, the clocked supply rejection of the held integrator (51.4 dB at ss_cold, at least 45 dB), the reset residue (|VO - VCM| where RSTI falls, 0.60 mV at tt and at most 0.60 mV at every corner, at most 4 mV, for VIN at 0.3 V and 1.1 V), no overlap of the DAC selects and the first bit after reset at 0. On blocks without the OTA, all on schematics: clock gap (1.50 ns at ff_hot, at least 1 ns), shortest phase (45.17 ns at ss_cold, at least 44 ns), reset release with the phases held through reset and blanking, the S4 boost pulse inside PHI2, comparator decision for 1 mV (2.26 ns at ss_cold, at most 5 ns) with no wrong decision at the corners' own supplies or at 1.62 V.
+The project adds rows of its own on the blocks, each met at every corner in the same runs. On the extracted OTA: bias start-up from a supply ramp, the clocked supply rejection of the held integrator (51.4 dB at ss_cold, at least 45 dB), the reset residue (|VO - VCM| where RSTI falls, at worst 0.60 mV at tt against at most 4 mV, for VIN at 0.3 V and 1.1 V), no overlap of the DAC selects and the first bit after reset at 0. On blocks without the OTA, all on schematics: clock gap (1.50 ns at ff_hot, at least 1 ns), shortest phase (45.17 ns at ss_cold, at least 44 ns), reset release with the phases held through reset and blanking, the S4 boost pulse inside PHI2, comparator decision for 1 mV (2.26 ns at ss_cold, at most 5 ns) with no wrong decision at the corners' own supplies or at 1.62 V. In the same run signoff/ota.toml ended SIGNOFF PASS (DRC, LVS, extraction, the DC gain on the extracted OTA at every corner, and the planted dropped via caught by LVS), and the planted Rz fault of signoff/sibtel.toml was caught by the phase margin row. The whole `.ci/run` took 6 min 25 s on 8 cores.
 
 The drawn OTA is 121.88 um by 134.54 um, 16,397 um^2 (ota.area_um2 of `signoff run signoff/ota.toml`), with zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match in netgen. Its floorplan, finger plan and extracted capacitances are in doc/design_notes.md. The picture below is drawn from build/layout/ota.gds by `make layout-plot`.
 
