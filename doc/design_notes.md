@@ -1,6 +1,6 @@
 # Design notes
 
-These notes keep each design failure met while building Sibtel, with its cause and its fix, and each recorded attempt at a limit that was missed. Figures are from `signoff sim signoff/sibtel.toml BENCH --corner CORNER`, each naming its bench and corner. They are on the schematics up to the OTA layout section, and from the section "The modulator on the drawn OTA" on, the OTA is the netlist that Magic extracts from its layout. The rows of the attempt tables were run on scratch copies of those run folders with only the named devices changed, and each chosen change was then run again through `signoff sim`.
+These notes keep each design failure met while building Sibtel, with its cause and its fix, and each recorded attempt at a limit that was missed. Figures are from `signoff sim signoff/sibtel.toml BENCH --corner CORNER`, each naming its bench and corner. They are on the schematics up to the OTA layout section unless a note says otherwise, and from the section "The modulator on the drawn OTA" on, the OTA is the netlist that Magic extracts from its layout. The rows of the attempt tables were run on scratch copies of those run folders with only the named devices changed, and each chosen change was then run again through `signoff sim`.
 
 ## OTA
 
