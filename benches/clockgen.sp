@@ -6,10 +6,7 @@
 VDD vdd 0 {vdd}
 
 * clock and reset with 200 ps edges through 50 Ohm
-VCLK clk_src 0 pulse(0 {vdd} {tclk/2} 200p 200p {tclk/2-200p} {tclk})
-RCLK clk_src clk 50
-VRST rst_src 0 pwl(0 0 {trel} 0 {trel+200p} {vdd})
-RRST rst_src rst_n 50
+.include "$ROOT/benches/clock_reset.spice"
 
 XCG clk rst_n phi1 phi1b phi1r phi1d phi1db phi2 phi2x phi2d phi2db rsti blank vdd 0 clockgen
 

@@ -1,14 +1,12 @@
 * Comparator decision time and errors for +/-1 mV
 
 .param tclk=97.65625n
+.param trel={0.3*tclk}
 
 VDD vdd 0 {vdd}
 
 * clock and reset with 200 ps edges through 50 Ohm, reset released early
-VCLK clk_src 0 pulse(0 {vdd} {tclk/2} 200p 200p {tclk/2-200p} {tclk})
-RCLK clk_src clk 50
-VRST rst_src 0 pwl(0 0 {0.3*tclk} 0 {0.3*tclk+200p} {vdd})
-RRST rst_src rst_n 50
+.include "$ROOT/benches/clock_reset.spice"
 
 * own clock generator, so the comparator sees phi1 and BLANK as in the modulator
 XCG clk rst_n phi1 phi1b phi1r phi1d phi1db phi2 phi2x phi2d phi2db rsti blank vdd 0 clockgen

@@ -14,10 +14,7 @@ VIN vin_src 0 0.8
 RIN vin_src vin 1k
 
 * clock and reset with 200 ps edges through 50 Ohm
-VCLK clk_src 0 pulse(0 {vdd} {tclk/2} 200p 200p {tclk/2-200p} {tclk})
-RCLK clk_src clk 50
-VRST rst_src 0 pwl(0 0 {trel} 0 {trel+200p} {vdd})
-RRST rst_src rst_n 50
+.include "$ROOT/benches/clock_reset.spice"
 
 XMOD vin vrefp vrefn vcm ibias clk rst_n bit vdd 0 modulator
 
@@ -27,13 +24,13 @@ CBIT bit 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd clk bit xmod.rsti xmod.xdac.selp xmod.xdac.seln xmod.vo i(vdd)
+save vdd clk bit xmod.xloop.rsti xmod.xloop.xdac.selp xmod.xloop.xdac.seln xmod.vo i(vdd)
 tran 1n 13.4u
 let clk = v(clk)
 let bit = v(bit)
-let rsti = v(xmod.rsti)
-let selp = v(xmod.xdac.selp)
-let seln = v(xmod.xdac.seln)
+let rsti = v(xmod.xloop.rsti)
+let selp = v(xmod.xloop.xdac.selp)
+let seln = v(xmod.xloop.xdac.seln)
 let vo = v(xmod.vo)
 set numdgt=12
 wrdata modulator.txt clk rsti bit selp seln vo
@@ -41,7 +38,7 @@ wrdata modulator.txt clk rsti bit selp seln vo
 * power over the 128 counted clocks, from the first phi2 after release
 let vsupply = mean(v(vdd))
 let vhalf = vsupply/2
-meas tran trelease when v(xmod.rsti)=$&vhalf fall=1
+meas tran trelease when v(xmod.xloop.rsti)=$&vhalf fall=1
 let tfirst = trelease + 97.65625n
 let tlast = tfirst + 128*97.65625n
 meas tran ivdd avg i(vdd) from=$&tfirst to=$&tlast

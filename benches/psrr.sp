@@ -1,6 +1,6 @@
 * Supply rejection of the integrator in its phi2 network
 .include "$ROOT/spice/integrator.spice"
-.include "$ROOT/benches/integrator_rig.spice"
+.include "$ROOT/spice/modulator.spice"
 
 * supply with the AC disturbance, references and bias
 VDD vdd 0 dc {vdd} ac 1
@@ -19,7 +19,9 @@ RRST rst_src rst_n 50
 VBIT bit_src 0 0
 RBIT bit_src bit 50
 
-XRIG clk rst_n vin bit vrefp vrefn vcm ibias vo vg vdd 0 integrator_rig
+* BIT comes from the bench, and the comparator is only the integrator's load
+XRIG vin vrefp vrefn vcm ibias clk rst_n bit cbit vo vg vdd 0 modulator_open
+CCBIT cbit 0 5f
 
 * DC path across CI, sized from the 125 C junction leakage on the virtual
 * ground (about 0.24 nA at ss_hot), which puts 5 mV across it. Its pole at

@@ -16,10 +16,7 @@ RIN vin_src vin 1k
 
 * Clock and reset with 200 ps edges through 50 Ohm. RSTI falls at the fifth
 * CLK falling edge, after five phi2 phases in reset.
-VCLK clk_src 0 pulse(0 {vdd} {tclk/2} 200p 200p {tclk/2-200p} {tclk})
-RCLK clk_src clk 50
-VRST rst_src 0 pwl(0 0 {trel} 0 {trel+200p} {vdd})
-RRST rst_src rst_n 50
+.include "$ROOT/benches/clock_reset.spice"
 
 XMOD vin vrefp vrefn vcm ibias clk rst_n bit vdd 0 modulator
 
@@ -27,12 +24,12 @@ XMOD vin vrefp vrefn vcm ibias clk rst_n bit vdd 0 modulator
 CBIT bit 0 5f
 
 .control
-save vdd clk vcm vrefn vin_src xmod.vo xmod.rsti xmod.phi2
+save vdd clk vcm vrefn vin_src xmod.vo xmod.xloop.rsti xmod.xloop.phi2
 tran 200p 640n
 let vhalf = mean(v(vdd))/2
 
 * read VO against VCM where RSTI falls
-meas tran trelease when v(xmod.rsti)=vhalf fall=1
+meas tran trelease when v(xmod.xloop.rsti)=vhalf fall=1
 meas tran vo_release find v(xmod.vo) at=$&trelease
 meas tran vcm_release find v(vcm) at=$&trelease
 let vo_residue_mv = abs(vo_release - vcm_release)*1000
@@ -45,7 +42,7 @@ meas tran vcm_start find v(vcm) at=$&tstart
 let vo_start_mv = (vo_start - vcm_start)*1000
 
 * read VO at the end of the first phi2, which uses VREFN
-meas tran tstep when v(xmod.phi2)=vhalf fall=1 td=$&trelease
+meas tran tstep when v(xmod.xloop.phi2)=vhalf fall=1 td=$&trelease
 meas tran vo_step find v(xmod.vo) at=$&tstep
 meas tran vcm_step find v(vcm) at=$&tstep
 meas tran vin_step find v(vin_src) at=$&tstep

@@ -1,6 +1,6 @@
 * Integrator settling for 0.4 V steps in both directions
 .include "$ROOT/spice/integrator.spice"
-.include "$ROOT/benches/integrator_rig.spice"
+.include "$ROOT/spice/modulator.spice"
 
 * supply, references and bias
 VDD vdd 0 {vdd}
@@ -27,7 +27,9 @@ RIN vin_src vin 1k
 VBIT bit_src 0 pwl(0 0 955.94n 0 956.14n {vdd} 1655.94n {vdd} 1656.14n 0)
 RBIT bit_src bit 50
 
-XRIG clk rst_n vin bit vrefp vrefn vcm ibias vo vg vdd 0 integrator_rig
+* BIT comes from the bench, and the comparator is only the integrator's load
+XRIG vin vrefp vrefn vcm ibias clk rst_n bit cbit vo vg vdd 0 modulator_open
+CCBIT cbit 0 5f
 
 .control
 set wr_singlescale

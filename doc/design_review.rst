@@ -186,8 +186,11 @@ stands in ``signoff/pending``.
      - INN has a budget of 0.5 fF in all to VDD, VBP and the VDD well. The
        layout keeps INN off the VDD well and away from VDD and VBP wires,
        and the extraction gives 0.016 fF to VDD (its well included) and
-       0.010 fF to VBP, 0.026 fF in all, recorded in the design notes before
-       the first extracted psrr run.
+       0.010 fF to VBP, 0.026 fF in all. The sum was committed to the design
+       notes with the layout, before signoff/sibtel.toml was given the OTA's
+       layout and its psrr runs were made. A scratch psrr run on a copy of
+       the tree, made while the layout was drawn, is in the same commit as
+       the sum, so the record does not show which came first.
      - The INN sum in the design notes (OTA layout, extracted capacitance),
        and row ``supply_rejection`` on the psrr bench at every corner with
        the OTA extracted.

@@ -38,7 +38,7 @@ The integrator's OTA carries the design. It is a two-stage Miller OTA sized from
 | clockgen | spice/clockgen.spice | non-overlapping two-phase generator, the S4 boost pulse, the reset synchroniser and the phase gating through reset |
 | comparator | spice/comparator.spice | StrongARM latch on phi1 into a NOR latch, cleared by BLANK |
 | integrator | spice/integrator.spice | level: Cs, CI, S1 to S4, the reset switch and the OTA |
-| modulator | spice/modulator.spice | level: integrator, DAC, clock generator and comparator |
+| modulator | spice/modulator.spice | level: integrator, DAC, clock generator and comparator, as modulator_open with the loop open and modulator with it closed |
 
 ## Ports of the modulator
 
@@ -73,7 +73,7 @@ The figures below come from the `signoff run signoff/sibtel.toml` and `signoff r
 | Model against transistors | at most 0.015 | | | | not built |
 | Decimator bench, reset and flow | | | | | not built |
 
-The offset row is a mismatch run at tt only, as the specification sets it. Its bench holds the extracted OTA, whose devices carry the kit's mismatch models, and gave 2.41 mV, against 2.29 mV on the schematic before the OTA was drawn. The per-corner runs also gave 0.236, 0.236 and 0.356 mW at ss_cold, ss_hot and ff_hot, and 5 mismatch samples at each of those corners counted 80 or 81 ones (0.625 to 0.633).
+The offset row is a mismatch run at tt only, as the specification sets it. Its bench holds the extracted OTA, whose devices carry the kit's mismatch models, and gave 2.41 mV, against 2.29 mV on the schematic in the final CI run before the OTA was drawn. The per-corner runs also gave 0.236, 0.236 and 0.356 mW at ss_cold, ss_hot and ff_hot, and 5 mismatch samples at each of those corners counted 80 or 81 ones (0.625 to 0.633).
 
 The project adds rows of its own on the blocks, each met at every corner in the same runs. On the extracted OTA: bias start-up from a supply ramp, the clocked supply rejection of the held integrator (51.4 dB at ss_cold, at least 45 dB), the reset residue (|VO - VCM| where RSTI falls, at worst 0.60 mV at tt against at most 4 mV, for VIN at 0.3 V and 1.1 V), no overlap of the DAC selects and the first bit after reset at 0. On blocks without the OTA, all on schematics: clock gap (1.50 ns at ff_hot, at least 1 ns), shortest phase (45.17 ns at ss_cold, at least 44 ns), reset release with the phases held through reset and blanking, the S4 boost pulse inside PHI2, comparator decision for 1 mV (2.26 ns at ss_cold, at most 5 ns) with no wrong decision at the corners' own supplies or at 1.62 V. In the same run signoff/ota.toml ended SIGNOFF PASS (DRC, LVS, extraction, the DC gain on the extracted OTA at every corner, and the planted dropped via caught by LVS), and the planted Rz fault of signoff/sibtel.toml was caught by the phase margin row. The whole `.ci/run` took 6 min 25 s on 8 cores.
 
@@ -102,7 +102,7 @@ Other targets: `make layout` draws the OTA into build/layout/ota.gds, `make layo
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the two levels above them |
 | layout/ | the klayout.db script that draws the OTA |
-| benches/ | plain ngspice decks, one for each bench of signoff/sibtel.toml, with the integrator rig and the bench sources that several of them include |
+| benches/ | plain ngspice decks, one for each bench of signoff/sibtel.toml, with the bench sources and the bench clock and reset that several of them include |
 | sibtel/ | Python measurements of density, settling, rejection and clocked supply drift, and the post step of the benches |
 | tests/ | tests of the measurements, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the configuration, the locked limits and the list of open items |

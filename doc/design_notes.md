@@ -32,7 +32,7 @@ These notes keep each design failure met while building Sibtel, with its cause a
 
 **Waveform files without names.** The first settle and psrr runs failed in the post step with "first line is not a header of column names", because `wrdata` writes the vector names only with `set wr_vecnames`. Every bench that writes a waveform now sets `wr_vecnames` and `wr_singlescale`.
 
-**Benches written twice.** The settle, psrr and supply_step benches each carried the same clock generator, integrator, DAC, comparator load and wiring, and four benches the same references and bias. They now share benches/integrator_rig.spice and benches/sources.spice, and their figures did not move (psrr, settle and supply_step at their worst corners, modulator at tt).
+**Benches written twice.** The settle, psrr and supply_step benches each carried the same clock generator, integrator, DAC, comparator load and wiring, and four benches the same references and bias. They now share benches/integrator_rig.spice and benches/sources.spice, and their figures did not move (psrr, settle and supply_step at their worst corners, modulator at tt). Later that rig was found to repeat the modulator's own netlist, less its feedback. spice/modulator.spice now holds modulator_open, the modulator with its loop open (the DAC on BITIN, the comparator on BITOUT), and modulator closes it. The integrator benches instantiate modulator_open with BIT from the bench, which adds the modulator's 10 fF wire estimate on the comparator's BITB to them. The clock and reset sources that five benches repeated are now benches/clock_reset.spice. Rerun after that change with `signoff sim signoff/sibtel.toml BENCH --corner C`, the modulator, reset, clockgen and comparator benches at tt gave the same figures as before it, psrr at ff_hot the same 46.46 dB, settle at ss_hot 33.353 ns against 33.354 ns, and supply_step at ss_cold 51.416 dB, as before.
 
 **Settle bench run time.** The first settle run took 2 min 15 s for 2 us, because a 20 ps print step also caps ngspice's largest time step. A 200 ps step gives 20 s with about 10,000 points.
 
@@ -129,7 +129,7 @@ The same caution applies to the modulator bench, whose 1 ns step is far coarser 
 
 **Reset left charge on CI (L-1 of the design review).** The clock generator ran both phases through reset, so each phi2 moved Cs (VIN - VREFN) onto CI, and the 0.6 um reset switch, nearly off with its source near 0.7 V, had not removed that charge by the next phi2. The reset bench was run on a scratch copy of the tree before the fix (commit 0c12e4a with benches/reset.sp and its bench entry added, `signoff sim signoff/sibtel.toml reset --corner ss_cold`): VO stood 68.7 mV above VCM where RSTI fell with VIN at 1.1 V, and the first phi2 after release read 462.5 mV where 400 mV is due. With VIN at 1.05 V (`--at vin=1.05`) it gave 64.6 mV and 433.5 mV where 375 mV is due.
 
-The fix stops the charge at its cause. A latch in the clock generator, transparent while CLK is high and cleared with the synchroniser, passes RSTI's complement as `run` to NAND gates in the PHI2 and PHI2D chains, so S3 and S4 stay open through reset. S2 is driven from its own phase PHI1R, the PHI1 chain with a NAND on `run`, which stays high through reset, so Cs only samples the input. Because `run` can change only while CLK is high, the phases start at the end of the first phi1 after release, where PHI1R falls with PHI1 and PHI2 has yet to rise, with no short pulse on either. BIT stays blanked through that phi1 as before. The RC of the S4 boost pulse is driven from x2, ahead of the reset gate, so it keeps cycling through reset. Driven from PHI2, it rests at VDD through reset, and on a scratch copy of the clockgen run at ss_cold the first boost after release lasted 33.5 ns and ended 11.5 ns before PHI2 fell (the row asks 15 ns), against 23.9 ns and 21.1 ns driven from x2.
+The fix stops the charge at its cause. A latch in the clock generator, transparent while CLK is high and cleared with the synchroniser, passes RSTI's complement as `run` to NAND gates in the PHI2 and PHI2D chains, so S3 and S4 stay open through reset. S2 is driven from its own phase PHI1R, the PHI1 chain with a NAND on `run`, which stays high through reset, so Cs only samples the input. Because `run` can change only while CLK is high, the phases start at the end of the first phi1 after release, where PHI1R falls with PHI1 and PHI2 has yet to rise, with no short pulse on either. BIT stays blanked through that phi1 as before. Gating the phases with the synchroniser output q2 directly, without the latch, was run on scratch copies of the clockgen runs at tt, ss_cold and ff_hot: RSTI falls at a CLK falling edge while x2 is still falling, so PHI2D let through a pulse of 0.32 to 0.45 ns at the release, and the bench's reset check failed at all three corners. The latch holds `run` until CLK next rises, which ends that race. The RC of the S4 boost pulse is driven from x2, ahead of the reset gate, so it keeps cycling through reset. Driven from PHI2, it rests at VDD through reset, and on a scratch copy of the clockgen run at ss_cold the first boost after release lasted 33.5 ns and ended 11.5 ns before PHI2 fell (the row asks 15 ns), against 23.9 ns and 21.1 ns driven from x2.
 
 With the fix and the OTA extracted, the reset bench (`signoff sim signoff/sibtel.toml reset --corner C`) gives a residue of 0.60, 0.42, 0.28 and 0.22 mV at tt, ss_cold, ss_hot and ff_hot, the same for VIN at 0.3 V and 1.1 V, against 4 mV. At ss_cold the first phi2 reads 401.3 mV where 400 mV is due for 1.1 V, -0.41 mV where 0 mV is due for 0.3 V, and 376.2 mV where 375 mV is due for 1.05 V. The clockgen rows (gap 1.50 ns at ff_hot, shortest phase 45.17 ns at ss_cold, reset release, boost inside PHI2), the first-bit and density rows stay met at every corner in the same runs.
 
@@ -209,7 +209,7 @@ The extraction puts 136 fF on OUT, 18 fF of it from OUT to nz beside CC, and the
 
 ### The modulator on the drawn OTA
 
-signoff/sibtel.toml now gives the OTA its layout key, so every bench that holds the OTA simulates the netlist that Magic extracts from build/layout/ota.gds, and the other blocks stay on their schematics. Every bench was run once at each corner with `signoff sim signoff/sibtel.toml BENCH --corner C` after the reset fix had landed. The INN sum above was read before the first of those psrr runs. No row broke, so no attempt was needed.
+signoff/sibtel.toml now gives the OTA its layout key, so every bench that holds the OTA simulates the netlist that Magic extracts from build/layout/ota.gds, and the other blocks stay on their schematics. Every bench was run once at each corner with `signoff sim signoff/sibtel.toml BENCH --corner C` after the reset fix had landed. The INN sum above was committed before the first of those psrr runs. No row broke, so no attempt was needed. The INN sum was committed together with a scratch psrr run made while the layout was drawn, so for that first run the record does not show whether the sum came first.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
