@@ -75,7 +75,7 @@ The figures below come from the `signoff run signoff/sibtel.toml` and `signoff r
 
 The offset row is a mismatch run at tt only, as the specification sets it. Its bench holds the extracted OTA, whose devices carry the kit's mismatch models, and gave 2.41 mV, against 2.29 mV on the schematic in the final CI run before the OTA was drawn. The per-corner runs also gave 0.236, 0.236 and 0.356 mW at ss_cold, ss_hot and ff_hot, and 5 mismatch samples at each of those corners counted 80 or 81 ones (0.625 to 0.633).
 
-The project adds rows of its own on the blocks, each met at every corner in the same runs. On the extracted OTA: bias start-up from a supply ramp, the clocked supply rejection of the held integrator (51.4 dB at ss_cold, at least 45 dB), the reset residue (|VO - VCM| where RSTI falls, at worst 0.60 mV at tt against at most 4 mV, for VIN at 0.3 V and 1.1 V), no overlap of the DAC selects and the first bit after reset at 0. On blocks without the OTA, all on schematics: clock gap (1.50 ns at ff_hot, at least 1 ns), shortest phase (45.17 ns at ss_cold, at least 44 ns), reset release with the phases held through reset and blanking, the S4 boost pulse inside PHI2, comparator decision for 1 mV (2.26 ns at ss_cold, at most 5 ns) with no wrong decision at the corners' own supplies or at 1.62 V. In the same run signoff/ota.toml ended SIGNOFF PASS (DRC, LVS, extraction, the DC gain on the extracted OTA at every corner, and the planted dropped via caught by LVS), and the planted Rz fault of signoff/sibtel.toml was caught by the phase margin row. The whole `.ci/run` took 6 min 25 s on 8 cores.
+The project adds rows of its own on the blocks, each met at every corner in the same runs. On the extracted OTA: bias start-up from a supply ramp, the clocked supply rejection of the held integrator (51.4 dB at ss_cold, at least 45 dB), the reset residue (|VO - VCM| where RSTI falls, at worst 0.60 mV at tt against at most 4 mV, for VIN at 0.3 V and 1.1 V), no overlap of the DAC selects and the first bit after reset at 0. On blocks without the OTA, all on schematics: clock gap (1.50 ns at ff_hot, at least 1 ns), shortest phase (45.17 ns at ss_cold, at least 44 ns), reset release with the phases held through reset and blanking, the S4 boost pulse inside PHI2, comparator decision for 1 mV (2.26 ns at ss_cold, at most 5 ns) with no wrong decision at the corners' own supplies or at 1.62 V. In the same run signoff/ota.toml ended SIGNOFF PASS (DRC, LVS, extraction, the DC gain on the extracted OTA at every corner, and the planted dropped via caught by LVS), and the planted Rz fault of signoff/sibtel.toml was caught by the phase margin row. The whole `.ci/run`, on commit ad44962 in a fresh clone with an empty HOME, took 6 min 2 s on 8 cores.
 
 The drawn OTA is 121.88 um by 134.54 um, 16,397 um^2 (ota.area_um2 of `signoff run signoff/ota.toml`), with zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match in netgen. Its floorplan, finger plan and extracted capacitances are in doc/design_notes.md. The picture below is drawn from build/layout/ota.gds by `make layout-plot`.
 

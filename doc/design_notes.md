@@ -236,7 +236,7 @@ Supply rejection at 5 MHz (stretch) was 34.8 dB at ff_hot, its worst corner, the
 | ota_offset, 30 samples | tt | 6 s in all |
 | supply_step, 7.5 us | tt | about 75 s |
 | whole `make test`, 8 cores, fresh clone, before the OTA was drawn | all | 4 min 32 s |
-| whole `.ci/run` (`make test` with the layout, both configurations and the extracted OTA), 8 cores, fresh clone, empty HOME | all | 6 min 25 s |
+| whole `.ci/run` (`make test` with the layout, both configurations and the extracted OTA), 8 cores, fresh clone of commit ad44962, empty HOME | all | 6 min 2 s |
 | `signoff run signoff/sibtel.toml --only faults`, 4 cores, which first runs every row on the clean tree | all | 10 min 23 s |
 | clockgen, 610 ns | tt | 13 s |
 | comparator, 1 us, 10 ps step | tt | about 107 s |
