@@ -38,6 +38,7 @@ The integrator's OTA carries the design. It is a two-stage Miller OTA sized from
 | clockgen | spice/clockgen.spice | non-overlapping two-phase generator, the S4 boost pulse, the reset synchroniser and the phase gating through reset |
 | comparator | spice/comparator.spice | StrongARM latch on phi1 into a NOR latch, cleared by BLANK |
 | integrator | spice/integrator.spice | level: Cs, CI, S1 to S4, the reset switch and the OTA |
+| decimator | rtl/decimator.sv | second-order CIC dividing by 64 into 13-bit words with a VALID strobe, in SystemVerilog |
 | modulator | spice/modulator.spice | level: integrator, DAC, clock generator and comparator, as modulator_open with the loop open and modulator with it closed |
 
 ## Ports of the modulator
@@ -102,7 +103,8 @@ Other targets: `make layout` draws the OTA into build/layout/ota.gds, `make layo
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the two levels above them |
 | layout/ | the klayout.db script that draws the OTA |
-| benches/ | plain ngspice decks, one for each bench of signoff/sibtel.toml, with the bench sources and the bench clock and reset that several of them include |
+| rtl/ | the decimator in SystemVerilog |
+| benches/ | plain ngspice decks, one for each bench of signoff/sibtel.toml but the decimator, with the bench sources and the bench clock and reset that several of them include, and the decimator's Icarus testbench |
 | sibtel/ | Python measurements of density, settling, rejection and clocked supply drift, and the post step of the benches |
 | tests/ | tests of the measurements, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the configuration, the locked limits and the list of open items |

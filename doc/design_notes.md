@@ -225,6 +225,26 @@ signoff/sibtel.toml now gives the OTA its layout key, so every bench that holds 
 
 Supply rejection at 5 MHz (stretch) was 34.8 dB at ff_hot, its worst corner, the OTA offset 2.41 mV (one sigma of 30 samples at tt), and the bias start-up, DAC overlap and first-bit rows were met at every corner. Supply rejection at ff_hot, the worst corner, was 47.1 dB on the schematic with wire estimates (the final CI run of the first landing) and is 46.5 dB on the drawn OTA. The design review (L-2) finds the OTA's own path and S4's gate nearly in phase at that corner, so the margin is small, and the 0.026 fF on INN uses little of the 0.5 fF budget that it set.
 
+## Decimator
+
+The decimator (rtl/decimator.sv) is a second-order CIC filter that divides the bitstream by 64. Its two integrators run at the bit rate and its comb at the word rate, all in 13-bit wrap-around arithmetic, which gives exact words because the largest, 4096 for all ones, still fits. Words run from 0 to 4096, and 0.8 V in gives 2560.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | bit clock, 10.24 MHz, rising edge |
+| rst_n | in | asynchronous reset, active low, released between clock edges |
+| bit_in | in | bitstream from the modulator |
+| data[12:0] | out | word, held until the next one |
+| valid | out | one-clock strobe with each new word |
+
+A new word is loaded on every 64th rising edge after the release. The window of the first word reaches back before the release, so VALID stays low for it and first strobes with the second word, on the 128th edge, then on every 64th edge after that.
+
+The bench is the `decimator` bench of signoff/sibtel.toml, `python3 -m sibtel.decimator_bench`, which compiles benches/decimator_tb.sv and the RTL with `iverilog -g2012` and runs six bitstreams in vvp. Four come from the ideal loop of sibtel/model.py (`Terms.none()`): a -6 dBFS tone at bin 97 of 65536 over 4096 clocks, and 0.8 V, 0.3 V and 1.1 V over 1024 clocks each. At 0.3 V and 1.1 V the loop gives all zeros and all ones after the forced first bit. The other two are random bits from a fixed seed, 4096 and 512 long. The 512-bit run is the reset test. Its registers are first clocked with X on bit_in, reset is asserted a quarter period after a rising edge with bit_in still X, and it is released a quarter period after a later edge, with the first valid bit driven an eighth of a period after that. After every edge from the release on, the bench reads VALID and DATA. A mismatch is counted for each whole-window word of the model's `decimate()` whose strobe is missing or whose DATA differs in any bit, and for each strobe on any other clock. Each X or Z bit of DATA and VALID in all six runs counts as an unknown output. A missing tool, a failed compile or simulation, or a missing or garbled output file ends the bench with an error and no figures. To run it by hand, give it a folder, as in `python3 -m sibtel.decimator_bench build/decimator`.
+
+`signoff sim signoff/sibtel.toml decimator --corner tt` printed mismatches = 0, words = 178 and unknown_outputs = 0, which meet the rows decimator_bench and decimator_reset. The RTL met the bench as it was first written and is unchanged. Yosys 0.69 read it with `read_slang` with no errors or warnings, and `synth -top decimator` ran to the end without errors. The known-answer tests of the model's filter and of the bench's comparison are in tests/test_decimator.py.
+
+The planted fault tests/faults/decimator_narrow.patch sets the filter's width to 12 bits. On a scratch copy of the tree under build/ with the patch applied by `git apply`, the same `signoff sim` command printed mismatches = 89, words = 178 and unknown_outputs = 0, so the row decimator_bench is missed. All 15 full-scale words read 0, and the other 74 have bit 12 set by the borrow of the last subtraction. `signoff run signoff/sibtel.toml --only faults` was not run, because it cannot be limited to one fault and first runs every row on the clean tree.
+
 ## Run times
 
 | Bench | Corner | Wall time, one core |
@@ -240,3 +260,4 @@ Supply rejection at 5 MHz (stretch) was 34.8 dB at ff_hot, its worst corner, the
 | `signoff run signoff/sibtel.toml --only faults`, 4 cores, which first runs every row on the clean tree | all | 10 min 23 s |
 | clockgen, 610 ns | tt | 13 s |
 | comparator, 1 us, 10 ps step | tt | about 107 s |
+| decimator, six streams, 11,776 clocks in Icarus | tt | 1 s |
