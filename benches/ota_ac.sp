@@ -40,7 +40,7 @@ XCREP rep_out 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 CWREP rep_out 0 10f
 
 .control
-save out inn vg vcm
+save out inn vg vcm i(vac)
 op
 let vout_op = v(out)
 let vg_op = v(vg)
@@ -51,6 +51,10 @@ ac dec 40 10 1g
 let gain = v(out) / (v(vcm) - v(inn))
 let gain_db = db(gain)
 let phase_deg = 180 / pi * cph(gain)
+set wr_singlescale
+set wr_vecnames
+set numdgt=8
+wrdata ota_ac.txt gain_db phase_deg
 
 * keep the figures at zero unless every measure succeeds
 let ugf = 0
@@ -79,5 +83,20 @@ else
     echo "no single unity-gain crossing"
   end
 end
+
+* capacitance at INN from the drive current at 1 MHz, where the 1 MH
+* inductor carries under 1% of it
+let inn_cap = abs(imag(i(vac))) / (2 * pi * frequency) * 1e15
+meas ac inn_cap_1meg find inn_cap at=1e6
+let inn_cap_ff = inn_cap_1meg
+echo "inn_cap_ff = $&inn_cap_ff"
+
+* input-referred OTA noise, for the model's noise estimate
+delete all
+save all
+noise v(out) vac dec 20 1k 1g
+setplot noise1
+let noise_density = inoise_spectrum
+wrdata ota_noise.txt noise_density
 .endc
 .end

@@ -34,7 +34,8 @@ class Parameters:
     slew: float = math.inf            # slew rate, V/s (settle)
     dead: float = 0.0                 # time lost at the start of phi2, s (settle)
     phase: float = 44e-9              # phi2 from the phi2d edge to its end, s (settle)
-    ota_noise: float = 0.0            # input-referred OTA noise per clock, V rms, an estimate (.noise)
+    ota_noise: float = 0.0            # white OTA noise at the virtual ground per clock, V rms, an estimate (.noise)
+    ota_excess: tuple = ()            # (frequency, V^2/Hz) of OTA noise above its white floor, an estimate (.noise)
     offset: float = 0.0               # input-referred offset of the held integrator, V (supply_step)
     rejection: float = math.inf       # input-referred supply rejection at 50 kHz, V/V (psrr)
     comparator_offset: float = 0.0    # comparator threshold against VCM, V (comparator threshold run)
@@ -101,8 +102,34 @@ def ktc_noise(count, parameters, seed):
 
 
 def ota_noise(count, parameters, seed):
-    # an estimate, from .noise of the phi2 network
-    return np.random.default_rng([seed, TERM_SEEDS["ota_noise"]]).normal(0.0, parameters.ota_noise, count)
+    """An estimate from .noise: the white floor sampled each clock, plus the excess
+    (mostly flicker) shaped from its own spectrum.
+
+    The OTA's input noise at the virtual ground when S4 opens is left on CI as the
+    charge Cs v_n, so it enters the loop unscaled, like an input-referred offset.
+    """
+    rng = np.random.default_rng([seed, TERM_SEEDS["ota_noise"]])
+    white = rng.normal(0.0, parameters.ota_noise, count)
+    if not parameters.ota_excess:
+        return white
+    return white + shaped_noise(count, parameters.ota_excess, rng)
+
+
+def shaped_noise(count, spectrum, rng):
+    """Gaussian sequence whose one-sided density follows spectrum, zero outside it."""
+    frequency = np.fft.rfftfreq(count, PERIOD)
+    known_f, known_psd = (np.asarray(column, dtype=float) for column in zip(*spectrum))
+    psd = np.interp(np.log(np.maximum(frequency, known_f[0])), np.log(known_f), known_psd, right=0.0)
+
+    # extend the lowest point as 1/f below the spectrum's start
+    low = frequency < known_f[0]
+    psd[low] = known_psd[0] * known_f[0] / np.maximum(frequency[low], frequency[1])
+    psd[0] = 0.0
+
+    # each bin's expected |X|^2 is psd fs N / 2
+    scale = np.sqrt(psd * FS * count / 4)
+    spectrum_bins = scale * (rng.normal(size=len(frequency)) + 1j * rng.normal(size=len(frequency)))
+    return np.fft.irfft(spectrum_bins, n=count)
 
 
 def supply_coupling(count, parameters):
