@@ -1,5 +1,7 @@
 # Integrator output settling
 
+import math
+
 import numpy as np
 
 from sibtel.waveform import MeasurementError, check_record, crossings
@@ -68,3 +70,197 @@ def worst_settle(time, vo, phi2, phi2d, vdd, band=4e-3, min_window=200e-9, min_s
         raise MeasurementError(f"no downward step of {min_step} V or more in a window of {min_window * 1e9:.0f} ns")
 
     return max(s["time"] for s in steps), steps
+
+
+# Limits of the fitted tail of |VO - final|. Above 20 mV the OTA is still coming out of
+# slewing, and below 0.5 mV the alternation of ngspice's trapezoidal steps, a few percent
+# of the error from one time point to the next, is no longer small against the error.
+FIT_UPPER = 20e-3
+FIT_LOWER = 0.5e-3
+
+
+def fit_tail(t, deviation, upper=FIT_UPPER, lower=FIT_LOWER, min_points=8, max_residual=0.05):
+    """Return (tau, log intercept, RMS residual) of a log-linear fit of the error's tail."""
+    error = np.abs(deviation)
+
+    # find where VO enters the lower bound for good
+    outside = np.flatnonzero(error > lower)
+    last = outside[-1] + 1 if len(outside) else 0
+    if last == len(error):
+        raise MeasurementError(f"VO is not within {lower * 1e3:g} mV of its final value by the end of the window")
+
+    # Take the last run before it that keeps its sign and stays under the upper bound, from
+    # the run's largest error on, so that ringing or a late switch kick is left out.
+    sign = np.sign(deviation[last - 1]) if last else 0.0
+    breaks = np.flatnonzero((error[:last] >= upper) | (np.sign(deviation[:last]) != sign))
+    first = breaks[-1] + 1 if len(breaks) else 0
+    if last > first:
+        first += int(np.argmax(error[first:last]))
+    points = slice(first, last)
+    if last - first < min_points:
+        raise MeasurementError(
+            f"tail holds {last - first} points between {upper * 1e3:g} mV and {lower * 1e3:g} mV, "
+            f"at least {min_points} needed for the fit")
+
+    # fit log error against time
+    slope, intercept = np.polyfit(t[points], np.log(error[points]), 1)
+    if slope >= 0:
+        raise MeasurementError("error does not decay over the tail")
+    residual = float(np.sqrt(np.mean((np.log(error[points]) - (intercept + slope * t[points])) ** 2)))
+    if residual > max_residual:
+        raise MeasurementError(
+            f"tail is no single exponential: RMS residual of {residual:.3f} in log error, at most {max_residual}")
+    return float(-1 / slope), float(intercept), residual
+
+
+def steepest_slope(time, vo, start, end, direction, window):
+    # The average over a window is piecewise linear in its start, so it peaks where
+    # either end of the window falls on a sample.
+    inside = time[(time >= start) & (time <= end)]
+    starts = np.concatenate(([start, end - window], inside, inside - window))
+    starts = starts[(starts >= start) & (starts <= end - window)]
+    if len(starts) == 0:
+        raise MeasurementError(f"phi2 is too short for a slope window of {window * 1e9:g} ns")
+    rise = np.interp(starts + window, time, vo) - np.interp(starts, time, vo)
+    return float(np.max(direction * rise) / window)
+
+
+def model_move(elapsed, size, tau, slew, dead):
+    # move as the model does: dead time, slewing until within SR tau, then exponential
+    t = np.clip(elapsed - dead, 0, None)
+    linear = slew * tau
+    if size <= linear:
+        return size * (1 - np.exp(-t / tau))
+    slewing = size / slew - tau
+    return np.where(t <= slewing, slew * t, size - linear * np.exp(-(t - slewing) / tau))
+
+
+def model_dead(extrapolated, size, tau, slew):
+    # place the model's exponential on the fitted tail
+    if size <= slew * tau:
+        return extrapolated
+    return extrapolated - size / slew + tau + tau * math.log(size / (slew * tau))
+
+
+def model_steepest(size, tau, slew, extrapolated, holdoff, window):
+    # The model's slope is zero until the dead time ends and never rises after it.
+    dead = model_dead(extrapolated, size, tau, slew)
+    begin = max(dead, holdoff)
+    moved = model_move(np.array([begin, begin + window]), size, tau, slew, dead)
+    return float(moved[1] - moved[0]) / window
+
+
+def bisect(function, low, high, iterations=50):
+    # halve the bracket, with function(low) below zero and function(high) above it
+    for _ in range(iterations):
+        middle = (low + high) / 2
+        if function(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def step_parameters(time, vo, start, end, holdoff, window, linear_margin, **fit):
+    initial = np.interp(start, time, vo)
+    final = np.interp(end, time, vo)
+    step = final - initial
+    size = abs(step)
+    direction = 1.0 if step > 0 else -1.0
+
+    # fit the tail, timed from the phi2d edge
+    inside = (time > start) & (time < end)
+    tau, intercept, residual = fit_tail(time[inside] - start, vo[inside] - final, **fit)
+    extrapolated = tau * (intercept - math.log(size))
+
+    # Read the slew rate back through the model's own step, because the window also
+    # averages over the bend into the exponential when slewing is shorter than it.
+    steepest = steepest_slope(time, vo, start + holdoff, end, direction, window)
+    if steepest <= 0:
+        raise MeasurementError(f"VO never moves toward its final value after {holdoff * 1e9:g} ns")
+
+    def model(rate):
+        return model_steepest(size, tau, rate, extrapolated, holdoff, window)
+
+    # Give a step as steep as a linear one its initial slope, with which the model also makes it linear.
+    initial_slope = size / tau
+    linear = steepest >= (1 - linear_margin) * model(initial_slope)
+    if linear:
+        slew = initial_slope
+    elif model(steepest) >= steepest:
+        slew = steepest
+    else:
+        slew = bisect(lambda rate: model(rate) - steepest, steepest, initial_slope)
+
+    return {
+        "start": float(start),
+        "end": float(end),
+        "step": float(step),
+        "size": float(size),
+        "direction": "up" if step > 0 else "down",
+        "tau": tau,
+        "slew": float(slew),
+        "steepest": steepest,
+        "linear": bool(linear),
+        "dead": float(model_dead(extrapolated, size, tau, slew)),
+        "residual": residual,
+    }
+
+
+# Start the slope search 3 ns after the phi2d edge. The DAC edge kicks VO against the step,
+# and VO comes back from the kick several times faster than it slews for up to 2 ns.
+HOLDOFF = 3e-9
+
+
+def settle_parameters(time, vo, phi2, phi2d, vdd, min_window=200e-9, normal_window=100e-9, min_step=0.1,
+                      final_lead=1e-9, holdoff=HOLDOFF, window=2e-9, linear_margin=0.03, **fit):
+    """Return (summary, steps): the model's settling parameters from the settle bench."""
+    time, (vo, phi2, phi2d) = check_record(time, vo, phi2, phi2d)
+    threshold = vdd / 2
+    rises = crossings(time, phi2d, threshold)
+    falls = crossings(time, phi2, threshold, rising=False)
+
+    # pair each phi2d rise with the next phi2 fall
+    windows = []
+    for start in rises:
+        later = falls[falls > start]
+        if len(later):
+            windows.append((float(start), float(later[0])))
+    phases = [fall - rise for rise, fall in windows if fall - rise < normal_window]
+    long_windows = [(rise, fall) for rise, fall in windows if fall - rise >= min_window]
+    if not phases:
+        raise MeasurementError(f"no normal phi2 shorter than {normal_window * 1e9:.0f} ns")
+    if not long_windows:
+        raise MeasurementError(f"no long phi2 of {min_window * 1e9:.0f} ns or more")
+
+    # measure every long phi2
+    steps = []
+    for start, fall in long_windows:
+        # End the window just before phi2 falls, because S4's charge injection moves VO then.
+        end = fall - final_lead
+        step = np.interp(end, time, vo) - np.interp(start, time, vo)
+        if abs(step) < min_step:
+            raise MeasurementError(f"long phi2 at {start * 1e9:.1f} ns steps VO by {step:+.3f} V, "
+                                   f"under {min_step} V")
+        steps.append(step_parameters(time, vo, start, end, holdoff, window, linear_margin, **fit))
+
+    # require a step each way
+    for direction in ("up", "down"):
+        if not any(s["direction"] == direction for s in steps):
+            raise MeasurementError(f"no {direction} step in a long phi2")
+
+    # take the worst over the steps
+    slowest = max(steps, key=lambda s: s["tau"])
+    weakest = min(steps, key=lambda s: s["slew"])
+    latest = max(steps, key=lambda s: s["dead"])
+    summary = {
+        "tau": slowest["tau"],
+        "tau_step": steps.index(slowest),
+        "slew": weakest["slew"],
+        "slew_step": steps.index(weakest),
+        "slew_linear": weakest["linear"],
+        "dead": latest["dead"],
+        "phase": float(np.median(phases)),
+        "phases": len(phases),
+    }
+    return summary, steps

@@ -1,5 +1,7 @@
 # Synthetic bench records
 
+import math
+
 import numpy as np
 import pytest
 
@@ -75,11 +77,26 @@ def modulator_record(pattern, reset_cycles=2, period=PERIOD, vdd=VDD, first_bit=
     return record
 
 
-def settle_record(phases, v0=0.5, gap=50e-9, injection=-10e-3, fine=0.02e-9, coarse=0.5e-9, span=150e-9, vdd=VDD):
-    # Each phase is (phi2 length, target, tau). VO holds between phases and jumps by the injection at each phi2 fall.
+def step_response(elapsed, level, target, tau, slew=math.inf, dead=0.0):
+    # hold for the dead time, slew until within SR tau of the target, then settle exponentially
+    t = np.clip(elapsed - dead, 0, None)
+    error = level - target
+    if abs(error) <= slew * tau:
+        return target + error * np.exp(-t / tau)
+    slewing = abs(error) / slew - tau
+    sign = np.sign(error)
+    return np.where(t < slewing, level - sign * slew * t,
+                    target + sign * slew * tau * np.exp(-(t - slewing) / tau))
+
+
+def settle_record(phases, v0=0.5, gap=50e-9, injection=-10e-3, fine=0.02e-9, coarse=0.5e-9, span=150e-9, vdd=VDD,
+                  dead=0.0, spike=0.0, spike_width=0.3e-9):
+    # Each phase is (phi2 length, target, tau) or (phi2 length, target, tau, slew rate). VO holds
+    # between phases and jumps by the injection at each phi2 fall. A spike of the given height
+    # against the step, a triangle of spike_width, follows each phi2d rise.
     starts, ends = [], []
     time = gap
-    for length, _, _ in phases:
+    for length, *_ in phases:
         starts.append(time)
         ends.append(time + length)
         time += length + gap
@@ -93,10 +110,15 @@ def settle_record(phases, v0=0.5, gap=50e-9, injection=-10e-3, fine=0.02e-9, coa
 
     vo = np.full_like(grid, v0)
     level = v0
-    for (length, target, tau), start, end in zip(phases, starts, ends):
+    for (length, target, tau, *rest), start, end in zip(phases, starts, ends):
+        slew = rest[0] if rest else math.inf
         settling = (grid >= start) & (grid <= end)
-        vo[settling] = target + (level - target) * np.exp(-(grid[settling] - start) / tau)
-        held = target + (level - target) * np.exp(-length / tau)
+        elapsed = grid[settling] - start
+        vo[settling] = step_response(elapsed, level, target, tau, slew, dead)
+        if spike:
+            vo[settling] -= np.sign(target - level) * spike * np.clip(
+                1 - np.abs(elapsed - spike_width / 2) / (spike_width / 2), 0, None)
+        held = float(step_response(np.array(length), level, target, tau, slew, dead))
         after = grid > end
         vo[after] = held + injection * np.clip((grid[after] - end) / 1e-9, 0, 1)
         level = held + injection
