@@ -72,45 +72,45 @@ def worst_settle(time, vo, phi2, phi2d, vdd, band=4e-3, min_window=200e-9, min_s
     return max(s["time"] for s in steps), steps
 
 
-# Limits of the fitted tail of |VO - final|. Above 20 mV the OTA is still coming out of
-# slewing, and below 0.5 mV the alternation of ngspice's trapezoidal steps, a few percent
-# of the error from one time point to the next, is no longer small against the error.
-FIT_UPPER = 20e-3
-FIT_LOWER = 0.5e-3
+# Levels of |VO - final| whose last exits time the tail. Above 16 mV the OTA is still
+# coming out of slewing, and under 1 mV the alternation of ngspice's trapezoidal steps is
+# no longer small against the error. The last exit of each level follows the decay's
+# envelope, so the ringing and the late kick of the boost switch that the settle bench
+# shows do not bend the figure.
+TAIL_LEVELS = (16e-3, 4e-3, 1e-3)
 
 
-def fit_tail(t, deviation, upper=FIT_UPPER, lower=FIT_LOWER, min_points=8, max_residual=0.05):
-    """Return (tau, log intercept, RMS residual) of a log-linear fit of the error's tail."""
+def last_exit(t, error, level):
+    outside = np.flatnonzero(error > level)
+    if len(outside) == 0:
+        raise MeasurementError(f"VO is never {level * 1e3:g} mV from its final value")
+    index = outside[-1]
+    if index + 1 == len(error):
+        raise MeasurementError(f"VO is not within {level * 1e3:g} mV of its final value by the end of the window")
+    return float(crossings(t[index:index + 2], error[index:index + 2], level, rising=False)[0])
+
+
+def fit_tail(t, deviation, levels=TAIL_LEVELS, min_points=8):
+    """Return (tau, log intercept, residual) of the error's decay from its last exits of three levels.
+
+    The residual is how far the middle level's exit lies from the straight line through the
+    outer two, in units of tau. It is reported and never refused: a ringing tail puts it near
+    0.6, and a tail that bends reads its slower part, which errs on the slow side.
+    """
     error = np.abs(deviation)
-
-    # find where VO enters the lower bound for good
-    outside = np.flatnonzero(error > lower)
-    last = outside[-1] + 1 if len(outside) else 0
-    if last == len(error):
-        raise MeasurementError(f"VO is not within {lower * 1e3:g} mV of its final value by the end of the window")
-
-    # Take the last run before it that keeps its sign and stays under the upper bound, from
-    # the run's largest error on, so that ringing or a late switch kick is left out.
-    sign = np.sign(deviation[last - 1]) if last else 0.0
-    breaks = np.flatnonzero((error[:last] >= upper) | (np.sign(deviation[:last]) != sign))
-    first = breaks[-1] + 1 if len(breaks) else 0
-    if last > first:
-        first += int(np.argmax(error[first:last]))
-    points = slice(first, last)
-    if last - first < min_points:
+    upper, middle, lower = levels
+    t_upper, t_middle, t_lower = (last_exit(t, error, level) for level in levels)
+    if not t_upper < t_middle < t_lower:
+        raise MeasurementError("the error's last exits of its tail levels are out of order")
+    points = np.count_nonzero((t > t_upper) & (t < t_lower))
+    if points < min_points:
         raise MeasurementError(
-            f"tail holds {last - first} points between {upper * 1e3:g} mV and {lower * 1e3:g} mV, "
-            f"at least {min_points} needed for the fit")
-
-    # fit log error against time
-    slope, intercept = np.polyfit(t[points], np.log(error[points]), 1)
-    if slope >= 0:
-        raise MeasurementError("error does not decay over the tail")
-    residual = float(np.sqrt(np.mean((np.log(error[points]) - (intercept + slope * t[points])) ** 2)))
-    if residual > max_residual:
-        raise MeasurementError(
-            f"tail is no single exponential: RMS residual of {residual:.3f} in log error, at most {max_residual}")
-    return float(-1 / slope), float(intercept), residual
+            f"tail holds {points} points between {upper * 1e3:g} mV and {lower * 1e3:g} mV, "
+            f"at least {min_points} needed")
+    tau = (t_lower - t_upper) / math.log(upper / lower)
+    expected = t_upper + tau * math.log(upper / middle)
+    residual = abs(t_middle - expected) / tau
+    return float(tau), float(math.log(upper) + t_upper / tau), float(residual)
 
 
 def steepest_slope(time, vo, start, end, direction, window):
