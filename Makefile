@@ -5,7 +5,7 @@ KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps modulator test pytest layout layout-plot signoff pending ron gmid clean
+.PHONY: all deps modulator test pytest layout layout-plot signoff pending ron gmid flow clean
 
 all: modulator
 
@@ -48,6 +48,10 @@ ron:
 # Redraw the gm/ID curves that sized the OTA
 gmid: deps
 	$(PYTHON) scripts/gmid.py
+
+# Take the decimator through the stock OpenROAD flow into build/flow
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf build
