@@ -94,7 +94,7 @@ Two commands set up and run everything. Each installs the Python packages that t
 
 The project needs `signoff`, the sign-off command of this machine, with ngspice 45 and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason, and that list is printed at the end of every test run. While you work on one block, `signoff sim signoff/sibtel.toml BENCH --corner tt` runs one bench at one corner.
 
-Other targets: `make layout` draws the OTA into build/layout/ota.gds, `make layout-plot` redraws doc/plots/ota_layout.png from it, `make ron` sweeps the input switch resistance at ss_cold, and `make gmid` redraws the gm/ID curves.
+Other targets: `make layout` draws the OTA into build/layout/ota.gds, `make layout-plot` redraws doc/plots/ota_layout.png from it, `make ron` sweeps the input switch resistance at ss_cold, `make gmid` redraws the gm/ID curves, and `make flow` takes the decimator through the stock OpenROAD flow into build/flow and prints its slacks and routing violations.
 
 ## Layout of the repository
 
@@ -106,5 +106,6 @@ Other targets: `make layout` draws the OTA into build/layout/ota.gds, `make layo
 | sibtel/ | Python measurements of density, settling, rejection and clocked supply drift, and the post step of the benches |
 | tests/ | tests of the measurements, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the configuration, the locked limits and the list of open items |
+| flow/ | the decimator's configuration, constraints and script for the stock OpenROAD flow |
 | scripts/ | the gm/ID sweep |
 | doc/ | design notes, the design review table and plots |

@@ -225,6 +225,79 @@ signoff/sibtel.toml now gives the OTA its layout key, so every bench that holds 
 
 Supply rejection at 5 MHz (stretch) was 34.8 dB at ff_hot, its worst corner, the OTA offset 2.41 mV (one sigma of 30 samples at tt), and the bias start-up, DAC overlap and first-bit rows were met at every corner. Supply rejection at ff_hot, the worst corner, was 47.1 dB on the schematic with wire estimates (the final CI run of the first landing) and is 46.5 dB on the drawn OTA. The design review (L-2) finds the OTA's own path and S4's gate nearly in phase at that corner, so the margin is small, and the 0.026 fF on INN uses little of the 0.5 fF budget that it set.
 
+## Decimator flow
+
+flow/run.sh takes rtl/decimator.sv through the kit's stock OpenROAD flow (ORFS under `$FLOW_HOME`) on sky130hd, from synthesis in Yosys with its built-in read_slang front end through floorplan, placement, clock tree, global and detailed routing and the final report. It then times 6_final.odb at the slow and fast corners in an OpenROAD session of its own and prints the figures that the rows decimator_route, decimator_setup_slack and decimator_hold_slack read. You run it as the bench `flow` of signoff/sibtel.toml, which works in `$SIGNOFF_DIR`, or by hand with `make flow`, which works in build/flow. Every stage's log and the timing reports (setup_slow.rpt, hold_fast.rpt and so on) are left in that folder, and ORFS's own tree is in its orfs/ subfolder.
+
+| File | Contents |
+|---|---|
+| flow/config.mk | ORFS design configuration |
+| flow/decimator.sdc | clock, port budgets, drivers, loads and derates |
+| flow/post_cts.tcl | timing repair after the clock tree |
+| flow/report.tcl | extraction at both corners and the slack figures |
+| flow/run.sh | the stages, the checks and the printed figures |
+
+### Settings
+
+| Setting | Value | Why |
+|---|---|---|
+| Clock | 97.65625 ns on clk, uncertainty 0.25 ns setup and 0.1 ns hold, 0.15 ns transition | 10.24 MHz |
+| Slow corner | sky130_fd_sc_hd__ss_n40C_1v60, max RC (rules.openrcx.sky130A.max.calibre) | ss_cold; at 1.60 V the cold library is the slower one (dfxtp_1 clock to Q 0.769 ns against 0.707 ns at 100 C for the same table point) |
+| Fast corner | sky130_fd_sc_hd__ff_100C_1v95, min RC (rules.openrcx.sky130A.min.calibre) | ff_hot, the nearest library to 1.98 V and 125 C |
+| Derate | 0.95 early, 1.05 late, on cells and nets | set in the SDC, so the flow repairs against it, and again by report.tcl |
+| Repair margins | HOLD_SLACK_MARGIN 0.1 ns, SETUP_SLACK_MARGIN 0.5 ns | repair aims above the limits, so a small change in the final extraction does not lose them |
+| Repair after the tree | SKIP_CTS_REPAIR_TIMING 1, POST_CTS_TCL flow/post_cts.tcl | the SDC is read again once the tree is built, so the port budgets count from the mean clock arrival |
+| Synthesis | ABC_AREA 1, ABC_CLOCK_PERIOD_IN_PS 97656 | the period leaves ample room, so area is the goal |
+| Floorplan | CORE_UTILIZATION 40, CORE_MARGIN 2 um, PLACE_DENSITY 0.60 | 101.865 um square die, which holds about four of the kit's met4 and met5 power stripes each way |
+
+The port budgets count from the mean clock arrival at the registers (`at_mean_arrival` of /opt/signoff/sdc.tcl), so the SDC needs signoff installed.
+
+| Port | Budget | Reason |
+|---|---|---|
+| bit_in | input delay 1 ns to 10 ns after the falling edge of clk | the comparator's latch sets BIT after phi1 begins (decision at most 5 ns, plus the phase gap and wiring) |
+| rst_n | as bit_in | the reset is taken to be released on a falling edge by a synchroniser like the modulator's, and is timed by recovery and removal checks |
+| data[12:0], valid | output delay 30 ns max, 0.5 ns min | a third of the period is left to the logic that reads the word |
+
+The inputs are driven by sky130_fd_sc_hd__buf_2 and clk by sky130_fd_sc_hd__clkbuf_4, and each output carries 10 fF. Because BIT is sampled on the rising edge half a period after it settles, the input paths carry most of the setup slack, and the worst setup path runs from bit_in through both integrators and the combs into data.
+
+### Results
+
+`signoff sim signoff/sibtel.toml flow --corner tt --out build/work-flow/sim` printed:
+
+```
+flow tt: route_violations=0, setup_slack_ns=23.751, hold_slack_ns=0.1643, setup_slack_slow_ns=23.751, setup_slack_fast_ns=35.028, hold_slack_slow_ns=0.7495, hold_slack_fast_ns=0.1643, cells=384, cell_area_um2=4276.6
+row decimator_route, met: 0 (at most 0) at tt
+row decimator_setup_slack, met: 23.7513 ns (at least 0) at tt
+row decimator_hold_slack, met: 0.1643 ns (at least 0) at tt
+```
+
+| Corner | Setup slack | Hold slack | Worst path |
+|---|---|---|---|
+| slow | 23.751 ns | 0.750 ns | setup from bit_in to data[10] |
+| fast | 35.028 ns | 0.164 ns | hold on count[0] through its own inverter |
+
+Detailed routing ended with no violation after its fourth iteration (74, 36, 12 and 0). The design holds 384 cells, 4,276.6 um^2, without the 129 tap cells and the fill: 73 flip-flops, 197 other logic cells, 78 inverters, 10 clock buffers and 6 clock inverters of the tree, and 20 buffers that the flow added at the ports and in repair_design. ORFS reports 4,438 um^2 with the taps, 48% of the core. repair_timing found no setup or hold violation at the floorplan, after the tree or after global routing. The flow's own final report, with the kit's nominal RCX rules, gave 23.775 ns and 0.160 ns, within 25 ps of these figures. Every run gave the same figures, and the first and the last the same routed database (5_2_route.odb).
+
+Five runs on 2 cores took 94 s to 121 s of wall time, the `signoff sim` runs 96 s to 121 s. In the last of them the ORFS steps took 84 s (detailed routing 41 s, global routing 22 s) and the timing session about 1 s, and the rest went to make and to ORFS's set-up of each stage.
+
+### Failures met on the way
+
+No flow step failed, and no figure missed its row in the runs made here. The checks of the script were run on a scratch copy of flow/ and rtl/, most of them on the ORFS results of a finished run with one file broken, and each ended with a non-zero exit and nothing on stdout:
+
+| Case | Message |
+|---|---|
+| openroad off the PATH | missing tool: openroad |
+| a misspelt signal in the RTL | stage synth failed (slang: design elaboration failed) |
+| a Liberty name in config.mk that the kit lacks | missing Liberty |
+| 6_final.odb removed | no 6_final.odb |
+| 5_route_drc.rpt removed | no detailed-route report |
+| the metric in 5_2_route.json raised to 2 errors | route report counts 0 violations, metrics 2 |
+| a hold slack of 1e30 or Inf | no hold path is timed at fast |
+| a hold slack of NaN | floating point value is Not a Number |
+| one loaded net more than the SPEF holds | decimator_slow.spef holds 438 nets of the 439 with a load |
+
+The violations are counted twice, in 5_route_drc.rpt and in the metric detailedroute__route__drc_errors, and the two must agree. A probe run of one detailed-route iteration on 5_1_grt.odb, outside the flow, wrote 36 "violation type:" entries, the same as the metric of that iteration.
+
 ## Run times
 
 | Bench | Corner | Wall time, one core |
@@ -235,6 +308,7 @@ Supply rejection at 5 MHz (stretch) was 34.8 dB at ff_hot, its worst corner, the
 | ota_ac | tt | 1.3 s |
 | ota_offset, 30 samples | tt | 6 s in all |
 | supply_step, 7.5 us | tt | about 75 s |
+| flow, the decimator through ORFS and its timing, 2 cores | tt | 1 min 34 s to 2 min 1 s |
 | whole `make test`, 8 cores, fresh clone, before the OTA was drawn | all | 4 min 32 s |
 | whole `.ci/run` (`make test` with the layout, both configurations and the extracted OTA), 8 cores, fresh clone of commit ad44962, empty HOME | all | 6 min 2 s |
 | `signoff run signoff/sibtel.toml --only faults`, 4 cores, which first runs every row on the clean tree | all | 10 min 23 s |
