@@ -225,6 +225,64 @@ signoff/sibtel.toml now gives the OTA its layout key, so every bench that holds 
 
 Supply rejection at 5 MHz (stretch) was 34.8 dB at ff_hot, its worst corner, the OTA offset 2.41 mV (one sigma of 30 samples at tt), and the bias start-up, DAC overlap and first-bit rows were met at every corner. Supply rejection at ff_hot, the worst corner, was 47.1 dB on the schematic with wire estimates (the final CI run of the first landing) and is 46.5 dB on the drawn OTA. The design review (L-2) finds the OTA's own path and S4's gate nearly in phase at that corner, so the margin is small, and the 0.026 fF on INN uses little of the 0.5 fF budget that it set.
 
+## Model
+
+sibtel/model.py holds the modulator's difference equation with one named function for each effect, and sibtel/model_bench.py is the `model` bench of signoff/sibtel.toml, which takes the model's parameters from block runs at its own corner. At each corner the bench runs six decks through signoff's header and netlist, on two workers of one ngspice thread each: ota_ac, settle, psrr, supply_step, the comparator's threshold staircase (benches/comparator_threshold.sp) and the 128-clock modulator at 0.8 V. The OTA in all of them is the netlist that Magic extracts from the layout. The bench exits non-zero when any run stops, prints an error or leaves a table that does not parse.
+
+| Parameter | Source | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| OTA DC gain A | ota_ac | 72.9 dB | 73.7 dB | 71.7 dB | 67.1 dB |
+| capacitance at INN (Cp) | ota_ac, drive current at 1 MHz | 114 fF | 101 fF | 126 fF | 133 fF |
+| tail time constant tau | settle, last exits of 16, 4 and 1 mV | 4.94 ns | 6.10 ns | 7.14 ns | 3.50 ns |
+| slew rate | settle, steepest 2 ns slope read back through the model's step | 81.5 V/us | 66.6 V/us | 56.8 V/us | 34.2 V/us |
+| dead time, so the model settles as the bench does | settle | 0 ns | 0 ns | 0.24 ns | 2.12 ns |
+| phi2 from the phi2d edge | settle, normal clocks | 45.8 ns | 44.3 ns | 44.3 ns | 46.3 ns |
+| OTA white noise per clock, an estimate | ota_ac, .noise | 152 uV | 106 uV | 158 uV | 231 uV |
+| input-referred offset of the held integrator | supply_step | 1.01 mV | 0.44 mV | 0.82 mV | 1.86 mV |
+| supply rejection at 50 kHz | psrr | 49.2 dB | 50.2 dB | 50.4 dB | 47.0 dB |
+| comparator threshold | comparator_threshold | 0 mV | 0 mV | 0 mV | 0 mV |
+
+The figures above and below come from `signoff sim signoff/sibtel.toml model --corner C --out build/work4/model.C` on commit 2213f2f, one run at each corner. The comparator's staircase rises in 0.5 mV steps, so its threshold is known to within 0.25 mV, and every corner read it between -0.25 mV and +0.25 mV.
+
+The finite gain gives the leak p and the gain g exactly from the charge on the virtual-ground node, VO[n+1] (CI (A + 1) + Cs + Cp) = VO[n] (CI (A + 1) + Cp) + Cs A (VIN - VDAC). Cp is the OTA's own input capacitance only, and the few femtofarads of switch junctions on the node are left out, which moves g by under 1e-5. The OTA's input noise at the virtual ground when S4 opens is left on CI as the charge Cs v_n, so the model adds it to the input unscaled. Its white part is the floor of the .noise input spectrum over the closed-loop bandwidth 1/(4 tau), and its excess over that floor, mostly flicker, is added as a sequence shaped from the spectrum itself. ngspice has no periodic noise analysis, so this term is an estimate and is named so in the bench's output. kT/C is 2kT/Cs per clock at the corner's temperature. The supply term is 20 mV peak at 50 kHz on VDD, divided by the psrr bench's rejection at 50 kHz. Every random term has a fixed seed.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| sndr_db, worst of five tones on the bitstream | 47.06 (bin 97) | 47.14 (bin 31) | 47.75 (bin 307) | 47.47 (bin 401) |
+| sndr_ideal_db, every term off | 46.28 | 46.28 | 46.28 | 46.28 |
+| worst SNDR on the filter's words | 46.33 (bin 401) | 46.45 (bin 401) | 47.07 (bin 401) | 45.51 (bin 401) |
+| density, model with its random terms off, and transistors | 0.633, 0.633 | 0.633, 0.633 | 0.633, 0.633 | 0.633, 0.633 |
+| worst VO error of the model driven by the transistors' bits | 0.79 mV | 4.93 mV | 8.87 mV | 5.05 mV |
+| the same without the offset term | 64.2 mV | 32.5 mV | 60.2 mV | 123.1 mV |
+| the same with the offset reversed | 129.1 mV | 60.3 mV | 112.0 mV | 241.4 mV |
+
+The sndr row (at least 44 dB) is met at every corner, with 3.1 dB to spare at tt, and the stretch row (48 dB) is missed at every corner, as the plan expected. The ideal loop reproduces the plan's 46.3 dB at bin 199. The words' SNDR is lowest at bin 401 (62.7 kHz), where the filter's droop takes the tone down.
+
+The error budget is taken at bin 199, the ideal loop's worst tone.
+
+| Term | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| kT/C, in-band power | -84.8 dBFS | -85.9 dBFS | -83.6 dBFS | -83.6 dBFS |
+| OTA noise, an estimate, in-band power | -79.3 dBFS | -80.7 dBFS | -79.2 dBFS | -77.4 dBFS |
+| supply coupling, in-band power | -75.2 dBFS | -76.2 dBFS | -76.4 dBFS | -73.0 dBFS |
+| offset, a DC power outside the SNDR's bins | -48.9 dBFS | -56.2 dBFS | -50.8 dBFS | -43.6 dBFS |
+| leak, SNDR change over five seeds (spread) | -0.03 dB (0.13) | +0.05 dB (0.63) | +0.02 dB (0.45) | +0.08 dB (0.43) |
+| settling and slew, SNDR change over five seeds (spread) | 0 dB (0) | 0 dB (0) | 0 dB (0) | 0.001 dB (0.03) |
+| power sum of the terms on the ideal loop | 46.22 dB | 46.30 dB | 46.27 dB | 46.31 dB |
+| SNDR at bin 199, every term on | 48.70 dB | 48.58 dB | 48.72 dB | 48.28 dB |
+
+The power sum stays near the ideal loop's 46.28 dB, because every in-band term is 27 dB or more under its quantization noise. The loop with every term on reads about 2.3 dB better than that sum, because the ideal loop's error at bin 199 is tonal, and the kT/C and OTA noise, though small, break its pattern up. The leak and settling changes lie inside their seed spreads. The steps of a -6 dBFS tone reach 0.3 V at VO. SR tau is 0.40 V at the three other corners and 0.12 V at ff_hot, where the largest steps slew for about 5 ns of the 46 ns phase, so settling costs nothing measurable.
+
+The tracking row model_tracks_integrator drives the model's integrator, with its random terms off, by the transistors' own bits of the density run and compares its VO with the transistors' VO 2 ns before each phi2 ends. Its limit of 10 mV is missed by a model without the offset term or with the term reversed at every corner, by at least a factor of 3. A least-squares fit of the error in the same runs gives its parts: a drift of 0.25 to 0.95 mV a clock, which the offset term carries to within 0.1 mV of input at ss_hot, a step of 0.6 to 1.8 mV at the first phi2 from the reset switch's release, and a gain error of 0.2 to 0.4%, under 0.3 mV after each.
+
+### Failures met on the way
+
+| Seen | Cause | Fix |
+|---|---|---|
+| the capacitance at INN read 21 fF and did not move when 100 fF was added to INN in a scratch copy of the deck | `meas ... find` took a complex current's real part before `imag` was applied | imag is taken on the vector and then measured. The same scratch copy then read 114 fF and, with 100 fF added, 214 fF |
+| the threshold staircase's first decision read the second level and the last measure ran past the end of the run | each decision follows the level set a clock and a quarter before it, not a quarter | the steps start a clock later and the run lasts 1100 ns |
+| the first settle measurement refused the real settle waveforms at every corner (a log-linear fit of the tail failed its straightness bound, and at ss_cold the tail rang with a period of about 6 ns) | the up steps ring and the boost switch kicks VO about 10 mV some 17 ns into phi2 | tau is now timed by the tail's last exits of 16, 4 and 1 mV, which follow the envelope of a ringing tail and read a bent tail at its slower part |
+
 ## Decimator
 
 The decimator (rtl/decimator.sv) is a second-order CIC filter that divides the bitstream by 64. Its two integrators run at the bit rate and its comb at the word rate, all in 13-bit wrap-around arithmetic, which gives exact words because the largest, 4096 for all ones, still fits. Words run from 0 to 4096, and 0.8 V in gives 2560.
