@@ -4,8 +4,9 @@ PYTHON ?= python3
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SPEC ?= build/signoff/sibtel/spec
 
-.PHONY: all deps modulator test pytest layout layout-plot signoff pending ron gmid flow clean
+.PHONY: all deps modulator test pytest layout layout-plot plots signoff pending ron gmid flow clean
 
 all: modulator
 
@@ -30,6 +31,10 @@ layout:
 # Redraw the layout picture of the docs from the GDS
 layout-plot: layout
 	$(KLAYOUT_PYTHON) doc/plots/ota_layout.py
+
+# Redraw the datasheet curves from the spec folder of a sibtel run
+plots: deps
+	$(PYTHON) doc/plots/datasheet.py $(SPEC)
 
 signoff:
 	@set -e; for config in $(CONFIGS); do \

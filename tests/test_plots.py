@@ -1,0 +1,59 @@
+# Datasheet plot tests
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sibtel.model import FS, RATIO
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load_script():
+    spec = importlib.util.spec_from_file_location("datasheet", ROOT / "doc" / "plots" / "datasheet.py")
+    script = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(script)
+    return script
+
+
+datasheet = load_script()
+
+
+def test_decimator_taps_are_the_127_bit_triangle():
+    taps = datasheet.decimator_taps()
+    triangle = list(range(1, RATIO + 1)) + list(range(RATIO - 1, 0, -1))
+    assert taps.tolist() == triangle
+    assert taps.sum() == 4096
+
+
+def test_droop_at_the_last_tone_and_the_band_edge():
+    last_tone, edge = 401 * FS / 65536, 80e3
+    droop = datasheet.droop_db([0.0, last_tone, edge])
+    print(f"droop {droop[1]:.2f} dB at {last_tone / 1e3:.1f} kHz, {droop[2]:.2f} dB at 80 kHz")
+    assert droop[0] == pytest.approx(0.0, abs=1e-9)
+    assert droop[1] == pytest.approx(-4.6, abs=0.05)
+    assert droop[2] == pytest.approx(-7.8, abs=0.05)
+
+
+def test_phase_margin_at_the_first_crossing():
+    frequency = np.logspace(1, 9, 161)
+    gain = 60 - 20 * np.log10(frequency / 1e5).clip(0)
+    phase = np.where(frequency < 1e7, -90.0, -120.0)
+    ugf, margin = datasheet.unity_gain({"frequency": frequency, "gain_db": gain, "phase_deg": phase}, "tt")
+    assert ugf == pytest.approx(1e8, rel=1e-6)
+    assert margin == pytest.approx(60.0)
+
+
+def test_missing_file_is_refused(tmp_path):
+    (tmp_path / "ota_ac" / "tt").mkdir(parents=True)
+    with pytest.raises(datasheet.PlotError, match="ota_ac.txt: file is missing"):
+        datasheet.load(tmp_path)
+
+
+def test_garbled_row_is_refused(tmp_path):
+    table = tmp_path / "psrr.txt"
+    table.write_text("frequency h_vdd h_in\n1e3 1e-4 0.5\n2e3 oops 0.5\n")
+    with pytest.raises(datasheet.PlotError, match="psrr.txt:3: non-numeric value"):
+        datasheet.read_columns(table, ["frequency", "h_vdd", "h_in"])

@@ -95,7 +95,7 @@ Two commands set up and run everything. Each installs the Python packages that t
 
 The project needs `signoff`, the sign-off command of this machine, with ngspice 45 and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason, and that list is printed at the end of every test run. While you work on one block, `signoff sim signoff/sibtel.toml BENCH --corner tt` runs one bench at one corner.
 
-Other targets: `make layout` draws the OTA into build/layout/ota.gds, `make layout-plot` redraws doc/plots/ota_layout.png from it, `make ron` sweeps the input switch resistance at ss_cold, `make gmid` redraws the gm/ID curves, and `make flow` takes the decimator through the stock OpenROAD flow into build/flow and prints its slacks and routing violations.
+Other targets: `make layout` draws the OTA into build/layout/ota.gds, `make layout-plot` redraws doc/plots/ota_layout.png from it, `make plots` redraws the datasheet curves in doc/plots from build/signoff/sibtel/spec or from the spec folder given as SPEC, `make ron` sweeps the input switch resistance at ss_cold, `make gmid` redraws the gm/ID curves, and `make flow` takes the decimator through the stock OpenROAD flow into build/flow and prints its slacks and routing violations.
 
 ## Layout of the repository
 
