@@ -256,8 +256,10 @@ def curves(folder, parameters, worst_tone):
         "frequency": frequency,
         "bitstream_dbfs": spectrum_dbfs(np.asarray(bits) * 2.0 - 1.0, RECORD, DISCARD)})
 
-    # SNDR against input level at the budget tone
-    levels = np.arange(-80.0, 0.1, 5.0)
+    # SNDR against input level at the budget tone. Under about -50 dBFS the loop's idle
+    # tones near mid-scale outgrow the input tone, which the measurement refuses, so those
+    # levels are left as nan.
+    levels = np.sort(np.append(np.arange(-80.0, 0.1, 5.0), -6.0))
     results = []
     for level in levels:
         amplitude = model.FULL_SCALE_AMPLITUDE * 10 ** (level / 20)

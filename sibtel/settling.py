@@ -113,16 +113,21 @@ def fit_tail(t, deviation, levels=TAIL_LEVELS, min_points=8):
     return float(tau), float(math.log(upper) + t_upper / tau), float(residual)
 
 
-def steepest_slope(time, vo, start, end, direction, window):
-    # The average over a window is piecewise linear in its start, so it peaks where
-    # either end of the window falls on a sample.
-    inside = time[(time >= start) & (time <= end)]
-    starts = np.concatenate(([start, end - window], inside, inside - window))
-    starts = starts[(starts >= start) & (starts <= end - window)]
-    if len(starts) == 0:
-        raise MeasurementError(f"phi2 is too short for a slope window of {window * 1e9:g} ns")
-    rise = np.interp(starts + window, time, vo) - np.interp(starts, time, vo)
-    return float(np.max(direction * rise) / window)
+def rise_time(time, vo, start, end, initial, size, direction, low=0.2, high=0.8):
+    """Time from VO's last pass of low to its first of high, as shares of the step."""
+    inside = (time >= start) & (time <= end)
+    t, progress = time[inside], direction * (vo[inside] - initial) / size
+    above = np.flatnonzero(progress >= high)
+    if len(above) == 0 or above[0] == 0:
+        raise MeasurementError(f"VO never passes {high:.0%} of its step after the phi2d edge")
+    top = above[0]
+    below = np.flatnonzero(progress[:top] < low)
+    if len(below) == 0:
+        raise MeasurementError(f"VO starts its step above {low:.0%} of it")
+    bottom = below[-1]
+    t_low = crossings(t[bottom:bottom + 2], progress[bottom:bottom + 2], low)[0]
+    t_high = crossings(t[top - 1:top + 1], progress[top - 1:top + 1], high)[0]
+    return float(t_high - t_low)
 
 
 def model_move(elapsed, size, tau, slew, dead):
@@ -142,12 +147,16 @@ def model_dead(extrapolated, size, tau, slew):
     return extrapolated - size / slew + tau + tau * math.log(size / (slew * tau))
 
 
-def model_steepest(size, tau, slew, extrapolated, holdoff, window):
-    # The model's slope is zero until the dead time ends and never rises after it.
-    dead = model_dead(extrapolated, size, tau, slew)
-    begin = max(dead, holdoff)
-    moved = model_move(np.array([begin, begin + window]), size, tau, slew, dead)
-    return float(moved[1] - moved[0]) / window
+def model_rise(size, tau, slew, low=0.2, high=0.8):
+    # the model's time from low to high share of its step, which the dead time does not move
+    def reach(share):
+        if size <= slew * tau:
+            return -tau * math.log(1 - share)
+        slewing = size / slew - tau
+        if share * size <= slew * slewing:
+            return share * size / slew
+        return slewing + tau * math.log(slew * tau / ((1 - share) * size))
+    return reach(high) - reach(low)
 
 
 def bisect(function, low, high, iterations=50):
@@ -161,7 +170,7 @@ def bisect(function, low, high, iterations=50):
     return (low + high) / 2
 
 
-def step_parameters(time, vo, start, end, holdoff, window, linear_margin, **fit):
+def step_parameters(time, vo, start, end, linear_margin, **fit):
     initial = np.interp(start, time, vo)
     final = np.interp(end, time, vo)
     step = final - initial
@@ -173,24 +182,18 @@ def step_parameters(time, vo, start, end, holdoff, window, linear_margin, **fit)
     tau, intercept, residual = fit_tail(time[inside] - start, vo[inside] - final, **fit)
     extrapolated = tau * (intercept - math.log(size))
 
-    # Read the slew rate back through the model's own step, because the window also
-    # averages over the bend into the exponential when slewing is shorter than it.
-    steepest = steepest_slope(time, vo, start + holdoff, end, direction, window)
-    if steepest <= 0:
-        raise MeasurementError(f"VO never moves toward its final value after {holdoff * 1e9:g} ns")
-
-    def model(rate):
-        return model_steepest(size, tau, rate, extrapolated, holdoff, window)
-
-    # Give a step as steep as a linear one its initial slope, with which the model also makes it linear.
-    initial_slope = size / tau
-    linear = steepest >= (1 - linear_margin) * model(initial_slope)
+    # Read the slew rate back through the model's own step from the time VO takes from 20%
+    # to 80% of it. The DAC edge's kick against the step is over before VO passes 20% for
+    # the last time, and a step that slews for only part of its way is still read right.
+    measured = rise_time(time, vo, start, end, initial, size, direction)
+    linear_rise = model_rise(size, tau, size / tau)
+    linear = measured <= (1 + linear_margin) * linear_rise
     if linear:
-        slew = initial_slope
-    elif model(steepest) >= steepest:
-        slew = steepest
+        slew = size / tau
     else:
-        slew = bisect(lambda rate: model(rate) - steepest, steepest, initial_slope)
+        fastest = size / tau
+        slowest = 0.6 * size / measured
+        slew = bisect(lambda rate: measured - model_rise(size, tau, rate), slowest, fastest)
 
     return {
         "start": float(start),
@@ -200,20 +203,15 @@ def step_parameters(time, vo, start, end, holdoff, window, linear_margin, **fit)
         "direction": "up" if step > 0 else "down",
         "tau": tau,
         "slew": float(slew),
-        "steepest": steepest,
+        "rise": measured,
         "linear": bool(linear),
         "dead": float(model_dead(extrapolated, size, tau, slew)),
         "residual": residual,
     }
 
 
-# Start the slope search 3 ns after the phi2d edge. The DAC edge kicks VO against the step,
-# and VO comes back from the kick several times faster than it slews for up to 2 ns.
-HOLDOFF = 3e-9
-
-
 def settle_parameters(time, vo, phi2, phi2d, vdd, min_window=200e-9, normal_window=100e-9, min_step=0.1,
-                      final_lead=1e-9, holdoff=HOLDOFF, window=2e-9, linear_margin=0.03, **fit):
+                      final_lead=1e-9, linear_margin=0.002, **fit):
     """Return (summary, steps): the model's settling parameters from the settle bench."""
     time, (vo, phi2, phi2d) = check_record(time, vo, phi2, phi2d)
     threshold = vdd / 2
@@ -242,7 +240,7 @@ def settle_parameters(time, vo, phi2, phi2d, vdd, min_window=200e-9, normal_wind
         if abs(step) < min_step:
             raise MeasurementError(f"long phi2 at {start * 1e9:.1f} ns steps VO by {step:+.3f} V, "
                                    f"under {min_step} V")
-        steps.append(step_parameters(time, vo, start, end, holdoff, window, linear_margin, **fit))
+        steps.append(step_parameters(time, vo, start, end, linear_margin, **fit))
 
     # require a step each way
     for direction in ("up", "down"):

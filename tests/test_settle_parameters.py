@@ -58,13 +58,10 @@ def test_feedthrough_spike_is_not_read_as_slewing():
     assert summary["tau"] == pytest.approx(TAU, rel=0.03)
 
 
-def test_holdoff_is_what_removes_the_spike():
-    print("slewing at 30 V/us from 0.5 ns after the edge, with the spike and with no holdoff")
-    record = bench(steps_of(slew=30e6), spike=60e-3, dead=0.5e-9)
-    summary, _ = measure(record)
+def test_spike_does_not_move_a_slow_slew():
+    print("slewing at 30 V/us from 0.5 ns after the edge, with the spike")
+    summary, _ = measure(bench(steps_of(slew=30e6), spike=60e-3, dead=0.5e-9))
     assert summary["slew"] == pytest.approx(30e6, rel=0.05)
-    naive, _ = measure(record, holdoff=0.0)
-    assert naive["slew"] > 1.5 * 30e6
 
 
 @pytest.mark.parametrize("tau, slew", [(2 * TAU, SLEW), (TAU, SLEW / 2)])
@@ -80,12 +77,14 @@ def test_twice_tau_or_half_the_slew_rate_is_read(tau, slew):
         assert summary["slew"] >= 0.4 / tau
 
 
-def test_short_slewing_is_read_through_the_model():
-    print("slewing at 70 V/us for only 1.1 ns, shorter than the 2 ns slope window")
+def test_slewing_under_a_fifth_of_the_step_reads_as_linear():
+    print("slewing at 70 V/us for only 1.1 ns, under a fifth of the step")
     summary, steps = measure(bench(steps_of(slew=70e6)))
-    assert all(s["steepest"] < 0.97 * 70e6 for s in steps)
-    assert summary["slew"] == pytest.approx(70e6, rel=0.03)
-    assert summary["dead"] == pytest.approx(DEAD, abs=0.05e-9)
+
+    # From 20% on the step is a plain exponential, so the rise time cannot see the slewing.
+    assert summary["slew_linear"]
+    assert summary["slew"] == pytest.approx(0.4 / TAU, rel=0.01)
+    assert summary["tau"] == pytest.approx(TAU, rel=0.03)
 
 
 def test_linear_step_gives_tau_and_at_least_its_initial_slope():
@@ -99,12 +98,12 @@ def test_linear_step_gives_tau_and_at_least_its_initial_slope():
     assert summary["slew_linear"]
 
 
-def test_slewing_inside_the_holdoff_reads_as_linear():
-    print("slewing that ends 0.6 ns after the holdoff reads as a linear step")
+def test_slewing_after_a_short_dead_time_is_read():
+    print("slewing at 60 V/us from 1.5 ns after the edge")
     summary, steps = measure(bench(steps_of(), dead=1.5e-9))
     assert summary["tau"] == pytest.approx(TAU, rel=0.01)
-    assert summary["slew_linear"]
-    assert summary["slew"] == pytest.approx(0.4 / TAU, rel=0.01)
+    assert not summary["slew_linear"]
+    assert summary["slew"] == pytest.approx(SLEW, rel=0.03)
 
 
 def test_switch_kick_in_the_tail_stretches_tau():
