@@ -245,6 +245,36 @@ The bench is the `decimator` bench of signoff/sibtel.toml, `python3 -m sibtel.de
 
 The planted fault tests/faults/decimator_narrow.patch sets the filter's width to 12 bits. On a scratch copy of the tree under build/ with the patch applied by `git apply`, the same `signoff sim` command printed mismatches = 89, words = 178 and unknown_outputs = 0, so the row decimator_bench is missed. All 15 full-scale words read 0, and the other 74 have bit 12 set by the borrow of the last subtraction. `signoff run signoff/sibtel.toml --only faults` was not run, because it cannot be limited to one fault and first runs every row on the clean tree.
 
+## Planted SNDR fault
+
+The planted fault tests/faults/ota_tail_eighth.patch leaves the OTA's tail source MP5 with 2 of its 16 fingers, in both views. In layout/ota.py only the first tail pair of the lower MPD/MP5 row reaches the tail bus, and the drain strips of the other 14 tail fingers are drawn on VDD, so those fingers carry no current. A row without a tail strip gets no tail bus, and the tail riser ends at the highest bus that is drawn. In spice/ota.spice MP5 becomes 56/8, and the 14 idle fingers are one 392/8 device with drain, source and body on VDD and its gate on vbp, so that netgen matches. An operating point of the ota_ac deck at tt, run in ngspice on each extracted netlist, gave 1.52 uA in one 28 um tail finger with and without the fault, so the tail carries about 3.0 uA under the fault against 24.2 uA without it. A gain slip costs no SNDR in a first-order loop, so this fault acts through slewing. Its entry ota_tail_eighth in signoff/sibtel.toml expects the row sndr to catch it, and because that row's bench (the behavioural model) is not built on this branch, the fault cannot be caught here yet.
+
+The patch was applied by `git apply` to a fresh clone of commit 1c3541d, and every patched figure below was run there. The clean figures come from the same commit without the patch. Under the patch, `make layout` and `signoff run signoff/ota.toml -j 2` passed DRC in the KLayout deck and in Magic's full rules, LVS (18 devices and 6 ports match) and extraction, and the planted dropped via was still caught. The DC gain row on the drawn OTA missed at ff_hot with 57.8 dB, and gave 69.9, 70.3 and 68.3 dB at tt, ss_cold and ss_hot. The table gives `signoff sim signoff/sibtel.toml ota_ac --corner C` and `signoff sim signoff/sibtel.toml settle --corner C` at each corner, with the patch and on the clean tree. Every run printed all its figures, and the operating point of ota_ac stayed within 20 mV of VCM at every corner, so no gentler slip was needed.
+
+| Corner | Tree | DC gain (dB) | Unity-gain frequency (MHz) | Phase margin (deg) | VO at the operating point (V) | Settling to 1% (ns) |
+|---|---|---|---|---|---|---|
+| tt | patched | 69.9 | 9.17 | 79.8 | 0.7047 | 137.4 |
+| tt | clean | 72.9 | 74.5 | 71.2 | 0.7004 | 21.0 |
+| ss_cold | patched | 70.3 | 9.19 | 84.2 | 0.7039 | 156.7 |
+| ss_cold | clean | 73.7 | 114.3 | 74.5 | 0.7002 | 24.4 |
+| ss_hot | patched | 68.3 | 7.30 | 80.0 | 0.7057 | 170.4 |
+| ss_hot | clean | 71.7 | 59.0 | 77.5 | 0.7005 | 33.4 |
+| ff_hot | patched | 57.8 | 9.29 | 74.4 | 0.7109 | 121.6 |
+| ff_hot | clean | 67.1 | 59.7 | 63.0 | 0.7011 | 20.9 |
+
+The slopes below were taken from the settle.txt of the same settle runs, with VO interpolated onto a 50 ps grid, over the four long phi2 steps of 0.36 to 0.43 V. The steepest 2 ns slope of the whole phase always falls in the first 1.2 ns after PHI2D rises, where the DAC edge kicks VO through Cs and CI, so it is much the same with and without the fault. The slope over 2 ns centred where VO crosses the middle of its step shows the slewing.
+
+| Corner | Tree | Steepest over the phase (V/us) | At the middle, up steps (V/us) | At the middle, down steps (V/us) |
+|---|---|---|---|---|
+| tt | patched | 116 | 4.2 to 4.4 | 4.7 |
+| tt | clean | 166 | 88 to 91 | 26 |
+| ss_hot | patched | 113 | 3.7 to 3.8 | 4.0 |
+| ss_hot | clean | 113 | 73 to 74 | 38 |
+
+At ss_cold and ff_hot the patched tree gave 3.8 to 4.0 and 4.9 to 5.6 V/us at the middle, against 37 to 95 and 31 to 67 V/us on the clean tree. From 10 ns into the phase on, the steepest patched slope at tt is 9.8 to 10.2 V/us, at 14 to 18 ns.
+
+`signoff sim signoff/sibtel.toml modulator --corner tt -j 2` under the patch completed with a density of 0.633 (81 ones in 128 clocks), 0.625 to 0.633 over its 5 mismatch samples, and 0.231 mW, so the density, first-bit and DAC overlap rows stay met.
+
 ## Run times
 
 | Bench | Corner | Wall time, one core |
