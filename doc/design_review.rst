@@ -7,12 +7,9 @@ cases S-1 and S-2. Case S-3 came from the first corner runs and changed S4 and
 the OTA bias, and those changes were reviewed again in the same way, with
 short simulations of scratch copies, which gave R-1 to R-3. A review of the
 first landing of the whole modulator gave L-1 to L-6. L-1 and L-2 belong to
-reset and to the drawn OTA, and L-3 to L-6 to the model, which is not built
-yet. Each finding below has a failing
-case, the change that the design carries for it, and the bench, row or test
-that now shows it. A finding
-whose check belongs to a part that is not built yet says so, and its part
-stands in ``signoff/pending``.
+reset and to the drawn OTA, and L-3 to L-6 to the model. Each finding below
+has a failing case, the change that the design carries for it, and the
+bench, row or test that now shows it.
 
 .. list-table::
    :header-rows: 1
@@ -58,14 +55,19 @@ stands in ``signoff/pending``.
      - BIT is blanked through the first phi1 after release, so the first
        phi2 always uses VREFN.
      - Row ``first_bit_blanked`` on the modulator bench, clockgen row
-       ``clock_reset``. The model half is not built yet.
+       ``clock_reset``, row ``model_agreement`` on the model bench at every
+       corner, and test ``test_ideal_loop_counts_80_ones_for_0v8`` of the
+       model's count from reset.
    * - DR-5
      - Junction leakage on the virtual ground at 125 C is an input-referred
        error of about 15 mV, enough to move the count by two or three.
      - model_agreement fails at the hot corners
      - Narrow nfet switches on the virtual ground, and a model offset term
        from a transistor run at the same corner.
-     - Not covered yet: the model is not built.
+     - Row ``model_agreement`` at ss_hot and ff_hot with the offset term
+       taken from the supply_step bench at the same corner, and the project
+       row ``model_tracks_integrator``, which fails the model without that
+       term.
    * - DR-6
      - The kit's matching constant for pfet_01v8_lvt needs about 60 um^2 per
        pair device for 2 mV, far more gate than the plan first budgeted.
@@ -86,7 +88,10 @@ stands in ``signoff/pending``.
      - Blocks sndr on its own budget
      - The SNDR is the worst of five stated tones, printed beside the
        ideal-loop figure.
-     - Not covered yet: the model and its SNDR measurement are not built.
+     - Model bench printing ``sndr_ideal_db`` (46.28 dB) beside ``sndr_db``
+       at every corner, tests ``test_spectrum`` (a coherent tone with known
+       noise, a factor of 2 caught, a tone off its bin refused, the ideal
+       loop's five tones).
    * - DR-9
      - A PMOS-input StrongARM discharges both outputs during reset, and a
        NAND latch then asserts both DAC selects through phi2.
@@ -201,8 +206,10 @@ stands in ``signoff/pending``.
      - Would leave the SNDR fault uncaught
      - A slip that acts through slewing or settling, such as the tail source
        at an eighth of its width.
-     - Not yet covered: the model and the SNDR fault are not built
-       (``model`` and ``fault_sndr`` in ``signoff/pending``).
+     - Planted fault ``ota_tail_eighth`` (2 of the tail's 16 fingers, in
+       both views), caught by ``spec:sndr``, with ota_ac, settle and the
+       modulator still printing their figures under it (design notes,
+       planted SNDR fault).
    * - L-4
      - A term-alone SNDR run measures the noise seed as much as the term:
        130 uV rms of input noise moves the worst ideal tone by up to 0.9 dB.
@@ -210,8 +217,10 @@ stands in ``signoff/pending``.
      - Input-referred terms reported as in-band power in dBFS, leak and
        settling as the SNDR change at one tone averaged over seeds, with the
        power sum beside ``sndr_db``.
-     - Not yet covered: the model and its budget are not built (``model``
-       and ``datasheet`` in ``signoff/pending``).
+     - Model bench figures ``ktc_dbfs``, ``ota_noise_dbfs``,
+       ``supply_dbfs``, ``leak_delta_db`` and ``settling_delta_db`` with their
+       spreads over five seeds, and ``sndr_budget_db`` beside ``sndr_db``,
+       in the datasheet's error budget.
    * - L-5
      - ``sndr_db`` is the bitstream's SNDR to 80 kHz, while DATA passes the
        sinc-squared filter, which droops 7.8 dB at 80 kHz and folds shaped
@@ -219,8 +228,8 @@ stands in ``signoff/pending``.
      - Would let the datasheet promise more than DATA gives
      - The model bench also prints SNDR on the model filter's words at each
        tone, and the datasheet gives both and shows the droop.
-     - Not yet covered: the model and the datasheet are not built
-       (``model`` and ``datasheet`` in ``signoff/pending``).
+     - Model bench figures ``sndr_words_binN_db`` for every tone beside
+       the bitstream's, both in the datasheet with the droop curve.
    * - L-6
      - One count of density is 0.0078 against a limit of 0.015, so a model
        that ignores every block run, or has its offset of the wrong sign,
@@ -228,5 +237,7 @@ stands in ``signoff/pending``.
      - Would leave the model's parameters unchecked
      - A project row on the model's integrator driven by the transistors'
        own bits, against VO of the same run.
-     - Not yet covered: the model is not built (``model`` in
-       ``signoff/pending``).
+     - Project row ``model_tracks_integrator`` (at most 10 mV at every
+       corner). The same runs print the error without the offset term and
+       with it reversed, 32 to 241 mV, which the row fails (design notes,
+       model).

@@ -28,6 +28,7 @@ SUPPLY_TONE_HZ = 50e3
 @dataclass(frozen=True)
 class Parameters:
     """Block figures at one corner; the defaults are the ideal loop."""
+    ratio: float = CS / CI            # Cs/CI as drawn from the kit's capacitors (psrr, signal gain at 1 MHz)
     gain: float = math.inf            # OTA DC gain A, V/V (ota_ac)
     cp: float = 0.0                   # capacitance at the virtual ground, F (ota_ac)
     tau: float = 0.0                  # linear settling time constant, s (settle)
@@ -69,11 +70,12 @@ TERM_SEEDS = {"ktc": 1, "ota_noise": 2}
 #   VO[n+1] (CI (A + 1) + Cs + Cp) = VO[n] (CI (A + 1) + Cp) + Cs A (VIN[n] - VDAC[n])
 
 def leak_and_gain(parameters, terms):
+    cs = parameters.ratio * CI
     if not terms.leak or math.isinf(parameters.gain):
-        return 1.0, CS / CI
+        return 1.0, parameters.ratio
     a, cp = parameters.gain, parameters.cp
-    denominator = CI * (a + 1) + CS + cp
-    return (CI * (a + 1) + cp) / denominator, CS * a / denominator
+    denominator = CI * (a + 1) + cs + cp
+    return (CI * (a + 1) + cp) / denominator, cs * a / denominator
 
 
 # Incomplete settling: slew at SR until the step is within SR tau, then exponential

@@ -13,7 +13,7 @@ import numpy as np
 
 from sibtel import model
 from sibtel.density import ones_density
-from sibtel.rejection import rejection_db
+from sibtel.rejection import magnitude_at, rejection_db
 from sibtel.settling import settle_parameters, worst_settle
 from sibtel.spectrum import inband_power_dbfs, sndr
 from sibtel.supply import clocked_rejection
@@ -37,6 +37,7 @@ WORD_DISCARD = DISCARD // model.RATIO
 BUDGET_TONE = 199
 BUDGET_SEEDS = (1, 2, 3, 4, 5)
 SETTLE_BAND = 4e-3
+RATIO_HZ = 1e6
 VIN_DENSITY = 0.8
 DENSITY_BITS = 128
 
@@ -145,7 +146,13 @@ def rejection_parameters(work):
     point = read_table(work / "psrr_op.txt", ["vo", "vcm"], min_rows=1)
     vo, vcm = point["vo"][0], point["vcm"][0]
     rejection = rejection_db(sweep["frequency"], sweep["h_vdd"], sweep["h_in"], model.SUPPLY_TONE_HZ, vo, vcm)
-    return {"rejection": 10 ** (rejection / 20)}, rejection
+
+    # The signal gain at 1 MHz is Cs/CI to within 1e-3: the DC path's pole at 8 kHz is
+    # far below it and the closed loop's bandwidth far above it.
+    ratio = magnitude_at(sweep["frequency"], sweep["h_in"], RATIO_HZ)
+    if abs(ratio - model.CS / model.CI) > 0.05 * model.CS / model.CI:
+        raise MeasurementError(f"signal gain at {RATIO_HZ:g} Hz is {ratio:.4f}, more than 5% from Cs/CI")
+    return {"rejection": 10 ** (rejection / 20), "ratio": ratio}, rejection
 
 
 def offset_parameters(work):
@@ -167,6 +174,8 @@ def transistor_run(work, vdd):
     # VO just before each phi2 ends, the phi2 that follows CLK's rise
     rises = crossings(time, clk, threshold)
     rises = rises[rises > release][: DENSITY_BITS + 1]
+    if len(rises) != DENSITY_BITS + 1:
+        raise MeasurementError("the modulator record ends before the last phi2 of the count")
     falls = crossings(time, clk, threshold, rising=False)
     ends = np.array([falls[falls > rise][0] for rise in rises]) - 2e-9
     if len(ends) != DENSITY_BITS + 1 or ends[-1] > time[-1]:
@@ -175,7 +184,8 @@ def transistor_run(work, vdd):
     return {
         "density": density,
         "bits": np.array(bits),
-        "vo_start": float(np.interp(release, time, vo)) - model.VCM,
+        # start after the reset switch has opened, so its release step is the model's start
+        "vo_start": float(np.interp(rises[0], time, vo)) - model.VCM,
         "vo_ends": np.interp(ends, time, vo) - model.VCM,
     }
 
@@ -328,6 +338,7 @@ def main():
 
     # report the parameters with their source
     figures = {
+        "param_ratio": parameters.ratio,
         "param_gain_db": 20 * math.log10(parameters.gain),
         "param_cp_ff": parameters.cp * 1e15,
         "param_tau_ns": parameters.tau * 1e9,

@@ -220,3 +220,31 @@ def test_deck_gets_header_netlist_and_one_thread():
 def test_bench_without_its_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model_bench.main() == 1
+
+
+def test_capacitor_ratio_sets_the_gain():
+    parameters = model.Parameters(ratio=0.502)
+    assert model.leak_and_gain(parameters, model.Terms()) == (1.0, 0.502)
+    bits, vo = model.run(np.full(2, 0.8), parameters, model.Terms.none())
+    assert vo[0] == pytest.approx(0.502 * 0.5)
+
+
+def psrr_tables(folder, h_in):
+    frequency = np.logspace(3, 7, 81)
+    rows = "\n".join(f"{f:.6e} {1e-3:.6e} {h_in:.6e}" for f in frequency)
+    write(folder / "psrr.txt", "frequency h_vdd h_in\n" + rows + "\n")
+    write(folder / "psrr_op.txt", "vo vcm\n0.7005 0.7\n")
+
+
+def test_rejection_and_ratio_from_the_psrr_sweep(tmp_path):
+    psrr_tables(tmp_path, 0.499)
+    found, rejection = model_bench.rejection_parameters(tmp_path)
+    assert found["ratio"] == pytest.approx(0.499)
+    assert rejection == pytest.approx(20 * math.log10(0.499 / 1e-3))
+    assert found["rejection"] == pytest.approx(0.499 / 1e-3)
+
+
+def test_signal_gain_far_from_the_ratio_fails(tmp_path):
+    psrr_tables(tmp_path, 0.45)
+    with pytest.raises(MeasurementError):
+        model_bench.rejection_parameters(tmp_path)

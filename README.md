@@ -93,7 +93,7 @@ Two commands set up and run everything. Each installs the Python packages that t
 | `make modulator` | runs the whole modulator on transistors at the typical corner and prints its density and power |
 | `make test` | runs the Python tests, draws the OTA layout, then runs `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-The project needs `signoff`, the sign-off command of this machine, with ngspice 45 and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason, and that list is printed at the end of every test run. While you work on one block, `signoff sim signoff/sibtel.toml BENCH --corner tt` runs one bench at one corner.
+The project needs `signoff`, the sign-off command of this machine, with ngspice 45, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason, and that list is printed at the end of every test run. While you work on one block, `signoff sim signoff/sibtel.toml BENCH --corner tt` runs one bench at one corner.
 
 Other targets: `make layout` draws the OTA into build/layout/ota.gds, `make layout-plot` redraws doc/plots/ota_layout.png from it, `make plots` redraws the datasheet curves in doc/plots from build/signoff/sibtel/spec or from the spec folder given as SPEC, `make ron` sweeps the input switch resistance at ss_cold, `make gmid` redraws the gm/ID curves, and `make flow` takes the decimator through the stock OpenROAD flow into build/flow and prints its slacks and routing violations.
 
@@ -104,10 +104,10 @@ Other targets: `make layout` draws the OTA into build/layout/ota.gds, `make layo
 | spice/ | one hand-written subcircuit a block, and the two levels above them |
 | layout/ | the klayout.db script that draws the OTA |
 | rtl/ | the decimator in SystemVerilog |
-| benches/ | plain ngspice decks, one for each bench of signoff/sibtel.toml but the decimator, with the bench sources and the bench clock and reset that several of them include, and the decimator's Icarus testbench |
-| sibtel/ | Python measurements of density, settling, rejection and clocked supply drift, and the post step of the benches |
+| benches/ | plain ngspice decks, one for each deck bench of signoff/sibtel.toml and the comparator's threshold staircase that the model runs, with the bench sources and the bench clock and reset that several of them include, and the decimator's Icarus testbench |
+| sibtel/ | the modulator's model and its bench, the decimator bench, Python measurements of density, settling, rejection, clocked supply drift and SNDR, and the post step of the benches |
 | tests/ | tests of the measurements, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the configuration, the locked limits and the list of open items |
 | flow/ | the decimator's configuration, constraints and script for the stock OpenROAD flow |
 | scripts/ | the gm/ID sweep |
-| doc/ | design notes, the design review table and plots |
+| doc/ | the datasheet, design notes, the design review table, and the plots with the scripts that draw them |
