@@ -41,6 +41,8 @@ The integrator's OTA carries the design. It is a two-stage Miller OTA sized from
 | decimator | rtl/decimator.sv | second-order CIC dividing by 64 into 13-bit words with a VALID strobe, in SystemVerilog |
 | modulator | spice/modulator.spice | level: integrator, DAC, clock generator and comparator, as modulator_open with the loop open and modulator with it closed |
 
+The modulator's model (sibtel/model.py) runs the same difference equation, VO[n+1] = p VO[n] + g (VIN[n] + e_in[n] - VDAC[n]) less the charge that phi2 leaves unmoved, with one named term for each effect: leak and gain error from the OTA's finite gain, settling and slew, kT/C noise, the OTA's noise (an estimate from .noise), the held integrator's offset, the comparator's offset and supply coupling through the measured rejection. The `model` bench takes every parameter from block runs at its own corner, in the same sign-off run, and prints the SNDR of five -6 dBFS tones on the bitstream and on the decimator's words, the ideal loop's SNDR, the error budget, the density against the transistors and the tracking of the transistors' VO. The decimator (rtl/decimator.sv) is a second-order CIC filter that divides by 64 into 13-bit words, checked bit for bit against the model's filter in Icarus and taken through the stock OpenROAD flow on sky130hd. doc/datasheet.md gives every figure with its view and its run.
+
 ## Ports of the modulator
 
 | Pin | Direction | Level | Description |
