@@ -327,9 +327,10 @@ def main():
         rejection_found, rejection = rejection_parameters(runs["psrr"][0])
         found |= rejection_found
         found |= offset_parameters(runs["supply_step"][0])
-        # the threshold is a midpoint of 0.5 mV steps, so rounding drops only float residue
-        found["comparator_offset"] = round(require(runs["comparator_threshold"][1], "threshold_mv",
-                                                   "comparator_threshold"), 6) * 1e-3
+        # The threshold is a midpoint of 0.5 mV steps, so rounding drops only float residue,
+        # and adding zero turns a rounded -0 into 0.
+        found["comparator_offset"] = (round(require(runs["comparator_threshold"][1], "threshold_mv",
+                                                    "comparator_threshold"), 6) + 0.0) * 1e-3
         parameters = model.Parameters(temperature=temperature, **found)
         transistors = transistor_run(runs["modulator"][0], vdd)
     except (MeasurementError, OSError, ValueError, IndexError) as error:

@@ -36,22 +36,27 @@ def settle_time(time, vo, start, end, band=4e-3, min_window=200e-9):
     return float(entries[-1] - start)
 
 
+def phi2_windows(time, phi2, phi2d, vdd):
+    """Each phi2d rise paired with the next phi2 fall."""
+    threshold = vdd / 2
+    falls = crossings(time, phi2, threshold, rising=False)
+    windows = []
+    for start in crossings(time, phi2d, threshold):
+        later = falls[falls > start]
+        if len(later):
+            windows.append((float(start), float(later[0])))
+    return windows
+
+
 def worst_settle(time, vo, phi2, phi2d, vdd, band=4e-3, min_window=200e-9, min_step=0.1,
                  final_lead=1e-9):
     time, (vo, phi2, phi2d) = check_record(time, vo, phi2, phi2d)
-    threshold = vdd / 2
-    starts = crossings(time, phi2d, threshold)
-    falls = crossings(time, phi2, threshold, rising=False)
 
     # measure every long phi2
     steps = []
-    for start in starts:
-        later = falls[falls > start]
-        if len(later) == 0:
-            continue
-
+    for start, fall in phi2_windows(time, phi2, phi2d, vdd):
         # End the window just before phi2 falls, because S4's charge injection moves VO then.
-        end = later[0] - final_lead
+        end = fall - final_lead
         if end - start < min_window:
             continue
         step = np.interp(end, time, vo) - np.interp(start, time, vo)
@@ -214,16 +219,7 @@ def settle_parameters(time, vo, phi2, phi2d, vdd, min_window=200e-9, normal_wind
                       final_lead=1e-9, linear_margin=0.002, **fit):
     """Return (summary, steps): the model's settling parameters from the settle bench."""
     time, (vo, phi2, phi2d) = check_record(time, vo, phi2, phi2d)
-    threshold = vdd / 2
-    rises = crossings(time, phi2d, threshold)
-    falls = crossings(time, phi2, threshold, rising=False)
-
-    # pair each phi2d rise with the next phi2 fall
-    windows = []
-    for start in rises:
-        later = falls[falls > start]
-        if len(later):
-            windows.append((float(start), float(later[0])))
+    windows = phi2_windows(time, phi2, phi2d, vdd)
     phases = [fall - rise for rise, fall in windows if fall - rise < normal_window]
     long_windows = [(rise, fall) for rise, fall in windows if fall - rise >= min_window]
     if not phases:

@@ -11,7 +11,7 @@ class MeasurementError(ValueError):
     pass
 
 
-def read_table(path, columns, min_rows=2):
+def read_table(path, columns, min_rows=2, nan_allowed=()):
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: file is missing")
@@ -48,8 +48,11 @@ def read_table(path, columns, min_rows=2):
     if len(rows) < min_rows:
         raise MeasurementError(f"{path}: {len(rows)} rows, at least {min_rows} needed")
     data = np.array(rows, dtype=float).reshape(len(rows), len(header))
-    if not np.all(np.isfinite(data)):
-        row = np.flatnonzero(~np.all(np.isfinite(data), axis=1))[0]
+    allowed = [header.index(found[name]) for name in nan_allowed if name in found]
+    bad = ~np.isfinite(data)
+    bad[:, allowed] &= ~np.isnan(data[:, allowed])
+    if bad.any():
+        row = np.flatnonzero(bad.any(axis=1))[0]
         raise MeasurementError(f"{path}:{lines[row + 1][0]}: NaN or infinite value")
 
     # check the scale

@@ -98,3 +98,15 @@ def test_check_record_refuses_garbled_arrays():
         check_record([0, 1, 2], [0, np.nan, 1])
     with pytest.raises(MeasurementError, match="increasing"):
         check_record([0, 2, 1], [0, 1, 2])
+
+
+def test_nan_is_read_only_where_allowed(tmp_path):
+    path = tmp_path / "level.txt"
+    path.write_text("level_dbfs sndr_db\n-60 nan\n-6 47.1\n")
+    table = read_table(path, ["level_dbfs", "sndr_db"], nan_allowed=("sndr_db",))
+    assert np.isnan(table["sndr_db"][0]) and table["sndr_db"][1] == 47.1
+    with pytest.raises(MeasurementError, match="NaN"):
+        read_table(path, ["level_dbfs", "sndr_db"])
+    path.write_text("level_dbfs sndr_db\n-60 inf\n-6 47.1\n")
+    with pytest.raises(MeasurementError, match="infinite"):
+        read_table(path, ["level_dbfs", "sndr_db"], nan_allowed=("sndr_db",))

@@ -15,7 +15,8 @@ ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sibtel import model
-from sibtel.model_bench import BAND_HZ, BUDGET_TONE, DENSITY_BITS, RECORD, TONES, VIN_DENSITY
+from sibtel.model_bench import BAND_HZ, BUDGET_TONE, DENSITY_BITS, FIGURE, RECORD, TONES, VIN_DENSITY
+from sibtel.waveform import MeasurementError, read_table
 
 DEFAULT_SPEC = ROOT / "build" / "signoff" / "sibtel" / "spec"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
@@ -28,7 +29,6 @@ REJECTION_LIMITS = ((80e3, 45.0, "limit 45 dB at 80 kHz"), (5e6, 15.0, "stretch 
 SNDR_LIMIT = (-6.0, 44.0)
 DROOP_SPAN_HZ = 240e3
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 NAMED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=")
 
 
@@ -43,39 +43,11 @@ def progress(message):
 # Read the run's files
 
 def read_columns(path, columns, nan_allowed=()):
-    """Named columns of a whitespace table with a header line. The first column named must increase."""
-    if not path.is_file():
-        raise PlotError(f"{path}: file is missing")
-    lines = [(number, line.split()) for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1)]
-    lines = [(number, fields) for number, fields in lines if fields]
-    if len(lines) < 3:
-        raise PlotError(f"{path}: {max(len(lines) - 1, 0)} rows, a header and at least 2 rows needed")
-
-    header = lines[0][1]
-    missing = [name for name in columns if name not in header]
-    if missing:
-        raise PlotError(f"{path}: missing column {', '.join(missing)} (header has {' '.join(header)})")
-    repeated = [name for name in columns if header.count(name) > 1]
-    if repeated:
-        raise PlotError(f"{path}: column {', '.join(repeated)} appears more than once")
-
-    rows = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(header):
-            raise PlotError(f"{path}:{number}: {len(fields)} fields where the header has {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise PlotError(f"{path}:{number}: non-numeric value") from None
-    data = np.array(rows)
-
-    table = {}
-    for name in columns:
-        column = data[:, header.index(name)]
-        bad = np.isinf(column) | (np.isnan(column) & (name not in nan_allowed))
-        if bad.any():
-            raise PlotError(f"{path}:{lines[1 + np.flatnonzero(bad)[0]][0]}: {name} is NaN or infinite")
-        table[name] = column
+    """Named columns of a run's table. The first column named must increase."""
+    try:
+        table = read_table(path, columns, nan_allowed=nan_allowed)
+    except MeasurementError as error:
+        raise PlotError(str(error)) from None
     if not np.all(np.diff(table[columns[0]]) > 0):
         raise PlotError(f"{path}: column {columns[0]} is not strictly increasing")
     return table

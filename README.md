@@ -58,27 +58,34 @@ The modulator's model (sibtel/model.py) runs the same difference equation, VO[n+
 
 ## Results
 
-The figures below come from the `signoff run signoff/sibtel.toml` and `signoff run signoff/ota.toml` of the final `make test` on 2026-12-25 in a fresh clone (their tables are build/signoff/sibtel/spec/table.md and build/signoff/ota/spec/table.md). The per-corner runs `signoff sim signoff/sibtel.toml BENCH --corner C` made before it gave the same figures, and more at the corners where the specification sets a row at tt only. The OTA is simulated as extracted from its layout, and the other blocks on their schematics with junction areas and wire estimates. The last line of the sibtel run is SIGNOFF OPEN, because the model and the decimator are not built yet and stand in signoff/pending. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C).
+The figures below come from the final `.ci/run` on commit 69c77d3, in a fresh clone with an empty HOME on 2026-12-25, whose `make test` ran `signoff run signoff/ota.toml` and `signoff run signoff/sibtel.toml` (their tables are build/signoff/ota/spec/table.md and build/signoff/sibtel/spec/table.md). Both ended SIGNOFF PASS. signoff/pending then listed the datasheet, written from this run afterwards, and the later input multiplexer, which is still listed. The run took 16 min 42 s on 8 cores. The OTA is simulated as extracted from its layout, and the other blocks on their schematics with junction areas and wire estimates. The model's rows use the Python model with its parameters from block runs at the same corner in the same run. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). doc/datasheet.md gives the typical figures, the curves and the error budget.
 
-| Row | Limit | Worst | At | View of the OTA | Status |
+| Row | Limit | Worst | At | View | Status |
 |---|---|---|---|---|---|
-| OTA DC gain | at least 60 dB | 67.1 dB | ff_hot | extracted | met |
-| OTA DC gain on the drawn OTA (signoff/ota.toml) | at least 60 dB | 67.1 dB | ff_hot | extracted | met |
-| OTA unity-gain frequency | at least 45 MHz | 59.0 MHz | ss_hot | extracted | met |
-| OTA phase margin | at least 60 deg | 63.0 deg | ff_hot | extracted | met |
-| 0.4 V integrator step to 1% | at most 40 ns | 33.4 ns | ss_hot | extracted | met |
-| Supply rejection at 80 kHz, input-referred | at least 45 dB | 46.5 dB | ff_hot | extracted | met |
-| Supply rejection at 5 MHz (stretch) | at least 15 dB | 34.8 dB | ff_hot | extracted | met |
-| OTA offset, one sigma of 30 samples | at most 3 mV | 2.41 mV | tt | extracted, with the kit's mismatch | met |
-| Power | at most 0.4 mW | 0.269 mW | tt, as the specification sets | extracted | met |
-| Ones-density for 0.8 V, 128 clocks | 0.595 to 0.655 | 0.625 | every corner, 5 samples at tt | extracted | met |
-| SNDR, -6 dBFS, model | at least 44 dB | | | | not built |
-| Model against transistors | at most 0.015 | | | | not built |
-| Decimator bench, reset and flow | | | | | not built |
+| OTA DC gain | at least 60 dB | 67.1 dB | ff_hot | extracted OTA | met |
+| OTA DC gain on the drawn OTA (signoff/ota.toml) | at least 60 dB | 67.1 dB | ff_hot | extracted OTA | met |
+| OTA unity-gain frequency | at least 45 MHz | 59.0 MHz | ss_hot | extracted OTA | met |
+| OTA phase margin | at least 60 deg | 63.0 deg | ff_hot | extracted OTA | met |
+| 0.4 V integrator step to 1% | at most 40 ns | 33.4 ns | ss_hot | extracted OTA | met |
+| Supply rejection at 80 kHz, input-referred | at least 45 dB | 46.5 dB | ff_hot | extracted OTA | met |
+| Supply rejection at 5 MHz (stretch) | at least 15 dB | 34.8 dB | ff_hot | extracted OTA | met |
+| OTA offset, one sigma of 30 samples | at most 3 mV | 2.41 mV | tt, as the specification sets | extracted OTA, with the kit's mismatch | met |
+| Power | at most 0.4 mW | 0.269 mW | tt, as the specification sets | extracted OTA | met |
+| Ones-density for 0.8 V, 128 clocks | 0.595 to 0.655 | 0.625 | every corner, 5 samples at tt | extracted OTA | met |
+| SNDR, -6 dBFS, 80 kHz, on the bitstream | at least 44 dB | 47.1 dB | tt | model | met |
+| SNDR (stretch) | at least 48 dB | 47.1 dB | tt | model | unmet |
+| Model against transistors, ones-density | at most 0.015 | 0 | every corner | model and extracted OTA | met |
+| Decimator words against the model's filter | 0 mismatches | 0 of 178 words | no corner | RTL in Icarus | met |
+| Unknown decimator outputs after reset | 0 | 0 | no corner | RTL in Icarus | met |
+| Decimator routing violations | 0 | 0 | no corner | OpenROAD on sky130hd | met |
+| Decimator setup slack, 5% derate | at least 0 ns | 23.75 ns | slow corner | OpenROAD on sky130hd | met |
+| Decimator hold slack, 5% derate | at least 0 ns | 0.164 ns | fast corner | OpenROAD on sky130hd | met |
 
-The offset row is a mismatch run at tt only, as the specification sets it. Its bench holds the extracted OTA, whose devices carry the kit's mismatch models, and gave 2.41 mV, against 2.29 mV on the schematic in the final CI run before the OTA was drawn. The per-corner runs also gave 0.236, 0.236 and 0.356 mW at ss_cold, ss_hot and ff_hot, and 5 mismatch samples at each of those corners counted 80 or 81 ones (0.625 to 0.633).
+The SNDR stretch row is unmet at every corner (47.1 to 47.8 dB), as the design's budget expected, because the ideal first-order loop gives only 46.3 dB at its worst tone. Stretch rows gate nothing. The SNDR on the decimator's words, printed beside the bitstream's, is 45.5 dB at worst (ff_hot, 62.7 kHz), where the filter droops 4.6 dB.
 
-The project adds rows of its own on the blocks, each met at every corner in the same runs. On the extracted OTA: bias start-up from a supply ramp, the clocked supply rejection of the held integrator (51.4 dB at ss_cold, at least 45 dB), the reset residue (|VO - VCM| where RSTI falls, at worst 0.60 mV at tt against at most 4 mV, for VIN at 0.3 V and 1.1 V), no overlap of the DAC selects and the first bit after reset at 0. On blocks without the OTA, all on schematics: clock gap (1.50 ns at ff_hot, at least 1 ns), shortest phase (45.17 ns at ss_cold, at least 44 ns), reset release with the phases held through reset and blanking, the S4 boost pulse inside PHI2, comparator decision for 1 mV (2.26 ns at ss_cold, at most 5 ns) with no wrong decision at the corners' own supplies or at 1.62 V. In the same run signoff/ota.toml ended SIGNOFF PASS (DRC, LVS, extraction, the DC gain on the extracted OTA at every corner, and the planted dropped via caught by LVS), and the planted Rz fault of signoff/sibtel.toml was caught by the phase margin row. The whole `.ci/run`, on commit ad44962 in a fresh clone with an empty HOME, took 6 min 2 s on 8 cores.
+The project adds rows of its own, each met at every corner in the same run. On the extracted OTA: bias start-up from a supply ramp, the clocked supply rejection of the held integrator (51.4 dB at ss_cold, at least 45 dB), the reset residue (|VO - VCM| where RSTI falls, 0.60 mV at worst, at tt, against at most 4 mV, for VIN at 0.3 V and 1.1 V), no overlap of the DAC selects, the first bit after reset at 0, and the model's integrator driven by the transistors' own bits tracking their VO (7.17 mV at worst, at ss_hot, against at most 10 mV). On blocks without the OTA, all on schematics: clock gap (1.50 ns at ff_hot, at least 1 ns), shortest phase (45.17 ns at ss_cold, at least 44 ns), reset release with the phases held through reset and blanking, the S4 boost pulse inside PHI2, comparator decision for 1 mV (2.26 ns at ss_cold, at most 5 ns) with no wrong decision at the corners' own supplies or at 1.62 V.
+
+All four planted faults were caught in the same run: the dropped via in the drawn OTA by LVS, Cc wired without Rz by the phase margin row (34.6 degrees at ff_hot), the tail source at an eighth of its width by the SNDR row (33.8 dB at ss_hot, every corner under 44 dB), and the narrow decimator filter by the decimator bench (89 mismatched words).
 
 The drawn OTA is 121.88 um by 134.54 um, 16,397 um^2 (ota.area_um2 of `signoff run signoff/ota.toml`), with zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match in netgen. Its floorplan, finger plan and extracted capacitances are in doc/design_notes.md. The picture below is drawn from build/layout/ota.gds by `make layout-plot`.
 

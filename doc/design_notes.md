@@ -231,30 +231,31 @@ sibtel/model.py holds the modulator's difference equation with one named functio
 
 | Parameter | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
+| Cs/CI | psrr, signal gain at 1 MHz | 0.4999 | 0.5014 | 0.5014 | 0.4980 |
 | OTA DC gain A | ota_ac | 72.9 dB | 73.7 dB | 71.7 dB | 67.1 dB |
 | capacitance at INN (Cp) | ota_ac, drive current at 1 MHz | 114 fF | 101 fF | 126 fF | 133 fF |
 | tail time constant tau | settle, last exits of 16, 4 and 1 mV | 4.94 ns | 6.10 ns | 7.14 ns | 3.50 ns |
-| slew rate | settle, steepest 2 ns slope read back through the model's step | 81.5 V/us | 66.6 V/us | 56.8 V/us | 34.2 V/us |
-| dead time, so the model settles as the bench does | settle | 0 ns | 0 ns | 0.24 ns | 2.12 ns |
+| slew rate | settle, 20% to 80% rise read back through the model's step | 81.5 V/us (linear) | 66.6 V/us (linear) | 56.8 V/us (linear) | 37.8 V/us |
+| dead time, so the model settles as the bench does | settle | 0 ns | 0 ns | 0.24 ns | 2.77 ns |
 | phi2 from the phi2d edge | settle, normal clocks | 45.8 ns | 44.3 ns | 44.3 ns | 46.3 ns |
 | OTA white noise per clock, an estimate | ota_ac, .noise | 152 uV | 106 uV | 158 uV | 231 uV |
 | input-referred offset of the held integrator | supply_step | 1.01 mV | 0.44 mV | 0.82 mV | 1.86 mV |
 | supply rejection at 50 kHz | psrr | 49.2 dB | 50.2 dB | 50.4 dB | 47.0 dB |
 | comparator threshold | comparator_threshold | 0 mV | 0 mV | 0 mV | 0 mV |
 
-The figures above and below come from `signoff sim signoff/sibtel.toml model --corner C --out build/work4/model.C` on commit 2213f2f, one run at each corner. The comparator's staircase rises in 0.5 mV steps, so its threshold is known to within 0.25 mV, and every corner read it between -0.25 mV and +0.25 mV.
+The figures above and below come from the model bench of the final `.ci/run`, on commit 69c77d3 (build/signoff/sibtel/spec/model/CORNER/command.log of that run). A slew rate marked linear means that the 0.4 V steps rise no slower than a single pole of the tail's tau, so the model takes SR as step over tau and the step as linear. The comparator's staircase rises in 0.5 mV steps, so its threshold is known to within 0.25 mV, and every corner read it between -0.25 mV and +0.25 mV.
 
-The finite gain gives the leak p and the gain g exactly from the charge on the virtual-ground node, VO[n+1] (CI (A + 1) + Cs + Cp) = VO[n] (CI (A + 1) + Cp) + Cs A (VIN - VDAC). Cp is the OTA's own input capacitance only, and the few femtofarads of switch junctions on the node are left out, which moves g by under 1e-5. The OTA's input noise at the virtual ground when S4 opens is left on CI as the charge Cs v_n, so the model adds it to the input unscaled. Its white part is the floor of the .noise input spectrum over the closed-loop bandwidth 1/(4 tau), and its excess over that floor, mostly flicker, is added as a sequence shaped from the spectrum itself. ngspice has no periodic noise analysis, so this term is an estimate and is named so in the bench's output. kT/C is 2kT/Cs per clock at the corner's temperature. The supply term is 20 mV peak at 50 kHz on VDD, divided by the psrr bench's rejection at 50 kHz. Every random term has a fixed seed.
+The finite gain gives the leak p and the gain g exactly from the charge on the virtual-ground node, VO[n+1] (CI (A + 1) + Cs + Cp) = VO[n] (CI (A + 1) + Cp) + Cs A (VIN - VDAC). Cs/CI is the psrr bench's signal gain at 1 MHz, where the DC path's pole at 8 kHz and the closed loop's bandwidth near 30 MHz both move it by under 1e-3. It differs from 0.5 by up to 0.4% at the kit's capacitor corners. Cp is the OTA's own input capacitance only, and the few femtofarads of switch junctions on the node are left out, which moves g by under 1e-5. The OTA's input noise at the virtual ground when S4 opens is left on CI as the charge Cs v_n, so the model adds it to the input unscaled. Its white part is the floor of the .noise input spectrum over the closed-loop bandwidth 1/(4 tau), and its excess over that floor, mostly flicker, is added as a sequence shaped from the spectrum itself. ngspice has no periodic noise analysis, so this term is an estimate and is named so in the bench's output. kT/C is 2kT/Cs per clock at the corner's temperature. The supply term is 20 mV peak at 50 kHz on VDD, divided by the psrr bench's rejection at 50 kHz. Every random term has a fixed seed.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| sndr_db, worst of five tones on the bitstream | 47.06 (bin 97) | 47.14 (bin 31) | 47.75 (bin 307) | 47.47 (bin 401) |
+| sndr_db, worst of five tones on the bitstream | 47.06 (bin 97) | 47.14 (bin 31) | 47.75 (bin 307) | 47.49 (bin 401) |
 | sndr_ideal_db, every term off | 46.28 | 46.28 | 46.28 | 46.28 |
-| worst SNDR on the filter's words | 46.33 (bin 401) | 46.45 (bin 401) | 47.07 (bin 401) | 45.51 (bin 401) |
+| worst SNDR on the filter's words | 46.33 (bin 401) | 46.44 (bin 401) | 47.09 (bin 401) | 45.53 (bin 401) |
 | density, model with its random terms off, and transistors | 0.633, 0.633 | 0.633, 0.633 | 0.633, 0.633 | 0.633, 0.633 |
-| worst VO error of the model driven by the transistors' bits | 0.79 mV | 4.93 mV | 8.87 mV | 5.05 mV |
-| the same without the offset term | 64.2 mV | 32.5 mV | 60.2 mV | 123.1 mV |
-| the same with the offset reversed | 129.1 mV | 60.3 mV | 112.0 mV | 241.4 mV |
+| worst VO error of the model driven by the transistors' bits | 2.09 mV | 3.45 mV | 7.17 mV | 2.92 mV |
+| the same without the offset term | 62.8 mV | 31.3 mV | 59.1 mV | 120.7 mV |
+| the same with the offset reversed | 127.7 mV | 59.4 mV | 111.5 mV | 238.6 mV |
 
 The sndr row (at least 44 dB) is met at every corner, with 3.1 dB to spare at tt, and the stretch row (48 dB) is missed at every corner, as the plan expected. The ideal loop reproduces the plan's 46.3 dB at bin 199. The words' SNDR is lowest at bin 401 (62.7 kHz), where the filter's droop takes the tone down.
 
@@ -266,14 +267,14 @@ The error budget is taken at bin 199, the ideal loop's worst tone.
 | OTA noise, an estimate, in-band power | -79.3 dBFS | -80.7 dBFS | -79.2 dBFS | -77.4 dBFS |
 | supply coupling, in-band power | -75.2 dBFS | -76.2 dBFS | -76.4 dBFS | -73.0 dBFS |
 | offset, a DC power outside the SNDR's bins | -48.9 dBFS | -56.2 dBFS | -50.8 dBFS | -43.6 dBFS |
-| leak, SNDR change over five seeds (spread) | -0.03 dB (0.13) | +0.05 dB (0.63) | +0.02 dB (0.45) | +0.08 dB (0.43) |
-| settling and slew, SNDR change over five seeds (spread) | 0 dB (0) | 0 dB (0) | 0 dB (0) | 0.001 dB (0.03) |
-| power sum of the terms on the ideal loop | 46.22 dB | 46.30 dB | 46.27 dB | 46.31 dB |
-| SNDR at bin 199, every term on | 48.70 dB | 48.58 dB | 48.72 dB | 48.28 dB |
+| leak, SNDR change over five seeds (spread) | -0.03 dB (0.13) | +0.05 dB (0.63) | +0.02 dB (0.45) | +0.07 dB (0.42) |
+| settling and slew, SNDR change over five seeds (spread) | 0 dB (0) | 0 dB (0) | 0 dB (0) | 0.001 dB (0.006) |
+| power sum of the terms on the ideal loop | 46.22 dB | 46.30 dB | 46.27 dB | 46.30 dB |
+| SNDR at bin 199, every term on | 48.70 dB | 48.58 dB | 48.72 dB | 48.23 dB |
 
-The power sum stays near the ideal loop's 46.28 dB, because every in-band term is 27 dB or more under its quantization noise. The loop with every term on reads about 2.3 dB better than that sum, because the ideal loop's error at bin 199 is tonal, and the kT/C and OTA noise, though small, break its pattern up. The leak and settling changes lie inside their seed spreads. The steps of a -6 dBFS tone reach 0.3 V at VO. SR tau is 0.40 V at the three other corners and 0.12 V at ff_hot, where the largest steps slew for about 5 ns of the 46 ns phase, so settling costs nothing measurable.
+The power sum stays near the ideal loop's 46.28 dB, because every in-band term is 20 dB or more under its quantization noise of -52.3 dBFS. The loop with every term on reads 1.9 to 2.5 dB better than that sum, because the ideal loop's error at bin 199 is tonal, and the kT/C and OTA noise, though small, break its pattern up. The leak and settling changes lie inside their seed spreads. The steps of a -6 dBFS tone reach 0.3 V at VO. SR tau is 0.40 V at the three other corners and 0.12 V at ff_hot, where the largest steps slew for about 5 ns of the 46 ns phase, so settling costs nothing measurable.
 
-The tracking row model_tracks_integrator drives the model's integrator, with its random terms off, by the transistors' own bits of the density run and compares its VO with the transistors' VO 2 ns before each phi2 ends. Its limit of 10 mV is missed by a model without the offset term or with the term reversed at every corner, by at least a factor of 3. A least-squares fit of the error in the same runs gives its parts: a drift of 0.25 to 0.95 mV a clock, which the offset term carries to within 0.1 mV of input at ss_hot, a step of 0.6 to 1.8 mV at the first phi2 from the reset switch's release, and a gain error of 0.2 to 0.4%, under 0.3 mV after each.
+The tracking row model_tracks_integrator drives the model's integrator, with its random terms off, by the transistors' own bits of the density run and compares its VO with the transistors' VO 2 ns before each phi2 ends. The model starts from the transistors' VO at the start of the first phi2, once the reset switch has opened. The row's limit of 10 mV is missed at every corner by a model without the offset term or with the term reversed, by at least a factor of 3. A least-squares fit of the error, on the runs made before Cs/CI was taken from the psrr bench, split it into a drift of 0.25 to 0.95 mV a clock, a gain error of 0.2 to 0.4% and a step of 0.6 to 1.8 mV from the reset switch's release. Taking Cs/CI from the psrr bench and starting after the release removed most of the last two. Recomputed on the same runs' tables with those changes, the error at ss_hot was 0.05 mV after the first phi2 and grew steadily to 6.6 mV over the 128 clocks, so what is left is drift: the offset term, measured by the supply_step bench with VIN and VDAC both at 0.3 V, falls short of the drift in the density run by about 0.1 mV of input. One likely cause, not simulated on its own, is that the supply_step bench never kicks the top plate, while the density run kicks it by up to 0.5 V each phi2, so the boost half of S4 forms its channel at another voltage than the one at which it lets go. The limit was set at 10 mV from these figures, between the worst error with the term (7.2 mV) and the least without it (31 mV).
 
 ### Failures met on the way
 
@@ -407,6 +408,17 @@ At ss_cold and ff_hot the patched tree gave 3.8 to 4.0 and 4.9 to 5.6 V/us at th
 
 `signoff sim signoff/sibtel.toml modulator --corner tt -j 2` under the patch completed with a density of 0.633 (81 ones in 128 clocks), 0.625 to 0.633 over its 5 mismatch samples, and 0.231 mW, so the density, first-bit and DAC overlap rows stay met.
 
+In the final `.ci/run` (commit 69c77d3) signoff applied the patch to a copy, ran `make layout` and reran the sndr row at every corner, and the fault was caught by spec:sndr. The model bench under it gave these figures, against 47.1 to 47.8 dB on the clean tree.
+
+| Corner | Slew rate | tau | Settling to 1% | sndr_db |
+|---|---|---|---|---|
+| tt | 4.02 V/us | 24.4 ns | 137.4 ns | 40.16 dB |
+| ss_cold | 3.94 V/us | 26.6 ns | 156.7 ns | 38.24 dB |
+| ss_hot | 3.55 V/us | 31.0 ns | 170.4 ns | 33.85 dB |
+| ff_hot | 4.67 V/us | 21.7 ns | 121.6 ns | 41.76 dB |
+
+The first catch attempt failed. With the slew rate read as the steepest 2 ns slope 3 ns after the phi2d edge, the model bench on a patched scratch clone gave 9.9 V/us and 44.67 dB at tt, over the limit, so the fault was not caught there. The slow OTA's recovery from the DAC edge's kick lasts past that hold-off. The 20% to 80% rise now read instead gives 4.0 V/us, the slope that the fault's own notes above measure at the middle of the step. Under the fault the model is pessimistic: for the 0.39 V up step at tt it leaves 0.21 V unmoved at the end of a 45.8 ns phase, where the transistors leave 0.12 V, because the model has no term for the fast part of the step that the DAC edge gives by charge sharing. On the clean tree every step settles within the phase, so the clean figures do not rest on that term.
+
 ## Run times
 
 | Bench | Corner | Wall time, one core |
@@ -421,6 +433,13 @@ At ss_cold and ff_hot the patched tree gave 3.8 to 4.0 and 4.9 to 5.6 V/us at th
 | whole `make test`, 8 cores, fresh clone, before the OTA was drawn | all | 4 min 32 s |
 | whole `.ci/run` (`make test` with the layout, both configurations and the extracted OTA), 8 cores, fresh clone of commit ad44962, empty HOME | all | 6 min 2 s |
 | `signoff run signoff/sibtel.toml --only faults`, 4 cores, which first runs every row on the clean tree | all | 10 min 23 s |
+| model, six decks on two workers and the model, in the final `.ci/run` beside the other benches | each corner | 4 min 54 s to 5 min 10 s |
+| model under the planted tail fault, in the same run | each corner | 3 min 9 s to 3 min 27 s |
+| flow, in the same run | tt | 2 min 50 s |
+| faults of signoff/sibtel.toml in the same run, after its 580 s of rows | all | 6 min 46 s |
+| whole `.ci/run` with the model, decimator and flow, 8 cores, fresh clone of commit 69c77d3, empty HOME | all | 16 min 42 s |
 | clockgen, 610 ns | tt | 13 s |
 | comparator, 1 us, 10 ps step | tt | about 107 s |
 | decimator, six streams, 11,776 clocks in Icarus | tt | 1 s |
+
+The whole `.ci/run` of commit 69c77d3 took 16 min 42 s on 8 cores, against a target of 30 minutes. The model bench at tt took 5 min 10 s beside the other benches, 10 s over the plan's 5 minutes for it. Its longest decks, the modulator and the comparator's threshold staircase, run on its two workers side by side.

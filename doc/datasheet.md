@@ -1,0 +1,134 @@
+# Sibtel datasheet
+
+Sibtel is the housekeeping ADC of a power-management chip. It reads battery, rail and die-temperature voltages beside buck gate drivers. A first-order single-ended switched-capacitor delta-sigma modulator on SKY130 1.8 V devices samples the input at 10.24 MHz, and a sinc-squared decimator divides its bitstream by 64 into 13-bit words at 160 kHz over an 80 kHz band. The integrator's OTA is a two-stage Miller amplifier with a pfet_01v8_lvt input pair, biased from an NMOS wide-swing cascode mirror, and it is drawn and extracted. The other analog blocks are simulated on their schematics.
+
+Every figure below comes from the final `.ci/run` on commit 69c77d3, run in a fresh clone with an empty HOME on 2026-12-25, which ran `signoff run signoff/ota.toml` and `signoff run signoff/sibtel.toml`. Both ended SIGNOFF PASS. Their tables are build/signoff/ota/spec/table.md and build/signoff/sibtel/spec/table.md, and the curves were drawn from that run's folder by `make plots SPEC=<clone>/build/signoff/sibtel/spec`.
+
+## Pins
+
+| Pin | Direction | Level | Description |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, 0 V | one supply for analog and logic |
+| VIN | analog in | 0.3 to 1.1 V | sampled input |
+| VREFP, VREFN | analog in | 1.1 V, 0.3 V | DAC references |
+| VCM | analog in | 0.7 V | virtual ground and comparator threshold |
+| IBIAS | analog in | 10 uA into the pin | reference current for the OTA bias |
+| CLK | digital in | 10.24 MHz, 50% | sampling clock, phi1 while low and phi2 while high |
+| RST_N | digital in | low is reset | asynchronous, released on a CLK falling edge through a two-stage synchroniser |
+| BIT | digital out | CMOS | bitstream, held at 0 through the first phi1 after release |
+| DATA[12:0] | digital out | CMOS | decimated word, 0 to 4096, held until the next word |
+| VALID | digital out | CMOS | one-clock strobe with each word, first with the second word after release |
+
+## Operating conditions
+
+| Parameter | Min | Typical | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 125 | C |
+| Input VIN, full scale | 0.3 | | 1.1 | V |
+| VREFP, VREFN, VCM | | 1.1, 0.3, 0.7 | | V |
+| IBIAS | | 10 | | uA |
+| CLK | | 10.24 | | MHz |
+
+The benches feed VIN through 1 kOhm, the references through 50 Ohm with 10 pF at each pin, IBIAS from a 10 uA source on VDD with 10 MOhm across it, and CLK and RST_N with 200 ps edges through 50 Ohm. BIT drives 5 fF. Full scale is 0.3 V to 1.1 V, and 0 dBFS is a 0.4 V sine about 0.7 V. A DC input gives a ones-density of (VIN - 0.3 V) / 0.8 V, and a word of 4096 times that density.
+
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C).
+
+## Performance
+
+The view names what was simulated. Extracted means that the OTA is the netlist that Magic extracts from its layout, with the switches, DAC, clock generator and comparator on their schematics with junction areas and wire estimates. signoff's own table calls those runs "on the schematic", because most of their cells are schematics. Model means the Python model of the modulator with its parameters from block runs at the same corner, in the same run.
+
+| Row | Limit | Typical (tt) | Worst | At | View | Status |
+|---|---|---|---|---|---|---|
+| OTA DC gain | at least 60 dB | 72.9 dB | 67.1 dB | ff_hot | extracted | met |
+| OTA DC gain on the drawn OTA alone (signoff/ota.toml) | at least 60 dB | 72.9 dB | 67.1 dB | ff_hot | extracted | met |
+| OTA unity-gain frequency | at least 45 MHz | 74.5 MHz | 59.0 MHz | ss_hot | extracted | met |
+| OTA phase margin | at least 60 deg | 71.2 deg | 63.0 deg | ff_hot | extracted | met |
+| 0.4 V integrator step to 1% | at most 40 ns | 21.0 ns | 33.4 ns | ss_hot | extracted | met |
+| Supply rejection at 80 kHz, input-referred | at least 45 dB | 49.0 dB | 46.5 dB | ff_hot | extracted | met |
+| Supply rejection at 5 MHz (stretch) | at least 15 dB | 40.1 dB | 34.8 dB | ff_hot | extracted | met |
+| OTA offset, one sigma of 30 samples | at most 3 mV | 2.41 mV | | tt only | extracted, with the kit's mismatch | met |
+| Power | at most 0.4 mW | 0.269 mW | | tt only | extracted | met |
+| Ones-density for 0.8 V, 128 clocks from reset | 0.595 to 0.655 | 0.633 | 0.633 | every corner | extracted | met |
+| The same, 5 mismatch samples | 0.595 to 0.655 | 0.625 to 0.633 | 0.625 | tt | extracted | met |
+| SNDR, -6 dBFS, 80 kHz, on the bitstream | at least 44 dB | 47.1 dB | 47.1 dB | tt | model | met |
+| SNDR (stretch) | at least 48 dB | 47.1 dB | 47.1 dB | tt | model | unmet |
+| Model against transistors, ones-density | at most 0.015 | 0 | 0 | every corner | model and extracted | met |
+| Decimator words against the model's filter | no mismatch in 178 words | 0 | | no corner | RTL in Icarus | met |
+| Unknown decimator outputs after reset | none | 0 | | no corner | RTL in Icarus | met |
+| Decimator routing violations | none | 0 | | no corner | OpenROAD, sky130hd | met |
+| Decimator setup slack, slow and fast corners, 5% derate | at least 0 ns | | 23.75 ns | slow | OpenROAD, sky130hd | met |
+| Decimator hold slack, slow and fast corners, 5% derate | at least 0 ns | | 0.164 ns | fast | OpenROAD, sky130hd | met |
+
+The offset and power rows are set at tt only by the specification. The 5 MHz rejection row is a stretch row and is met. The SNDR stretch row is unmet at every corner (47.1 to 47.8 dB against 48 dB), as the design's SNDR budget expected, because the ideal loop alone gives 46.3 dB at its worst tone.
+
+The project's own rows on the blocks are met at every corner in the same run. The worst figures are a clock gap of 1.50 ns at ff_hot (at least 1 ns), a shortest phase of 45.17 ns at ss_cold (at least 44 ns), a comparator decision for 1 mV of 2.26 ns at ss_cold (at most 5 ns), a clocked supply rejection of 51.4 dB at ss_cold (at least 45 dB), a reset residue of 0.60 mV at tt (at most 4 mV, for VIN at 0.3 V and 1.1 V), and a model tracking error of 7.17 mV at ss_hot (at most 10 mV, below).
+
+## SNDR on the bitstream and on DATA
+
+sndr_db is the modulator's figure: the worst of five coherent -6 dBFS tones at bins 31, 97, 199, 307 and 401 of a 65536-sample record, after 1024 discarded clocks, with a Hann window, signal bins +/- 3 and noise summed to 80 kHz on the bitstream itself. DATA passes the sinc-squared filter, which droops and folds shaped noise from above 80 kHz into the band, so the model bench also gives the SNDR of the model filter's words, 1024 words at 160 kHz with the same window and signal bins. The table gives both at every corner, every term on.
+
+| Tone | tt bitstream | tt DATA | ss_cold bitstream | ss_cold DATA | ss_hot bitstream | ss_hot DATA | ff_hot bitstream | ff_hot DATA | Ideal loop |
+|---|---|---|---|---|---|---|---|---|---|
+| 4.8 kHz (bin 31) | 47.88 | 49.82 | 47.14 | 49.46 | 47.92 | 50.57 | 48.17 | 50.13 | 46.33 |
+| 15.2 kHz (bin 97) | 47.06 | 49.59 | 48.50 | 50.48 | 47.86 | 50.09 | 48.33 | 50.25 | 46.93 |
+| 31.1 kHz (bin 199) | 48.70 | 49.41 | 48.58 | 49.36 | 48.72 | 49.30 | 48.23 | 49.59 | 46.28 |
+| 48.0 kHz (bin 307) | 47.99 | 48.67 | 49.23 | 47.93 | 47.75 | 47.97 | 48.23 | 47.75 | 48.07 |
+| 62.7 kHz (bin 401) | 50.01 | 46.33 | 48.32 | 46.44 | 49.21 | 47.09 | 47.49 | 45.53 | 52.02 |
+| Worst | 47.06 | 46.33 | 47.14 | 46.44 | 47.75 | 47.09 | 47.49 | 45.53 | 46.28 |
+
+All figures are in dB, on the model. At the three lower tones DATA reads better than the bitstream, because the filter takes away the shaped noise near 80 kHz that the bitstream's brick-wall sum counts. At 62.7 kHz the filter's droop of 4.6 dB takes the tone down, and DATA's worst figure is 45.5 dB at ff_hot, 2.0 dB under the bitstream's there. Both meet the 44 dB of the SNDR row, which the specification sets on the bitstream.
+
+![Bitstream spectrum of the worst tone at the worst corner, model](plots/spectrum.png)
+
+![SNDR against input level at 31.1 kHz, model](plots/sndr_level.png)
+
+Under about -50 dBFS the loop's idle tones near mid-scale are larger than the input tone, and the curve has no point there. This is the normal behaviour of a first-order loop with a DC input near mid-scale.
+
+![Decimator droop, from the model's filter](plots/droop.png)
+
+## Error budget
+
+The budget is taken at tt, the corner with the lowest sndr_db, at bin 199 (31.1 kHz), the ideal loop's worst tone. Input-referred terms are given as the in-band power of the sequence that the model injects, and the loop terms as the change of SNDR when each is taken out, averaged over five noise seeds, with the spread of the five.
+
+| Term | Source of its parameter | Share at tt |
+|---|---|---|
+| Quantization, the ideal loop alone | difference equation | 46.28 dB SNDR |
+| kT/C of Cs, both phases, 2kT/Cs | temperature | -84.8 dBFS |
+| OTA noise, an estimate from .noise | ota_ac bench, 152 uV rms per clock | -79.3 dBFS |
+| Supply coupling, 20 mV at 50 kHz on VDD | psrr bench, 49.2 dB at 50 kHz | -75.2 dBFS |
+| Held integrator's offset | supply_step bench, 1.01 mV | DC, none on SNDR |
+| Comparator offset | comparator threshold run, 0 +/- 0.25 mV | none in a first-order loop |
+| Leak and gain error from finite gain | ota_ac bench, 72.9 dB | -0.03 dB (spread 0.13 dB) |
+| Settling and slew | settle bench, tau 4.94 ns, 81.5 V/us | 0 dB |
+| Power sum of the terms | | 46.22 dB SNDR |
+| Model with every term on | | 48.70 dB SNDR at bin 199, 47.06 dB worst of five |
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the OTA noise is an estimate: the white floor of the OTA's input-referred .noise spectrum over the closed-loop bandwidth 1/(4 tau), with the excess over that floor below it added as a shaped sequence. The ideal loop's noise at bin 199 is -52.3 dBFS, and every in-band term lies 20 dB or more under it, so the power sum stays near the ideal loop's figure. The loop with every term on reads 2.5 dB better than the power sum at bin 199, because the ideal loop's error at that tone is tonal and the small kT/C and OTA noise break its pattern up. Over the four corners kT/C lies between -83.6 and -85.9 dBFS, the OTA noise between -77.4 and -80.7 dBFS and the supply term between -73.0 and -76.4 dBFS, the leak changes the SNDR by 0.08 dB or less and settling by under 0.002 dB, and the power sum lies between 46.22 and 46.30 dB.
+
+## Model agreement
+
+The model's density from reset, with its random terms off, is 81 ones in 128 (0.633) at every corner, the same as the transistors' density in the model bench's own 128-clock run. The ideal difference equation gives 80 ones. The project row model_tracks_integrator drives the model's integrator with the transistors' own bits of that run and compares its VO at each phi2 end with the transistors' VO. The worst errors are 2.09, 3.45, 7.17 and 2.92 mV at tt, ss_cold, ss_hot and ff_hot, against 10 mV. The same runs give 31 to 121 mV with the offset term left out and 59 to 239 mV with it reversed.
+
+![Ones-density against VIN from reset, model, with the transistors at 0.8 V](plots/density.png)
+
+## OTA and supply rejection
+
+![OTA open-loop gain and phase in the phi2 network at tt and ff_hot, extracted](plots/ota_bode.png)
+
+![Input-referred supply rejection against frequency at every corner, extracted OTA](plots/rejection.png)
+
+The drawn OTA is 121.88 um by 134.54 um (16,397 um^2).
+
+![OTA layout](plots/ota_layout.png)
+
+## Decimator
+
+The decimator holds two integrators at 10.24 MHz and a two-stage comb at 160 kHz in 13-bit wrap-around arithmetic. A word is loaded on every 64th rising edge of CLK after the release. VALID strobes first with the second word, whose whole 127-clock window follows the release. Through the stock OpenROAD flow on sky130hd it takes 384 cells and 4,276.6 um^2 on a 101.865 um square die.
+
+## Open and unmet
+
+| Item | Reason |
+|---|---|
+| SNDR stretch row, 48 dB | unmet, 47.1 dB at tt at worst. The ideal loop alone gives 46.3 dB at its worst tone |
+| Four-channel input multiplexer with its own supply rejection | not built, later work, listed in signoff/pending |
