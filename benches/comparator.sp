@@ -8,28 +8,10 @@ VDD vdd 0 {vdd}
 * clock and reset with 200 ps edges through 50 Ohm, reset released early
 .include "$ROOT/benches/clock_reset.spice"
 
-* own clock generator, so the comparator sees phi1 and BLANK as in the modulator
-XCG clk rst_n phi1 phi1b phi1r phi1d phi1db phi2 phi2x phi2d phi2db rsti blank vdd 0 clockgen
-
-* INN at VCM through 50 Ohm with 10 pF, INP 1 mV above and below it in
-* alternate clocks, stepping in mid phi2 while the comparator is reset
-VINN inn_src 0 0.7
-RINN inn_src inn 50
-CINN inn 0 10p
+* comparator, its clock generator and loads, with INP 1 mV above and below
+* INN in alternate clocks, stepping in mid phi2 while the comparator is reset
+.include "$ROOT/benches/comparator_rig.spice"
 VINP inp_src 0 pulse(0.699 0.701 {0.75*tclk} 1n 1n {tclk-1n} {2*tclk})
-RINP inp_src inp 50
-CINP inp 0 10p
-
-XCMP inp inn phi1 blank bit bitb vdd 0 comparator
-
-* kit flip-flop input on BIT
-CBIT bit 0 5f
-
-* rest of the clock generator's load
-XS2 inn inn phi1r 0 switch_n
-CWPHI1 phi1 0 10f
-CWPHI1R phi1r 0 10f
-CWBLANK blank 0 10f
 
 .control
 save vdd phi1 bit bitb inp inn

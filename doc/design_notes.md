@@ -281,6 +281,7 @@ The tracking row model_tracks_integrator drives the model's integrator, with its
 | Seen | Cause | Fix |
 |---|---|---|
 | the capacitance at INN read 21 fF and did not move when 100 fF was added to INN in a scratch copy of the deck | `meas ... find` took a complex current's real part before `imag` was applied | imag is taken on the vector and then measured. The same scratch copy then read 114 fF and, with 100 fF added, 214 fF |
+| the threshold staircase repeated the comparator bench's clock generator, comparator, sources and loads | it was first written as a copy of that bench | both decks include benches/comparator_rig.spice. The comparator bench at ss_cold (2.26 ns, no wrong decision) and the model bench at tt (threshold 0 mV) gave the same figures after the change |
 | the threshold staircase's first decision read the second level and the last measure ran past the end of the run | each decision follows the level set a clock and a quarter before it, not a quarter | the steps start a clock later and the run lasts 1100 ns |
 | with the tail source at an eighth of its width (the planted SNDR fault) the model's SNDR at tt was 44.7 dB, because the steepest 2 ns slope 3 ns after the phi2d edge read 9.9 V/us from VO's recovery after the DAC edge's kick, where VO then slewed at about 4.3 V/us for the rest of phi2 | the kick under a slow OTA lasts longer than the 3 ns hold-off | the slew rate is read back through the model's step from the time VO takes from 20% to 80% of the step, which gives 4.0 V/us under the fault at tt, and the clean figures at tt, ss_cold and ss_hot are unchanged. Slewing that ends before 20% of the step is read as a linear step, which the model treats as settled by then |
 | the first settle measurement refused the real settle waveforms at every corner (a log-linear fit of the tail failed its straightness bound, and at ss_cold the tail rang with a period of about 6 ns) | the up steps ring and the boost switch kicks VO about 10 mV some 17 ns into phi2 | tau is now timed by the tail's last exits of 16, 4 and 1 mV, which follow the envelope of a ringing tail and read a bent tail at its slower part |
