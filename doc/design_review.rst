@@ -88,8 +88,8 @@ bench, row or test that now shows it.
      - Blocks sndr on its own budget
      - The SNDR is the worst of five stated tones, printed beside the
        ideal-loop figure.
-     - Model bench printing ``sndr_ideal_db`` (46.28 dB) beside ``sndr_db``
-       at every corner, tests ``test_spectrum`` (a coherent tone with known
+     - Model bench printing ``sndr_ideal_db`` (46.28 dB in the final CI
+       run) beside ``sndr_db`` at every corner, tests ``test_spectrum`` (a coherent tone with known
        noise, a factor of 2 caught, a tone off its bin refused, the ideal
        loop's five tones).
    * - DR-9
@@ -239,5 +239,5 @@ bench, row or test that now shows it.
        own bits, against VO of the same run.
      - Project row ``model_tracks_integrator`` (at most 10 mV at every
        corner). The same runs print the error without the offset term and
-       with it reversed, 32 to 241 mV, which the row fails (design notes,
-       model).
+       with it reversed, 31 to 239 mV in the final CI run, which the row
+       fails (design notes, model).

@@ -38,7 +38,7 @@ def ones_density(time, clk, rsti, bit, vdd, bits=128):
     # bit 0 is the forced first phi2, outside the count
     pattern = samples[1:].tolist()
     ones = sum(pattern)
-    return ones / bits, {"first_bit": int(samples[0]), "bits": pattern, "ones": ones}
+    return ones / bits, {"first_bit": int(samples[0]), "bits": pattern, "ones": ones, "edges": edges[: bits + 1]}
 
 
 def overlap_count(time, selp, seln, vdd):

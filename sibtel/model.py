@@ -95,6 +95,17 @@ def settled(step, parameters, terms):
     return step - math.copysign(residual, step)
 
 
+def step_time(size, moved, tau, slew):
+    """Time after the dead time for the model's step of size to have moved by moved."""
+    linear = slew * tau
+    if size <= linear:
+        return -tau * math.log(1 - moved / size)
+    slewing = size / slew - tau
+    if moved <= slew * slewing:
+        return moved / slew
+    return slewing + tau * math.log(linear / (size - moved))
+
+
 # Input-referred sequences, each seeded on its own
 
 def ktc_noise(count, parameters, seed):

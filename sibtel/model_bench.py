@@ -15,7 +15,7 @@ from sibtel import model
 from sibtel.density import ones_density
 from sibtel.rejection import magnitude_at, rejection_db
 from sibtel.settling import settle_parameters, worst_settle
-from sibtel.spectrum import inband_power_dbfs, sndr
+from sibtel.spectrum import inband_power_dbfs, power_spectrum, sndr, worst_sndr
 from sibtel.supply import clocked_rejection
 from sibtel.waveform import MeasurementError, check_record, crossings, read_table
 
@@ -123,13 +123,6 @@ def noise_parameters(spectrum, tau):
     return {"ota_noise": white, "ota_excess": tuple(zip(frequency[below].tolist(), excess.tolist()))}
 
 
-def model_settle_time(size, tau, slew, band=SETTLE_BAND):
-    linear = slew * tau
-    if size <= linear:
-        return tau * math.log(size / band)
-    return size / slew - tau + tau * math.log(linear / band)
-
-
 def settling_parameters(work, vdd):
     record = read_table(work / "settle.txt", ["time", "vo", "phi2", "phi2d"])
     found, _ = settle_parameters(record["time"], record["vo"], record["phi2"], record["phi2d"], vdd)
@@ -137,7 +130,8 @@ def settling_parameters(work, vdd):
     tau, slew = found["tau"], found["slew"]
 
     # time lost at the phi2d edge, so the model gives the bench's settling time
-    dead = max(0.0, max(step["time"] - model_settle_time(abs(step["step"]), tau, slew) for step in steps))
+    dead = max(0.0, max(step["time"] - model.step_time(abs(step["step"]), abs(step["step"]) - SETTLE_BAND, tau, slew)
+                        for step in steps))
     return {"tau": tau, "slew": slew, "phase": found["phase"], "dead": dead}, max(s["time"] for s in steps)
 
 
@@ -168,18 +162,14 @@ def transistor_run(work, vdd):
     record = read_table(work / "modulator.txt", ["time", "clk", "rsti", "bit", "vo"])
     time, (clk, rsti, bit, vo) = check_record(record["time"], record["clk"], record["rsti"], record["bit"], record["vo"])
     density, details = ones_density(time, clk, rsti, bit, vdd, bits=DENSITY_BITS)
-    threshold = vdd / 2
-    release = crossings(time, rsti, threshold, rising=False)[0]
 
-    # VO just before each phi2 ends, the phi2 that follows CLK's rise
-    rises = crossings(time, clk, threshold)
-    rises = rises[rises > release][: DENSITY_BITS + 1]
-    if len(rises) != DENSITY_BITS + 1:
+    # VO just before each counted phi2 ends, the phi2 that follows each CLK rise
+    rises = details["edges"]
+    falls = crossings(time, clk, vdd / 2, rising=False)
+    later = [falls[falls > rise] for rise in rises]
+    if any(len(after) == 0 for after in later):
         raise MeasurementError("the modulator record ends before the last phi2 of the count")
-    falls = crossings(time, clk, threshold, rising=False)
-    ends = np.array([falls[falls > rise][0] for rise in rises]) - 2e-9
-    if len(ends) != DENSITY_BITS + 1 or ends[-1] > time[-1]:
-        raise MeasurementError("the modulator record ends before the last phi2 of the count")
+    ends = np.array([after[0] for after in later]) - 2e-9
     bits = [details["first_bit"], *details["bits"]]
     return {
         "density": density,
@@ -249,22 +239,16 @@ def write_table(path, columns):
     np.savetxt(path, data, fmt="%.8e", header=" ".join(names), comments="")
 
 
-def spectrum_dbfs(samples, record, discard):
-    """Power per bin against a full-scale sine, which reads 0 dB in its own bin."""
-    window = np.hanning(record + 1)[:record]
-    chosen = np.asarray(samples[discard:discard + record], dtype=float)
-    amplitude = np.abs(np.fft.rfft((chosen - chosen.mean()) * window)) / (window.sum() / 2)
-    return 20 * np.log10(np.maximum(amplitude, 1e-12))
-
-
 def curves(folder, parameters, worst_tone):
     """Tables for the datasheet's plots, all on the model with every term on."""
     vin = tone_input(worst_tone)
     bits, _ = model.run(vin, parameters, model.Terms(), seed=1)
-    frequency = np.fft.rfftfreq(RECORD, model.PERIOD)
+    power, _, _ = power_spectrum(np.asarray(bits) * 2.0 - 1.0, RECORD, DISCARD, model.FS, BAND_HZ)
+
+    # A full-scale sine is 1 in bitstream units, so 0 dBFS is a power of 1/2.
     write_table(folder / "model_spectrum.txt", {
-        "frequency": frequency,
-        "bitstream_dbfs": spectrum_dbfs(np.asarray(bits) * 2.0 - 1.0, RECORD, DISCARD)})
+        "frequency": np.fft.rfftfreq(RECORD, model.PERIOD),
+        "bitstream_dbfs": 10 * np.log10(np.maximum(power, 1e-30) / 0.5)})
 
     # SNDR against input level at the budget tone. Under about -50 dBFS the loop's idle
     # tones near mid-scale outgrow the input tone, which the measurement refuses, so those
@@ -369,9 +353,9 @@ def main():
             figures[f"sndr_ideal_bin{tone_bin}_db"] = ideal[tone_bin]
             progress(f"tone at bin {tone_bin}: {figures[f'sndr_bin{tone_bin}_db']:.2f} dB, "
                      f"ideal {ideal[tone_bin]:.2f} dB, words {figures[f'sndr_words_bin{tone_bin}_db']:.2f} dB")
-        figures["sndr_db"] = min(figures[f"sndr_bin{tone_bin}_db"] for tone_bin in TONES)
-        figures["sndr_ideal_db"] = min(ideal.values())
-        figures["sndr_words_db"] = min(figures[f"sndr_words_bin{tone_bin}_db"] for tone_bin in TONES)
+        figures["sndr_db"], worst_tone = worst_sndr({k: figures[f"sndr_bin{k}_db"] for k in TONES})
+        figures["sndr_ideal_db"], _ = worst_sndr(ideal)
+        figures["sndr_words_db"], _ = worst_sndr({k: figures[f"sndr_words_bin{k}_db"] for k in TONES})
         figures["sndr_budget_tone_db"] = figures[f"sndr_bin{BUDGET_TONE}_db"]
         figures |= budget(parameters, ideal)
 
@@ -387,7 +371,6 @@ def main():
         figures["vo_track_error_reversed_offset_mv"] = tracking_error(
             replace(parameters, offset=-parameters.offset), transistors)
 
-        worst_tone = min(TONES, key=lambda tone_bin: figures[f"sndr_bin{tone_bin}_db"])
         curves(folder, parameters, worst_tone)
         figures["worst_tone_bin"] = worst_tone
     except (MeasurementError, ValueError) as error:

@@ -4,6 +4,7 @@ import math
 
 import numpy as np
 
+from sibtel.model import step_time
 from sibtel.waveform import MeasurementError, check_record, crossings
 
 
@@ -96,7 +97,7 @@ def last_exit(t, error, level):
 
 
 def fit_tail(t, deviation, levels=TAIL_LEVELS, min_points=8):
-    """Return (tau, log intercept, residual) of the error's decay from its last exits of three levels.
+    """Return (tau, residual) of the error's decay from its last exits of three levels.
 
     The residual is how far the middle level's exit lies from the straight line through the
     outer two, in units of tau. It is reported and never refused: a ringing tail puts it near
@@ -115,7 +116,7 @@ def fit_tail(t, deviation, levels=TAIL_LEVELS, min_points=8):
     tau = (t_lower - t_upper) / math.log(upper / lower)
     expected = t_upper + tau * math.log(upper / middle)
     residual = abs(t_middle - expected) / tau
-    return float(tau), float(math.log(upper) + t_upper / tau), float(residual)
+    return float(tau), float(residual)
 
 
 def rise_time(time, vo, start, end, initial, size, direction, low=0.2, high=0.8):
@@ -135,33 +136,9 @@ def rise_time(time, vo, start, end, initial, size, direction, low=0.2, high=0.8)
     return float(t_high - t_low)
 
 
-def model_move(elapsed, size, tau, slew, dead):
-    # move as the model does: dead time, slewing until within SR tau, then exponential
-    t = np.clip(elapsed - dead, 0, None)
-    linear = slew * tau
-    if size <= linear:
-        return size * (1 - np.exp(-t / tau))
-    slewing = size / slew - tau
-    return np.where(t <= slewing, slew * t, size - linear * np.exp(-(t - slewing) / tau))
-
-
-def model_dead(extrapolated, size, tau, slew):
-    # place the model's exponential on the fitted tail
-    if size <= slew * tau:
-        return extrapolated
-    return extrapolated - size / slew + tau + tau * math.log(size / (slew * tau))
-
-
 def model_rise(size, tau, slew, low=0.2, high=0.8):
     # the model's time from low to high share of its step, which the dead time does not move
-    def reach(share):
-        if size <= slew * tau:
-            return -tau * math.log(1 - share)
-        slewing = size / slew - tau
-        if share * size <= slew * slewing:
-            return share * size / slew
-        return slewing + tau * math.log(slew * tau / ((1 - share) * size))
-    return reach(high) - reach(low)
+    return step_time(size, high * size, tau, slew) - step_time(size, low * size, tau, slew)
 
 
 def bisect(function, low, high, iterations=50):
@@ -184,8 +161,7 @@ def step_parameters(time, vo, start, end, linear_margin, **fit):
 
     # fit the tail, timed from the phi2d edge
     inside = (time > start) & (time < end)
-    tau, intercept, residual = fit_tail(time[inside] - start, vo[inside] - final, **fit)
-    extrapolated = tau * (intercept - math.log(size))
+    tau, residual = fit_tail(time[inside] - start, vo[inside] - final, **fit)
 
     # Read the slew rate back through the model's own step from the time VO takes from 20%
     # to 80% of it. The DAC edge's kick against the step is over before VO passes 20% for
@@ -210,7 +186,6 @@ def step_parameters(time, vo, start, end, linear_margin, **fit):
         "slew": float(slew),
         "rise": measured,
         "linear": bool(linear),
-        "dead": float(model_dead(extrapolated, size, tau, slew)),
         "residual": residual,
     }
 
@@ -246,14 +221,12 @@ def settle_parameters(time, vo, phi2, phi2d, vdd, min_window=200e-9, normal_wind
     # take the worst over the steps
     slowest = max(steps, key=lambda s: s["tau"])
     weakest = min(steps, key=lambda s: s["slew"])
-    latest = max(steps, key=lambda s: s["dead"])
     summary = {
         "tau": slowest["tau"],
         "tau_step": steps.index(slowest),
         "slew": weakest["slew"],
         "slew_step": steps.index(weakest),
         "slew_linear": weakest["linear"],
-        "dead": latest["dead"],
         "phase": float(np.median(phases)),
         "phases": len(phases),
     }

@@ -136,10 +136,10 @@ def test_noise_floor_over_the_closed_loop_bandwidth():
     assert max(value for _, value in found["ota_excess"]) == 0.0
 
 
-def test_model_settle_time_matches_its_own_settling():
+def test_step_time_matches_the_model_settling():
     tau, slew = 4e-9, 50e6
     for size in (0.1, 0.4):
-        time = model_bench.model_settle_time(size, tau, slew)
+        time = model.step_time(size, size - 4e-3, tau, slew)
         parameters = model.Parameters(tau=tau, slew=slew, phase=time)
         assert size - model.settled(size, parameters, model.Terms()) == pytest.approx(4e-3, rel=1e-6)
 

@@ -37,13 +37,14 @@ def test_droop_at_the_last_tone_and_the_band_edge():
     assert droop[2] == pytest.approx(-7.8, abs=0.05)
 
 
-def test_phase_margin_at_the_first_crossing():
-    frequency = np.logspace(1, 9, 161)
-    gain = 60 - 20 * np.log10(frequency / 1e5).clip(0)
-    phase = np.where(frequency < 1e7, -90.0, -120.0)
-    ugf, margin = datasheet.unity_gain({"frequency": frequency, "gain_db": gain, "phase_deg": phase}, "tt")
-    assert ugf == pytest.approx(1e8, rel=1e-6)
-    assert margin == pytest.approx(60.0)
+def test_phase_margin_is_read_as_ota_ac_printed_it(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("ugf                 =  7.446058e+07\nugf_mhz = 74.4606\nphase_margin_deg = 71.154\n")
+    figures = datasheet.read_figures(log, ["ugf_mhz", "phase_margin_deg"])
+    assert figures == {"ugf_mhz": 74.4606, "phase_margin_deg": 71.154}
+    log.write_text("ugf_mhz = 74.4606\n")
+    with pytest.raises(datasheet.PlotError, match="no line for phase_margin_deg"):
+        datasheet.read_figures(log, ["ugf_mhz", "phase_margin_deg"])
 
 
 def test_missing_file_is_refused(tmp_path):

@@ -35,15 +35,14 @@ def measure(record, **options):
     return settle_parameters(record["time"], record["vo"], record["phi2"], record["phi2d"], VDD, **options)
 
 
-def test_slewing_step_gives_tau_slew_and_dead_time():
-    print("reading tau 4.6 ns, 60 V/us and 3 ns of dead time from four 0.4 V steps")
+def test_slewing_step_gives_tau_and_slew():
+    print("reading tau 4.6 ns and 60 V/us from four 0.4 V steps after 3 ns of dead time")
     summary, steps = measure(bench(steps_of()))
     assert [s["direction"] for s in steps] == ["up", "down", "down", "up"]
     for step in steps:
         assert step["size"] == pytest.approx(0.4, abs=1e-6)
         assert step["tau"] == pytest.approx(TAU, rel=0.03)
         assert step["slew"] == pytest.approx(SLEW, rel=0.03)
-        assert step["dead"] == pytest.approx(DEAD, abs=0.05e-9)
         assert not step["linear"]
     assert summary["tau"] == pytest.approx(TAU, rel=0.03)
     assert summary["slew"] == pytest.approx(SLEW, rel=0.03)
@@ -94,7 +93,6 @@ def test_linear_step_gives_tau_and_at_least_its_initial_slope():
         assert step["tau"] == pytest.approx(TAU, rel=0.01)
         assert step["linear"]
         assert step["slew"] >= step["size"] / TAU * 0.999
-        assert step["dead"] == pytest.approx(DEAD, abs=0.05e-9)
     assert summary["slew_linear"]
 
 

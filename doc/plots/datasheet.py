@@ -79,7 +79,7 @@ def corner_file(spec, bench, corner, name):
 
 
 def load(spec):
-    runs = {"ota_ac": {}, "psrr": {}, "spectrum": {}, "level": {}, "density": {}, "figures": {}}
+    runs = {"ota_ac": {}, "psrr": {}, "spectrum": {}, "level": {}, "density": {}, "figures": {}, "ota_figures": {}}
     for corner in CORNERS:
         progress(f"reading {corner}")
         runs["ota_ac"][corner] = read_columns(corner_file(spec, "ota_ac", corner, "ota_ac.txt"),
@@ -94,25 +94,12 @@ def load(spec):
                                                ["vin", "density", "density_ideal"])
         runs["figures"][corner] = read_figures(corner_file(spec, "model", corner, "command.log"),
                                                ["sndr_db", "worst_tone_bin", "density_transistors"])
+        runs["ota_figures"][corner] = read_figures(corner_file(spec, "ota_ac", corner, "run.log"),
+                                                   ["ugf_mhz", "phase_margin_deg"])
     return runs
 
 
 # Figures from the tables
-
-def unity_gain(table, corner):
-    """Frequency and phase margin at the first fall of the gain through 0 dB."""
-    gain, phase = table["gain_db"], table["phase_deg"]
-    falls = np.flatnonzero((gain[:-1] > 0) & (gain[1:] <= 0))
-    if not len(falls):
-        raise PlotError(f"ota_ac.txt at {corner}: the gain never falls through 0 dB")
-    # interpolate on log frequency
-    index = falls[0]
-    log_f = np.log10(table["frequency"][index:index + 2])
-    share = gain[index] / (gain[index] - gain[index + 1])
-    frequency = 10 ** (log_f[0] + share * (log_f[1] - log_f[0]))
-    margin = 180 + phase[index] + share * (phase[index + 1] - phase[index])
-    return frequency, margin
-
 
 def rejection_db(table, corner):
     if np.any(table["h_vdd"] <= 0) or np.any(table["h_in"] <= 0):
@@ -178,8 +165,9 @@ def save(figure, name, source):
 def derive(runs):
     """Every figure the pictures need, so a refusal comes before the first picture is drawn."""
 
-    # find the phase margin of every corner
-    runs["margins"] = {corner: unity_gain(runs["ota_ac"][corner], corner) for corner in CORNERS}
+    # take the phase margin of every corner as ota_ac printed it
+    runs["margins"] = {corner: (runs["ota_figures"][corner]["ugf_mhz"] * 1e6, runs["ota_figures"][corner]["phase_margin_deg"])
+                       for corner in CORNERS}
     for corner, (ugf, margin) in runs["margins"].items():
         progress(f"ota_ac {corner}: unity gain at {ugf / 1e6:.1f} MHz, phase margin {margin:.1f} deg")
     runs["lowest"] = min(CORNERS, key=lambda corner: runs["margins"][corner][1])

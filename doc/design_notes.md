@@ -259,6 +259,8 @@ The finite gain gives the leak p and the gain g exactly from the charge on the v
 
 The sndr row (at least 44 dB) is met at every corner, with 3.1 dB to spare at tt, and the stretch row (48 dB) is missed at every corner, as the plan expected. The ideal loop reproduces the plan's 46.3 dB at bin 199. The words' SNDR is lowest at bin 401 (62.7 kHz), where the filter's droop takes the tone down.
 
+The stretch row sndr_stretch (48 dB) is unmet at every corner and stands in signoff/pending. The ideal difference equation, with every circuit term off, gives 46.33, 46.93 and 46.28 dB at bins 31, 97 and 199, so 48 dB at the worst of the five tones is out of this loop's reach at -6 dBFS, whatever the circuit does. The figures above 46.3 dB come from the noise terms breaking up the ideal loop's tones, not from anything a circuit change could add. No attempt was made on it, because the design's SNDR budget expected it unmet, and a higher loop order or OSR would change the specified architecture.
+
 The error budget is taken at bin 199, the ideal loop's worst tone.
 
 | Term | tt | ss_cold | ss_hot | ff_hot |
@@ -281,6 +283,8 @@ The tracking row model_tracks_integrator drives the model's integrator, with its
 | Seen | Cause | Fix |
 |---|---|---|
 | the capacitance at INN read 21 fF and did not move when 100 fF was added to INN in a scratch copy of the deck | `meas ... find` took a complex current's real part before `imag` was applied | imag is taken on the vector and then measured. The same scratch copy then read 114 fF and, with 100 fF added, 214 fF |
+| a closing read of the change found the model's step (dead time, slew at SR, then exponential) written four times: in the model's settling term, in the bench's time to the 4 mV band, in the settle measurement's slew readback, and as a trajectory no code called. The settle measurement also worked out a second dead time that the model never used | each piece was written where it was first needed | model.step_time is the one inverse of the model's step, and the bench and the settle measurement both use it. The unused trajectory and the second dead time are gone |
+| the same read found the model bench taking its own worst over the tones and its own windowed FFT for the spectrum table, the datasheet script working out the phase margin again from the Bode table, and the model bench finding the CLK edges after the release again | the same | the bench uses worst_sndr and power_spectrum of sibtel/spectrum.py, the script reads ugf_mhz and phase_margin_deg as ota_ac printed them, and ones_density returns the edges that it counted. The spectrum table is now power per bin against a full-scale sine's power, so a coherent tone's middle bin reads 1.8 dB under its level |
 | the threshold staircase repeated the comparator bench's clock generator, comparator, sources and loads | it was first written as a copy of that bench | both decks include benches/comparator_rig.spice. The comparator bench at ss_cold (2.26 ns, no wrong decision) and the model bench at tt (threshold 0 mV) gave the same figures after the change |
 | the threshold staircase's first decision read the second level and the last measure ran past the end of the run | each decision follows the level set a clock and a quarter before it, not a quarter | the steps start a clock later and the run lasts 1100 ns |
 | with the tail source at an eighth of its width (the planted SNDR fault) the model's SNDR at tt was 44.7 dB, because the steepest 2 ns slope 3 ns after the phi2d edge read 9.9 V/us from VO's recovery after the DAC edge's kick, where VO then slewed at about 4.3 V/us for the rest of phi2 | the kick under a slow OTA lasts longer than the 3 ns hold-off | the slew rate is read back through the model's step from the time VO takes from 20% to 80% of the step, which gives 4.0 V/us under the fault at tt, and the clean figures at tt, ss_cold and ss_hot are unchanged. Slewing that ends before 20% of the step is read as a linear step, which the model treats as settled by then |
