@@ -243,7 +243,7 @@ sibtel/model.py holds the modulator's difference equation with one named functio
 | supply rejection at 50 kHz | psrr | 49.2 dB | 50.2 dB | 50.4 dB | 47.0 dB |
 | comparator threshold | comparator_threshold | 0 mV | 0 mV | 0 mV | 0 mV |
 
-The figures above and below come from the model bench of the final `.ci/run`, on commit e638332 (build/signoff/sibtel/spec/model/CORNER/command.log of that run). A slew rate marked linear means that the 0.4 V steps rise no slower than a single pole of the tail's tau, so the model takes SR as step over tau and the step as linear. The comparator's staircase rises in 0.5 mV steps, so its threshold is known to within 0.25 mV, and every corner read it between -0.25 mV and +0.25 mV.
+The figures above and below come from the model bench of the final `.ci/run`, on commit d1ce0b9 (build/signoff/sibtel/spec/model/CORNER/command.log of that run). A slew rate marked linear means that the 0.4 V steps rise no slower than a single pole of the tail's tau, so the model takes SR as step over tau and the step as linear. The comparator's staircase rises in 0.5 mV steps, so its threshold is known to within 0.25 mV, and every corner read it between -0.25 mV and +0.25 mV.
 
 The finite gain gives the leak p and the gain g exactly from the charge on the virtual-ground node, VO[n+1] (CI (A + 1) + Cs + Cp) = VO[n] (CI (A + 1) + Cp) + Cs A (VIN - VDAC). Cs/CI is the psrr bench's signal gain at 1 MHz, where the DC path's pole at 8 kHz and the closed loop's bandwidth near 30 MHz both move it by under 1e-3. It differs from 0.5 by up to 0.4% at the kit's capacitor corners. Cp is the OTA's own input capacitance only, and the few femtofarads of switch junctions on the node are left out, which moves g by under 1e-5. The OTA's input noise at the virtual ground when S4 opens is left on CI as the charge Cs v_n, so the model adds it to the input unscaled. Its white part is the floor of the .noise input spectrum over the closed-loop bandwidth 1/(4 tau), and its excess over that floor, mostly flicker, is added as a sequence shaped from the spectrum itself. ngspice has no periodic noise analysis, so this term is an estimate and is named so in the bench's output. kT/C is 2kT/Cs per clock at the corner's temperature. The supply term is 20 mV peak at 50 kHz on VDD, divided by the psrr bench's rejection at 50 kHz. Every random term has a fixed seed.
 
@@ -413,7 +413,7 @@ At ss_cold and ff_hot the patched tree gave 3.8 to 4.0 and 4.9 to 5.6 V/us at th
 
 `signoff sim signoff/sibtel.toml modulator --corner tt -j 2` under the patch completed with a density of 0.633 (81 ones in 128 clocks), 0.625 to 0.633 over its 5 mismatch samples, and 0.231 mW, so the density, first-bit and DAC overlap rows stay met.
 
-In the final `.ci/run` (commit e638332) signoff applied the patch to a copy, ran `make layout` and reran the sndr row at every corner, and the fault was caught by spec:sndr. The model bench under it gave these figures, against 47.1 to 47.8 dB on the clean tree.
+In the final `.ci/run` (commit d1ce0b9) signoff applied the patch to a copy, ran `make layout` and reran the sndr row at every corner, and the fault was caught by spec:sndr. The model bench under it gave these figures, against 47.1 to 47.8 dB on the clean tree.
 
 | Corner | Slew rate | tau | Settling to 1% | sndr_db |
 |---|---|---|---|---|
@@ -438,13 +438,13 @@ The first catch attempt failed. With the slew rate read as the steepest 2 ns slo
 | whole `make test`, 8 cores, fresh clone, before the OTA was drawn | all | 4 min 32 s |
 | whole `.ci/run` (`make test` with the layout, both configurations and the extracted OTA), 8 cores, fresh clone of commit ad44962, empty HOME | all | 6 min 2 s |
 | `signoff run signoff/sibtel.toml --only faults`, 4 cores, which first runs every row on the clean tree | all | 10 min 23 s |
-| model, six decks on two workers and the model, in the final `.ci/run` beside the other benches | each corner | 5 min 8 s to 5 min 15 s |
-| model under the planted tail fault, in the same run | each corner | 2 min 48 s to 3 min 21 s |
-| flow, in the same run | tt | 3 min 4 s |
-| faults of signoff/sibtel.toml in the same run, after its 581 s of rows | all | 6 min 24 s |
-| whole `.ci/run` with the model, decimator and flow, 8 cores, fresh clone of commit e638332, empty HOME | all | 16 min 23 s |
+| model, six decks on two workers and the model, in the final `.ci/run` beside the other benches | each corner | 4 min 42 s to 5 min 0 s |
+| model under the planted tail fault, in the same run | each corner | 3 min 3 s to 3 min 10 s |
+| flow, in the same run | tt | 2 min 57 s |
+| faults of signoff/sibtel.toml in the same run, after its 547 s of rows | all | 6 min 21 s |
+| whole `.ci/run` with the model, decimator and flow, 8 cores, fresh clone of commit d1ce0b9, empty HOME | all | 15 min 46 s |
 | clockgen, 610 ns | tt | 13 s |
 | comparator, 1 us, 10 ps step | tt | about 107 s |
 | decimator, six streams, 11,776 clocks in Icarus | tt | 1 s |
 
-The whole `.ci/run` of commit e638332 took 16 min 23 s on 8 cores, against a target of 30 minutes. The model bench took 5 min 8 s to 5 min 15 s a corner beside the other benches, up to 15 s over the plan's 5 minutes for it. Two earlier `.ci/run`s, of commits 69c77d3 and fb68c71, which lacked the shared table reader and the comparator's shared rig, gave the same figures in 16 min 42 s and 17 min 9 s. Its longest decks, the modulator and the comparator's threshold staircase, run on its two workers side by side.
+The whole `.ci/run` of commit d1ce0b9 took 15 min 46 s on 8 cores, against a target of 30 minutes. The model bench took 4 min 42 s to 5 min 0 s a corner beside the other benches, within the plan's 5 minutes for it. Three earlier `.ci/run`s, of commits 69c77d3, fb68c71 and e638332, made before the shared table reader, the comparator's shared rig and the single description of the model's step, gave the same values.csv in 16 min 42 s, 17 min 9 s and 16 min 23 s. Its longest decks, the modulator and the comparator's threshold staircase, run on its two workers side by side.
