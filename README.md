@@ -81,7 +81,7 @@ The figures below come from the final `.ci/run` on commit d1ce0b9, in a fresh cl
 | Decimator setup slack, 5% derate | at least 0 ns | 23.75 ns | slow corner | OpenROAD on sky130hd | met |
 | Decimator hold slack, 5% derate | at least 0 ns | 0.164 ns | fast corner | OpenROAD on sky130hd | met |
 
-The SNDR stretch row is unmet at every corner (47.1 to 47.8 dB), as the design's budget expected, because the ideal first-order loop gives only 46.3 dB at its worst tone. Stretch rows gate nothing. The SNDR on the decimator's words, printed beside the bitstream's, is 45.5 dB at worst (ff_hot, 62.7 kHz), where the filter droops 4.6 dB.
+The SNDR stretch row is unmet at every corner (47.1 to 47.8 dB), as the design's budget expected. The ideal first-order loop gives 46.3 dB at its worst tone, the model's noise terms lift that tone to 47.1 dB at tt, and no circuit change, such as dither, was tried. Stretch rows gate nothing. The SNDR on the decimator's words, printed beside the bitstream's, is 45.5 dB at worst (ff_hot, 62.7 kHz), where the filter droops 4.6 dB.
 
 The project adds rows of its own, each met at every corner in the same run. On the extracted OTA: bias start-up from a supply ramp, the clocked supply rejection of the held integrator (51.4 dB at ss_cold, at least 45 dB), the reset residue (|VO - VCM| where RSTI falls, 0.60 mV at worst, at tt, against at most 4 mV, for VIN at 0.3 V and 1.1 V), no overlap of the DAC selects, the first bit after reset at 0, and the model's integrator driven by the transistors' own bits tracking their VO (7.17 mV at worst, at ss_hot, against at most 10 mV). On blocks without the OTA, all on schematics: clock gap (1.50 ns at ff_hot, at least 1 ns), shortest phase (45.17 ns at ss_cold, at least 44 ns), reset release with the phases held through reset and blanking, the S4 boost pulse inside PHI2, comparator decision for 1 mV (2.26 ns at ss_cold, at most 5 ns) with no wrong decision at the corners' own supplies or at 1.62 V.
 

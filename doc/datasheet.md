@@ -60,7 +60,7 @@ The view names what was simulated. Extracted means that the OTA is the netlist t
 | Decimator setup slack, slow and fast corners, 5% derate | at least 0 ns | | 23.75 ns | slow | OpenROAD, sky130hd | met |
 | Decimator hold slack, slow and fast corners, 5% derate | at least 0 ns | | 0.164 ns | fast | OpenROAD, sky130hd | met |
 
-The offset and power rows are set at tt only by the specification. The 5 MHz rejection row is a stretch row and is met. The SNDR stretch row is unmet at every corner (47.1 to 47.8 dB against 48 dB), as the design's SNDR budget expected, because the ideal loop alone gives 46.3 dB at its worst tone.
+The offset and power rows are set at tt only by the specification. The 5 MHz rejection row is a stretch row and is met. The SNDR stretch row is unmet at every corner (47.1 to 47.8 dB against 48 dB), as the design's SNDR budget expected. The ideal loop gives 46.3 dB at its worst tone, and the model's noise terms lift that tone to 47.1 dB at tt. No circuit change, such as dither, was tried.
 
 The project's own rows on the blocks are met at every corner in the same run. The worst figures are a clock gap of 1.50 ns at ff_hot (at least 1 ns), a shortest phase of 45.17 ns at ss_cold (at least 44 ns), a comparator decision for 1 mV of 2.26 ns at ss_cold (at most 5 ns), a clocked supply rejection of 51.4 dB at ss_cold (at least 45 dB), a reset residue of 0.60 mV at tt (at most 4 mV, for VIN at 0.3 V and 1.1 V), and a model tracking error of 7.17 mV at ss_hot (at most 10 mV, below).
 
@@ -130,5 +130,5 @@ The decimator holds two integrators at 10.24 MHz and a two-stage comb at 160 kHz
 
 | Item | Reason |
 |---|---|
-| SNDR stretch row, 48 dB | unmet, 47.1 dB at tt at worst, listed in signoff/pending. The ideal loop alone gives 46.3 dB at its worst tone |
+| SNDR stretch row, 48 dB | unmet, 47.1 dB at tt at worst, listed in signoff/pending. The ideal loop gives 46.3 dB at its worst tone and the noise terms lift it to 47.1 dB. No circuit change was tried |
 | Four-channel input multiplexer with its own supply rejection | not built, later work, listed in signoff/pending |

@@ -259,7 +259,7 @@ The finite gain gives the leak p and the gain g exactly from the charge on the v
 
 The sndr row (at least 44 dB) is met at every corner, with 3.1 dB to spare at tt, and the stretch row (48 dB) is missed at every corner, as the plan expected. The ideal loop reproduces the plan's 46.3 dB at bin 199. The words' SNDR is lowest at bin 401 (62.7 kHz), where the filter's droop takes the tone down.
 
-The stretch row sndr_stretch (48 dB) is unmet at every corner and stands in signoff/pending. The ideal difference equation, with every circuit term off, gives 46.33, 46.93 and 46.28 dB at bins 31, 97 and 199, so 48 dB at the worst of the five tones is out of this loop's reach at -6 dBFS, whatever the circuit does. The figures above 46.3 dB come from the noise terms breaking up the ideal loop's tones, not from anything a circuit change could add. No attempt was made on it, because the design's SNDR budget expected it unmet, and a higher loop order or OSR would change the specified architecture.
+The stretch row sndr_stretch (48 dB) is unmet at every corner and stands in signoff/pending. The ideal difference equation, with every circuit term off, gives 46.33, 46.93 and 46.28 dB at bins 31, 97 and 199. With the model's noise terms on, the worst tone at tt rises to 47.06 dB, because the noise breaks up the ideal loop's idle tones. A circuit change that adds such noise on purpose (dither) might lift it further, but none was tried, because the design's SNDR budget expected the row unmet.
 
 The error budget is taken at bin 199, the ideal loop's worst tone.
 
