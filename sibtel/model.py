@@ -40,6 +40,7 @@ class Parameters:
     offset: float = 0.0               # input-referred offset of the held integrator, V (supply_step)
     rejection: float = math.inf       # input-referred supply rejection at 50 kHz, V/V (psrr)
     comparator_offset: float = 0.0    # comparator threshold against VCM, V (comparator threshold run)
+    source_residue: float = 0.0       # part of the step from the last reference left on Cs after phi1 (adc)
     temperature: float = 27.0         # C
 
 
@@ -53,6 +54,7 @@ class Terms:
     comparator: bool = True
     supply: bool = True
     offset: bool = True
+    source: bool = True
 
     @classmethod
     def none(cls):
@@ -104,6 +106,15 @@ def step_time(size, moved, tau, slew):
     if moved <= slew * slewing:
         return moved / slew
     return slewing + tau * math.log(linear / (size - moved))
+
+
+# Source settling: phi1 leaves e of the step from the last phi2's reference on Cs
+#   sampled = VIN[n] + e (VDAC[n-1] - VIN[n])
+
+def source_sampled(vin, previous, parameters, terms):
+    if not terms.source or previous is None:
+        return vin
+    return vin + parameters.source_residue * (previous - vin)
 
 
 # Input-referred sequences, each seeded on its own
@@ -168,6 +179,7 @@ def injected(count, parameters, terms, seed):
 # The loop from reset
 #   phi2 0 follows the first whole phi1 after the release with BIT held at 0,
 #   so it always takes VREFN. Bit n >= 1 is the decision on VO after phi2 n - 1.
+#   Cs only samples the input through reset, so phi2 0 carries no earlier reference.
 
 def run(vin, parameters=Parameters(), terms=Terms(), seed=1, bits=None, vo_start=0.0):
     """Return (bits, vo): BIT used in each phi2 and VO - VCM at its end.
@@ -177,8 +189,8 @@ def run(vin, parameters=Parameters(), terms=Terms(), seed=1, bits=None, vo_start
     """
     vin = np.asarray(vin, dtype=float)
     count = len(vin)
-    error = sum(injected(count, parameters, terms, seed).values())
-    u = (vin - VCM + error).tolist()
+    signal = (vin - VCM).tolist()
+    error = sum(injected(count, parameters, terms, seed).values()).tolist()
     p, g = leak_and_gain(parameters, terms)
     threshold = parameters.comparator_offset if terms.comparator else 0.0
     high, low = VREFP - VCM, VREFN - VCM
@@ -186,14 +198,18 @@ def run(vin, parameters=Parameters(), terms=Terms(), seed=1, bits=None, vo_start
     chosen = np.zeros(count, dtype=int)
     vo = np.zeros(count)
     x = vo_start
+    previous = None
     for n in range(count):
         if bits is not None:
             bit = int(bits[n])
         else:
             bit = 1 if (n > 0 and x > threshold) else 0
         chosen[n] = bit
-        x = p * x + settled(g * (u[n] - (high if bit else low)), parameters, terms)
+        reference = high if bit else low
+        sampled = source_sampled(signal[n], previous, parameters, terms)
+        x = p * x + settled(g * (sampled + error[n] - reference), parameters, terms)
         vo[n] = x
+        previous = reference
     return chosen, vo
 
 

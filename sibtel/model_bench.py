@@ -282,6 +282,20 @@ def tracking_error(parameters, run):
     return float(np.max(np.abs(vo - run["vo_ends"]))) * 1e3
 
 
+def source_residue(environment):
+    """The residue that --at source_residue sets, or None where it is not set."""
+    text = environment.get("SIGNOFF_SOURCE_RESIDUE", "").strip()
+    if not text:
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_SOURCE_RESIDUE is not a number: {text!r}") from None
+    if not -1 < value < 1:
+        raise MeasurementError(f"SIGNOFF_SOURCE_RESIDUE {value} lies outside -1 to 1")
+    return value
+
+
 def main():
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         if not os.environ.get(name):
@@ -291,6 +305,11 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd, temperature = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     corner = os.environ.get("SIGNOFF_CORNER", "?")
+    try:
+        residue = source_residue(os.environ)
+    except MeasurementError as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
 
     # run the block decks and the transistor modulator
     progress(f"corner {corner}: {len(DECKS)} decks on {WORKERS} workers")
@@ -336,6 +355,14 @@ def main():
         "param_rejection_50k_db": rejection,
         "param_comparator_offset_mv": parameters.comparator_offset * 1e3,
     }
+
+    # Give the source's residue to the SNDR figures alone, because the density and
+    # tracking figures compare with a modulator run that has no multiplexer.
+    loaded = parameters
+    if residue is not None:
+        loaded = replace(parameters, source_residue=residue)
+        figures["param_source_residue"] = residue
+        progress(f"source residue {residue:g} of the step from the last reference, in the SNDR figures")
     progress("parameters: gain and Cp from ota_ac, tau, SR, dead time and phase from settle, "
              "OTA noise (an estimate) from the .noise run of ota_ac, offset from supply_step, "
              "rejection at 50 kHz from psrr, comparator offset from comparator_threshold")
@@ -345,7 +372,7 @@ def main():
         ideal = {}
         for tone_bin in TONES:
             vin = tone_input(tone_bin)
-            bits, _ = model.run(vin, parameters, model.Terms(), seed=1)
+            bits, _ = model.run(vin, loaded, model.Terms(), seed=1)
             figures[f"sndr_bin{tone_bin}_db"] = bitstream_sndr(bits, tone_bin)
             figures[f"sndr_words_bin{tone_bin}_db"] = word_sndr(bits, tone_bin)
             ideal_bits, _ = model.run(vin, model.Parameters(), model.Terms.none())

@@ -10,6 +10,7 @@ import pytest
 
 from sibtel import model
 from sibtel import model_bench
+from sibtel.spectrum import sndr
 from sibtel.waveform import MeasurementError
 
 
@@ -124,6 +125,90 @@ def test_shaped_noise_follows_its_spectrum():
     expected = np.sum(np.interp(np.log(np.maximum(frequency, 1e3)), np.log([1e3, 1e6, 2e6]), [4e-14, 4e-14, 0],
                                 right=0.0)[frequency >= 1e3]) * frequency[1]
     assert np.var(sequence) == pytest.approx(expected, rel=0.15)
+
+
+
+def test_source_residue_carries_the_last_reference():
+    # worked by hand from VIN + e (VDAC[n-1] - VIN), relative to VCM
+    parameters = model.Parameters(source_residue=0.5)
+    only_source = replace(model.Terms.none(), source=True)
+    bits, vo = model.run(np.full(3, 0.8), parameters, only_source)
+    assert bits.tolist() == [0, 1, 0]
+    assert vo.tolist() == pytest.approx([0.25, -0.025, 0.3])
+
+
+def test_first_phi2_has_no_earlier_reference():
+    parameters = model.Parameters(source_residue=0.5)
+    assert model.source_sampled(0.1, None, parameters, model.Terms()) == 0.1
+    assert model.source_sampled(0.1, -0.4, parameters, model.Terms()) == pytest.approx(-0.15)
+    assert model.source_sampled(0.1, -0.4, parameters, model.Terms.none()) == 0.1
+
+
+def every_term_parameters(**changes):
+    return model.Parameters(gain=4000.0, cp=0.11e-12, tau=5e-9, slew=80e6, ota_noise=150e-6, offset=1e-3,
+                            rejection=300.0, comparator_offset=0.2e-3, **changes)
+
+
+def test_zero_source_residue_leaves_the_loop_unchanged():
+    vin = model.tone(4096, 31, 4096)
+    parameters = every_term_parameters()
+    with_term = model.run(vin, parameters, model.Terms(), seed=1)
+    without = model.run(vin, parameters, replace(model.Terms(), source=False), seed=1)
+    assert np.array_equal(with_term[0], without[0])
+    assert np.array_equal(with_term[1], without[1])
+
+
+def test_no_terms_ignore_the_source_residue():
+    vin = model.tone(4096, 31, 4096)
+    loaded = model.run(vin, model.Parameters(source_residue=0.3), model.Terms.none())
+    plain = model.run(vin, terms=model.Terms.none())
+    assert np.array_equal(loaded[0], plain[0])
+    assert np.array_equal(loaded[1], plain[1])
+
+
+# The residue turns the noise transfer into (1 - z^-1) / (1 - e z^-2), so in-band
+# noise rises by 20 log10(1 / (1 - e)) while the signal keeps a gain of 1. A 40 mV
+# OTA noise dithers the loop's tones away; it passes through 1 / (1 - e z^-2) as well.
+
+DITHER = 40e-3
+DITHER_SEEDS = (1, 2, 3)
+NOISE_TONE = 31
+
+
+def inband_noise_and_signal(residue):
+    terms = replace(model.Terms.none(), ota_noise=True, source=True)
+    parameters = model.Parameters(ota_noise=DITHER, source_residue=residue)
+    vin = model.tone(model_bench.DISCARD + model_bench.RECORD, NOISE_TONE, model_bench.RECORD)
+    noise, signal = [], []
+    for seed in DITHER_SEEDS:
+        bits, _ = model.run(vin, parameters, terms, seed=seed)
+        _, details = sndr(bits * 2.0 - 1.0, NOISE_TONE, model_bench.RECORD, model_bench.DISCARD, model.FS,
+                          model_bench.BAND_HZ)
+        noise.append(details["noise"])
+        signal.append(details["signal"])
+    return np.mean(noise), np.mean(signal)
+
+
+def test_source_residue_raises_the_inband_noise_by_one_over_one_less_e():
+    residue = 0.3
+    noise, signal = inband_noise_and_signal(residue)
+    clean_noise, clean_signal = inband_noise_and_signal(0.0)
+    rise = 10 * math.log10(noise / clean_noise)
+    signal_change = 10 * math.log10(signal / clean_signal)
+    print(f"e = {residue}: in-band noise {rise:+.2f} dB (due {20 * math.log10(1 / (1 - residue)):+.2f} dB), "
+          f"signal {signal_change:+.3f} dB")
+
+    # e reversed gives -2.3 dB and e doubled +8.0 dB
+    assert rise == pytest.approx(3.10, abs=0.5)
+    assert signal_change == pytest.approx(0.0, abs=0.05)
+
+
+def test_source_residue_keeps_the_density_within_a_count():
+    only_source = replace(model.Terms.none(), source=True)
+    for vin in np.round(np.arange(0.30, 1.1001, 0.05), 3):
+        loaded = model.density(model.run(np.full(129, vin), model.Parameters(source_residue=0.3), only_source)[0])
+        plain = model.density(ideal(vin)[0])
+        assert abs(loaded - plain) <= 1 / 128, f"VIN {vin} V"
 
 
 # Parameters from block runs
@@ -248,3 +333,16 @@ def test_signal_gain_far_from_the_ratio_fails(tmp_path):
     psrr_tables(tmp_path, 0.45)
     with pytest.raises(MeasurementError):
         model_bench.rejection_parameters(tmp_path)
+
+
+
+@pytest.mark.parametrize("text, expected", [("", None), (" ", None), ("0.026", 0.026), ("-0.01", -0.01)])
+def test_source_residue_from_the_environment(text, expected):
+    assert model_bench.source_residue({"SIGNOFF_SOURCE_RESIDUE": text}) == expected
+    assert model_bench.source_residue({}) is None
+
+
+@pytest.mark.parametrize("text", ["abc", "0.3.1", "nan", "inf", "1", "-1.5"])
+def test_garbled_source_residue_fails(text):
+    with pytest.raises(MeasurementError, match="SIGNOFF_SOURCE_RESIDUE"):
+        model_bench.source_residue({"SIGNOFF_SOURCE_RESIDUE": text})
