@@ -5,8 +5,9 @@ KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SPEC ?= build/signoff/sibtel/spec
+SWEEP ?= build/sweep_source/source_sweep.csv
 
-.PHONY: all deps modulator test pytest layout layout-plot plots signoff pending ron gmid flow clean
+.PHONY: all deps modulator test pytest layout layout-plot plots signoff pending ron sweep-source source-plot gmid flow clean
 
 all: modulator
 
@@ -49,6 +50,14 @@ pending:
 # Sweep the input switch resistance at ss_cold (run outside CI)
 ron:
 	signoff sim signoff/sibtel.toml switch_ron --corner ss_cold
+
+# Sweep the selected channel's source resistance at tt into build/sweep_source (run outside CI)
+sweep-source: deps layout
+	$(PYTHON) scripts/sweep_source.py
+
+# Redraw the source resistance curve from the sweep's table, or from the table given as SWEEP
+source-plot: deps
+	$(PYTHON) doc/plots/source_resistance.py $(SWEEP)
 
 # Redraw the gm/ID curves that sized the OTA
 gmid: deps

@@ -6,19 +6,21 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from sibtel import source_sweep
 from sibtel.model import FS, RATIO
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def load_script():
-    spec = importlib.util.spec_from_file_location("datasheet", ROOT / "doc" / "plots" / "datasheet.py")
+def load_script(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "doc" / "plots" / f"{name}.py")
     script = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(script)
     return script
 
 
-datasheet = load_script()
+datasheet = load_script("datasheet")
+source_resistance = load_script("source_resistance")
 
 
 def test_decimator_taps_are_the_127_bit_triangle():
@@ -58,3 +60,19 @@ def test_garbled_row_is_refused(tmp_path):
     table.write_text("frequency h_vdd h_in\n1e3 1e-4 0.5\n2e3 oops 0.5\n")
     with pytest.raises(datasheet.PlotError, match="psrr.txt:3: non-numeric value"):
         datasheet.read_columns(table, ["frequency", "h_vdd", "h_in"])
+
+
+def test_source_curve_is_drawn(tmp_path):
+    table = [{"rsource": r, "density": 0.625, "residue": e, "psrr_80k_db": p, "sndr_db": s}
+             for r, e, p, s in ((10e3, 0.03, 58.0, 47.0), (20e3, 0.1, 52.0, 44.5),
+                                (50e3, 0.4, 46.0, 38.0), (100e3, 0.6, 40.0, 30.0))]
+    found = source_sweep.bounds(table, source_sweep.read_limits())
+    picture = tmp_path / "source_resistance.png"
+    source_resistance.draw(table, found, picture, "synthetic")
+    assert picture.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_source_curve_refuses_a_garbled_table(tmp_path):
+    table = tmp_path / "source_sweep.csv"
+    table.write_text("rsource,density,residue,psrr_80k_db,sndr_db\n10000,0.625,0.03,oops,47\n")
+    assert source_resistance.main([str(table)]) == 1

@@ -1,0 +1,217 @@
+# Source resistance sweep
+
+import csv
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from sibtel.model_bench import FIGURE
+from sibtel.waveform import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "sibtel.limits.toml"
+
+RESISTANCES = (10e3, 20e3, 50e3, 100e3)
+COLUMNS = ("rsource", "density", "residue", "psrr_80k_db", "sndr_db")
+VALUE_HEADER = ("row", "where", "value")
+LOGS = ("run.log", "post.log", "command.log")
+
+# Each bound is the row whose limits a column is held to
+BOUND_ROWS = {"density": "density_mux", "psrr_80k_db": "mux_supply_rejection", "sndr_db": "sndr"}
+TITLES = {"density": "density", "psrr_80k_db": "rejection at 80 kHz", "sndr_db": "model SNDR"}
+
+
+@dataclass(frozen=True)
+class Limit:
+    least: float = -math.inf
+    most: float = math.inf
+
+    def holds(self, value):
+        return self.least <= value <= self.most
+
+    def edge(self, value):
+        """The limit that value breaks."""
+        return self.least if value < self.least else self.most
+
+    def text(self):
+        if math.isinf(self.most):
+            return f"at least {self.least:g}"
+        if math.isinf(self.least):
+            return f"at most {self.most:g}"
+        return f"{self.least:g} to {self.most:g}"
+
+
+@dataclass(frozen=True)
+class Bound:
+    column: str
+    limit: Limit
+    resistance: float   # ohm, inf past the sweep's last point, 0 before its first
+    span: tuple
+
+    def text(self):
+        if math.isinf(self.resistance):
+            return f"above {kilo(self.span[1])} kOhm"
+        if self.resistance == 0:
+            return f"below {kilo(self.span[0])} kOhm"
+        return f"{kilo(self.resistance)} kOhm"
+
+
+def kilo(resistance):
+    return f"{resistance / 1e3:.3g}"
+
+
+# Read the limits and the runs
+
+def read_limits(path=LIMITS):
+    """The locked limits of the rows that bound the source resistance."""
+    try:
+        rows = {row["name"]: row for row in tomllib.loads(Path(path).read_text())["spec"]}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise MeasurementError(f"{path}: no limits read: {error}") from None
+    limits = {}
+    for column, name in BOUND_ROWS.items():
+        if name not in rows:
+            raise MeasurementError(f"{path}: no row {name}")
+        row = rows[name]
+        if "min" not in row and "max" not in row:
+            raise MeasurementError(f"{path}: row {name} has no min or max")
+        limits[column] = Limit(float(row.get("min", -math.inf)), float(row.get("max", math.inf)))
+    return limits
+
+
+def read_row(path, row):
+    """The one value of row in a run's values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file is missing")
+    with open(path, newline="") as file:
+        table = csv.DictReader(file)
+        if not table.fieldnames or not set(VALUE_HEADER) <= set(table.fieldnames):
+            raise MeasurementError(f"{path}: header {table.fieldnames} lacks {', '.join(VALUE_HEADER)}")
+        found = [line for line in table if line["row"] == row]
+    if len(found) != 1:
+        raise MeasurementError(f"{path}: {len(found)} lines for row {row}, where one is due")
+    return number(found[0]["value"], f"{path}: row {row} at {found[0]['where']}")
+
+
+def read_figure(folder, name):
+    """A figure printed as name = number in the logs of a bench's one run folder."""
+    folder = Path(folder)
+    runs = [path for path in folder.iterdir() if path.is_dir()] if folder.is_dir() else []
+    if len(runs) != 1:
+        raise MeasurementError(f"{folder}: {len(runs)} run folders, where one is due")
+    values = set()
+    for log in (runs[0] / log for log in LOGS):
+        if not log.is_file():
+            continue
+        for line in log.read_text(errors="replace").splitlines():
+            if line.split("=")[0].strip() != name:
+                continue
+            figure = FIGURE.match(line)
+            if not figure:
+                raise MeasurementError(f"{log}: {name} has no number: {line.strip()}")
+            values.add(float(figure[2]))
+    if len(values) != 1:
+        raise MeasurementError(f"{runs[0]}: {len(values)} values of {name}, where one is due")
+    return number(values.pop(), f"{runs[0]}: {name}")
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{where} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{where} is {value}")
+    return value
+
+
+# Bounds on the source resistance
+
+def bound(column, resistances, values, limit):
+    """Largest resistance below which every point holds, interpolated on a log axis of R."""
+    resistances = np.asarray(resistances, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if resistances.ndim != 1 or len(resistances) == 0 or resistances.shape != values.shape:
+        raise MeasurementError(f"{column}: {len(resistances)} resistances against {len(values)} values")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{column}: NaN or infinite value")
+    if not np.all(resistances > 0) or not np.all(np.diff(resistances) > 0):
+        raise MeasurementError(f"{column}: resistances must be positive and rising")
+    span = (float(resistances[0]), float(resistances[-1]))
+
+    # find the first point that breaks the limit
+    failing = [index for index, value in enumerate(values) if not limit.holds(value)]
+    if not failing:
+        return Bound(column, limit, math.inf, span)
+    index = failing[0]
+    if index == 0:
+        return Bound(column, limit, 0.0, span)
+
+    # interpolate to the broken limit between the last good point and the first bad one
+    edge = limit.edge(values[index])
+    share = (edge - values[index - 1]) / (values[index] - values[index - 1])
+    low, high = np.log(resistances[index - 1]), np.log(resistances[index])
+    return Bound(column, limit, float(np.exp(low + share * (high - low))), span)
+
+
+def bounds(table, limits):
+    resistances = [row["rsource"] for row in checked(table)]
+    return [bound(column, resistances, [row[column] for row in table], limits[column]) for column in BOUND_ROWS]
+
+
+def smallest(found):
+    return min(found, key=lambda item: item.resistance)
+
+
+# Write the table
+
+def checked(table):
+    if not table:
+        raise MeasurementError("the sweep holds no point")
+    for row in table:
+        missing = [column for column in COLUMNS if column not in row]
+        if missing:
+            raise MeasurementError(f"point {row} lacks {', '.join(missing)}")
+        for column in COLUMNS:
+            number(row[column], f"{column} at {row['rsource']} Ohm")
+    return table
+
+
+def write_csv(path, table):
+    with open(path, "w", newline="") as file:
+        writer = csv.writer(file)
+        writer.writerow(COLUMNS)
+        for row in checked(table):
+            writer.writerow([f"{row[column]:.6g}" for column in COLUMNS])
+
+
+def read_csv(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file is missing")
+    with open(path, newline="") as file:
+        table = csv.DictReader(file)
+        if tuple(table.fieldnames or ()) != COLUMNS:
+            raise MeasurementError(f"{path}: header {table.fieldnames}, where {', '.join(COLUMNS)} is due")
+        rows = [{column: number(line[column], f"{path}:{count}: {column}") for column in COLUMNS}
+                for count, line in enumerate(table, 2)]
+    return checked(rows)
+
+
+def markdown(table, found):
+    lines = [
+        "| Source (kOhm) | Density for 0.8 V | Residue | Rejection at 80 kHz (dB) | Model SNDR (dB) |",
+        "|---|---|---|---|---|",
+    ]
+    for row in checked(table):
+        lines.append(f"| {kilo(row['rsource'])} | {row['density']:.4f} | {row['residue']:.4f} "
+                     f"| {row['psrr_80k_db']:.2f} | {row['sndr_db']:.2f} |")
+    lines += ["", "| Bound | Limit | Largest source |", "|---|---|---|"]
+    for item in found:
+        lines.append(f"| {TITLES[item.column]} | {item.limit.text()} | {item.text()} |")
+    lines.append(f"| smallest of the three | | {smallest(found).text()} |")
+    return "\n".join(lines) + "\n"
