@@ -424,6 +424,55 @@ In the final `.ci/run` (commit d1ce0b9) signoff applied the patch to a copy, ran
 
 The first catch attempt failed. With the slew rate read as the steepest 2 ns slope 3 ns after the phi2d edge, the model bench on a patched scratch clone gave 9.9 V/us and 44.67 dB at tt, over the limit, so the fault was not caught there. The slow OTA's recovery from the DAC edge's kick lasts past that hold-off. The 20% to 80% rise now read instead gives 4.0 V/us, the slope that the fault's own notes above measure at the middle of the step. Under the fault the model is pessimistic: for the 0.39 V up step at tt it leaves 0.21 V unmoved at the end of a 45.8 ns phase, where the transistors leave 0.12 V, because the model has no term for the fast part of the step that the DAC edge gives by charge sharing. On the clean tree every step settles within the phase, so the clean figures do not rest on that term.
 
+## Largest source resistance
+
+A source of resistance R on the selected channel charges Cs through the mux and S1 during phi1, and the part of the step that has not settled when S1 opens stays on Cs. The sampled input is then VIN[n] + e (VDAC[n-1] - VIN[n]), where VDAC[n-1] is the reference of the previous phi2 and e is the residue that the adc bench prints. The model carries this as its source term (source_sampled in sibtel/model.py), with e in Parameters.source_residue. Because e defaults to 0, the sndr row and the error budget are unchanged, and Terms.none() still gives the ideal loop. Phi2 0 follows a whole phi1 after reset in which Cs only samples the input, so that phase carries no earlier reference and samples VIN itself.
+
+With the term the loop becomes VO[n+1] = VO[n] + a ((1 - e) VIN[n] + e VDAC[n-1] - VDAC[n]). Its noise transfer is (1 - z^-1) / (1 - e z^-2), while the signal keeps a gain of 1 at DC. In-band quantization noise therefore rises by about 20 log10(1 / (1 - e)), which is 3.1 dB for e = 0.3. Noise injected at the virtual ground, such as kT/C and the OTA's noise, rises by the same factor because it bypasses the source path.
+
+### Model bench
+
+You set e on the model bench with `--at source_residue=E`, which signoff passes to the command as SIGNOFF_SOURCE_RESIDUE. The bench then prints param_source_residue and applies e to the SNDR of the five tones, on the bitstream and on the words. The density, tracking, budget and curve figures keep e at 0, because they are compared with the modulator bench, whose VIN has no multiplexer. A value that does not parse, or that lies outside -1 to 1, stops the bench with an error. When the variable is not set the bench prints what it printed before.
+
+`signoff sim signoff/sibtel.toml model --corner tt --at source_residue=0.3 -j 2` took 3 min 8 s. It printed param_source_residue = 0.3, so the variable reaches the bench. The figures below come from that run. The density error (0) and the tracking error (2.09 mV) are the same as in the final CI run of d1ce0b9.
+
+| Tone bin | sndr_ideal (dB) | SNDR with e = 0.3 (dB) |
+|---|---|---|
+| 31 | 46.33 | 40.37 |
+| 97 | 46.93 | 36.56 |
+| 199 | 46.28 | 45.62 |
+| 307 | 48.07 | 44.86 |
+| 401 | 52.02 | 46.18 |
+
+The worst tone lost 10.5 dB against the 47.06 dB of the final CI run, which is far more than the 3.1 dB of the linear estimate. The first-order loop's error at -6 dBFS is tonal, so a residue moves its idle tones as well as its noise floor. The sweep therefore runs the model with the residue of each resistance rather than scaling a single figure.
+
+### Tests
+
+tests/test_model.py checks the term against answers worked by hand. Three clocks at 0.8 V with e = 0.5 give VO - VCM of 0.25, -0.025 and 0.3 V. e = 0 with every other term on gives the same bits and VO as the loop with the term switched off. The density from reset stays within one count of the ideal loop from 0.3 V to 1.1 V with e = 0.3. The noise test dithers the loop with 40 mV rms of OTA noise, which breaks up its tones, and compares the noise in band at bin 31 over three seeds. It read +3.09 dB for e = 0.3 (3.10 dB due) and a signal change of -0.002 dB, and it allows 0.5 dB either way. A term with e reversed (-2.3 dB) or doubled (+8.0 dB) fails it. A term that takes the current reference in place of the previous one fails the hand-worked test, and a term that scales VIN by (1 - e) fails three tests.
+
+### Sweep
+
+`make sweep-source` runs scripts/sweep_source.py, which runs three benches at tt for each source resistance of 10, 20, 50 and 100 kOhm, one after another:
+
+| Bench | Settings | Figure taken |
+|---|---|---|
+| adc | `--at channel=0 --at rsource=R` | the density_mux row, and residue from the run's logs |
+| mux_psrr | `--at rsource=R` | the mux_supply_rejection row (psrr_80k_db) |
+| model | `--at source_residue=E`, with E from the adc run | the sndr row (sndr_db) |
+
+Each run goes to build/sweep_source/BENCH-Rk, with signoff's output beside it in BENCH-Rk.log. The rows are read from the run's spec/values.csv, which holds one line a row (row, where, value, unit, netlist), with the corner and the `at` settings in where (for example `tt source_residue=0.3`). A figure without a row, such as residue, does not appear there, so it is read from the logs of the bench's one run folder (run.log, post.log or command.log). A run that measures nothing leaves no line in values.csv and stops the sweep. A missed row still leaves its value, and signoff then exits non-zero, so the sweep goes on. The table is written to build/sweep_source/source_sweep.csv after each resistance, and with the bounds to source_sweep.md at the end.
+
+Each bound is the largest R below which every point of the sweep meets the row's limit in signoff/sibtel.limits.toml. It is interpolated on a log axis of R between the last point that meets the limit and the first that misses it. A figure that never misses gives "above 100 kOhm", and one that misses at 10 kOhm gives "below 10 kOhm". The limits are the density window of 0.595 to 0.655, 45 dB of rejection at 80 kHz, and 44 dB of model SNDR, and the smallest of the three bounds is the largest source resistance. `make source-plot` draws doc/plots/source_resistance.png (SNDR and rejection against R with their limits) from the table, or from the table given as SWEEP.
+
+The sweep has not been run, because the adc and mux_psrr benches are not yet in this branch. Without them, `make sweep-source` stopped at its first run with signoff's "there is no bench adc" and exit code 1, and wrote no table.
+
+### Failures met on the way
+
+| Seen | Cause | Fix |
+|---|---|---|
+| a first trial of the noise check, on the ideal loop without dither, moved the in-band noise by -5 to +10 dB for e = 0.3, depending on the tone | the undithered first-order loop is tonal, and e moves its idle tones | the test dithers the loop with 40 mV rms of OTA noise, after which five tones and several seeds all read 3.0 to 3.4 dB |
+| `python3 -m pytest` found no pytest | the default interpreter had numpy and matplotlib but not pytest or scipy | `make deps` installed requirements.txt |
+
 ## Run times
 
 | Bench | Corner | Wall time, one core |
