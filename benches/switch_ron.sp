@@ -1,4 +1,4 @@
-* Switch and DAC on-resistance, S4 gate coupling, DAC path settling
+* Switch, multiplexer and DAC on-resistance, S4 gate coupling, DAC path settling
 
 VDD vdd 0 {vdd}
 
@@ -6,6 +6,11 @@ VDD vdd 0 {vdd}
 VSWP a 0 dc 0.7 ac 0
 VDTG btg a dc 1m
 XTG a btg vdd 0 vdd 0 switch_tg
+
+* sweep channel 0 of the multiplexer on the same node, with the other
+* channels on MUXO so that their off gates carry no current
+VDMX bmx a dc 1m
+XMX a bmx bmx bmx 0 0 bmx vdd 0 mux
 
 * read the nfet switch on the same sweep at VCM
 VDN bn a dc 1m
@@ -50,7 +55,7 @@ XCS tp bp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 VTP tp 0 0.7
 
 .control
-save a i(vdtg) i(vdn) i(vdp) i(vdnn) i(vvg4) i(vtp4)
+save a i(vdtg) i(vdmx) i(vdn) i(vdp) i(vdnn) i(vvg4) i(vtp4)
 op
 let ron_dacp_ohm = 1m/abs(i(vdp))
 let ron_dacn_ohm = 1m/abs(i(vdnn))
@@ -59,10 +64,13 @@ print ron_dacp_ohm ron_dacn_ohm
 dc vswp 0.3 1.1 0.01
 let rtg = 1m/abs(i(vdtg))
 let rn = 1m/abs(i(vdn))
+let rmux = 1m/abs(i(vdmx))
 let ron_tg_max_ohm = vecmax(rtg)
+let ron_mux_max_ohm = vecmax(rmux)
 meas dc ron_n_ohm find rn at=0.7
 meas dc ron_tg_mid_ohm find rtg at=0.7
-print ron_tg_max_ohm
+meas dc ron_mux_mid_ohm find rmux at=0.7
+print ron_tg_max_ohm ron_mux_max_ohm
 
 * whole gate capacitance to the channel at 1 MHz, since S4 ties both ends to the virtual ground
 ac lin 1 1meg 1meg

@@ -46,10 +46,12 @@ CWMUXO MUXO VSS 2f
 
 * Channel transmission gate
 .subckt mux_gate A B EN ENB VDD VSS
-* lvt on both sides as in S1, scaled down from S1's 16/44 to about 1 kOhm at
-* ss_cold near 0.85 V, where both halves are weakest, to couple less VDD
+* lvt on both sides as in S1, scaled down from S1's 16/44 to 898 Ohm at
+* ss_cold near 0.85 V, where both halves are weakest, to couple less VDD.
+* Held on, its gate puts 7.5 fF of VDD onto the channel.
 XMN A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
-* carries the top of the range alone, n-well on VDD
+* carries the top of the range alone, n-well on VDD, so its junctions and,
+* when off, its gate overlap put 12.8 fF of VDD onto MUXO
 XMP A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * wiring estimate
@@ -60,7 +62,8 @@ CWENB ENB VSS 1f
 
 * Inverter
 .subckt mux_inv A Y VDD VSS
-* static select logic, speed is not needed
+* minimum size, since the selects change only in reset and the load is at
+* most one channel nfet gate
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * twice the nfet for the lower hole mobility
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -69,17 +72,17 @@ CWY Y VSS 1f
 
 * Three-input NAND
 .subckt mux_nand3 A B C Y VDD VSS
-* series pull-down, tripled for the stack
+* series pull-down, three times the inverter's nfet for the stack
 XMNA Y A s1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* series pull-down
+* series pull-down, the second literal
 XMNB s1 B s2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* series pull-down
+* series pull-down, the interlock, which rises last
 XMNC s2 C VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* parallel pull-up, pulls the channel's wide pfet gate off
+* parallel pull-up, turns the channel's pfet off, the first step of the break
 XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* parallel pull-up
+* parallel pull-up, the second literal
 XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* parallel pull-up
+* parallel pull-up, holds the channel off while another enable is on
 XMPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 CWS1 s1 VSS 1f
 CWS2 s2 VSS 1f
@@ -88,17 +91,17 @@ CWY Y VSS 1f
 
 * Three-input NOR
 .subckt mux_nor3 A B C Y VDD VSS
-* parallel pull-down
+* parallel pull-down, minimum size, one enable that is on blocks the channel
 XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* parallel pull-down
+* parallel pull-down, the second other channel
 XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* parallel pull-down
+* parallel pull-down, the third other channel
 XMNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * series pull-up, three times the inverter's pfet for the stack
 XMPA s1 A VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-* series pull-up
+* series pull-up, the stack releases only when every other enable is low
 XMPB s2 B s1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-* series pull-up
+* series pull-up, the third of the stack
 XMPC Y C s2 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 CWS1 s1 VSS 1f
 CWS2 s2 VSS 1f
