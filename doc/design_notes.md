@@ -424,6 +424,71 @@ In the final `.ci/run` (commit d1ce0b9) signoff applied the patch to a copy, ran
 
 The first catch attempt failed. With the slew rate read as the steepest 2 ns slope 3 ns after the phi2d edge, the model bench on a patched scratch clone gave 9.9 V/us and 44.67 dB at tt, over the limit, so the fault was not caught there. The slow OTA's recovery from the DAC edge's kick lasts past that hold-off. The 20% to 80% rise now read instead gives 4.0 V/us, the slope that the fault's own notes above measure at the middle of the step. Under the fault the model is pessimistic: for the 0.39 V up step at tt it leaves 0.21 V unmoved at the end of a 45.8 ns phase, where the transistors leave 0.12 V, because the model has no term for the fast part of the step that the DAC edge gives by charge sharing. On the clean tree every step settles within the phase, so the clean figures do not rest on that term.
 
+## Input multiplexer
+
+The block mux (spice/mux.spice) joins one of VIN0 to VIN3 to MUXO through four lvt transmission gates, each an nfet_01v8_lvt of 11/0.15 and a pfet_01v8_lvt of 30/0.35 with its n-well on VDD. SEL1 and SEL0 are buffered into both polarities, and each channel has a NAND3 of its two select literals and an interlock, followed by an inverter. The interlock of a channel is the NOR3 of the other three channels' nfet gates. When the code changes, the old channel's pfet gate rises, its nfet gate falls one inverter later, and only then does the new channel's interlock rise, so the new pfet gate falls and the new nfet gate rises after the old gate is off (break before make).
+
+### Sizing of the gates
+
+The gate is weakest near 0.85 V at ss_cold, where the nfet is cut off by its source-to-body voltage and the pfet has little VSG. There the nfet alone gives 3.06 kOhm and the pfet alone 1.27 kOhm. The switch_ron bench sweeps channel 0 of the whole block with the other channels on MUXO, so that their off gates carry no current.
+
+| Corner | Largest Ron of a mux gate, 0.3 V to 1.1 V | Ron at 0.7 V | S1 (switch_tg) for comparison |
+|---|---|---|---|
+| tt | 260 Ohm | 125 Ohm | 177 Ohm |
+| ss_cold | 898 Ohm | 276 Ohm | 610 Ohm |
+| ss_hot | 427 Ohm | 282 Ohm | 291 Ohm |
+| ff_hot | 146 Ohm | 106 Ohm | 100 Ohm |
+
+These come from `signoff sim signoff/sibtel.toml switch_ron --corner C --out build/sim/switch_ron-C -j 1` on commit 7e78c8d (ss_cold is also `make ron`). The row mux_on_resistance (at most 1 kOhm) is met at every corner, so it runs at every corner.
+
+The capacitance that each device puts on MUXO was taken at 1 MHz in scratch ngspice decks on the kit header that signoff wrote for the switch_ron run at ss_cold, with MUXO held at 0.7 V, the off channels at 0.3 V (nfet) and 1.1 V (pfet), and VDD or MUXO driven in turn. Those decks were not kept.
+
+| Device and state, ss_cold | Capacitance on MUXO | Of which from VDD |
+|---|---|---|
+| nfet 11/0.15, off | 7.7 fF | none |
+| pfet 30/0.35, off (gate overlap and n-well junction) | 12.8 fF | 12.8 fF |
+| nfet 11/0.15, on, both terminals | 13.0 fF | 7.5 fF (its gate) |
+| pfet 30/0.35, on, both terminals | 15.6 fF | 12.6 fF (its n-well) |
+| whole block, channel 0 on | 93.8 fF | 58.5 fF |
+
+VDD reaches MUXO at about 1.70 fF per um of pfet width (three off gates and the on gate's well) and 0.68 fF per um of nfet width. Scaling one sweep of each device by its width, 15/27 and 17/26 reach the same 896 to 898 Ohm at ss_cold with 56 fF from VDD. That saves only 2.5 fF, while each um of extra nfet width adds about 2 fF of off-gate junction on MUXO. The gate therefore stays at 11/30, which leaves 10% of the 1 kOhm limit for layout. Its 58.5 fF from VDD is well inside the 0.2 pF that the phi1 budget expects for the mux and S1 together.
+
+### Select bench
+
+The mux_select bench feeds 0.3, 0.55, 0.85 and 1.1 V to channels 0 to 3, each through 10 kOhm, and loads MUXO with 10 fF of wire and S1 held closed onto the 0.5 pF MIM capacitor. SEL1 and SEL0 come through 50 Ohm with 200 ps edges and step through the codes 00, 01, 11, 10, 00, 11, 00, 01, 10, 01, 10, 100 ns each. Two of the changes from 01 to 10 have SEL1 leading SEL0 by 5 ns (through 11) and trailing it by 5 ns (through 00), and the others change one select or both at once. The step is capped at 10 ps for the whole 1.1 us run. MUXO is read 2 ns before each change against the selected source (limit 3 mV). A channel counts as on while its nfet gate is above VDD/2 or its pfet gate is below VDD/2. The leakage figure comes from eight operating points, each channel in turn at 0.3 V with the others at 1.1 V and at 1.1 V with the others at 0.3 V.
+
+| Corner | wrong_codes | overlaps | Fewest channels on at once | Largest settled error | leakage_error_mv | Run time |
+|---|---|---|---|---|---|---|
+| tt | 0 | 0 | 0 | 0.028 mV | 0.000084 mV | 31 s |
+| ss_cold | 0 | 0 | 0 | 0.056 mV | 0.000072 mV | 30 s |
+| ss_hot | 0 | 0 | 0 | 0.085 mV | 0.0063 mV | 32 s |
+| ff_hot | 0 | 0 | 0 | 0.019 mV | 0.0069 mV | 31 s |
+| ff_hot at 1.62 V | 0 | 0 | 0 | 0.024 mV | 0.0081 mV | |
+| ss_cold at 1.98 V | 0 | 0 | 0 | 0.040 mV | 0.000097 mV | |
+
+The rows come from `signoff sim signoff/sibtel.toml mux_select --corner C --out build/sim/mux_select-C -j 1`, and the two crossings from the same command with `--at vdd=1.62` at ff_hot and `--at vdd=1.98` at ss_cold, all on commit 7e78c8d. The rows mux_select_codes, mux_select_overlap and mux_leakage are met at every corner and at both crossings. The leakage error is the same on every channel to four digits, because the block is symmetric and the three off channels always sit at one level. At 125 C it is 0.6 to 0.7 nA through the 10 kOhm source.
+
+A skew sweep was also run outside the bench, in scratch decks on the same netlist with six changes of both selects (01 to 10, 10 to 01, 00 to 11 and back), SEL1 moved against SEL0. From -300 ps to 300 ps in 10 ps steps and at 1 ns and 5 ns either way, at ff_hot and ss_cold, no moment had two channels on, and at tt the steps of -5 ns to 5 ns gave none either. The plain decoder of the planted fault gave 4 to 9 overlaps over the same six changes at tt.
+
+### Planted fault
+
+tests/faults/mux_no_break.patch removes the four NOR3 interlocks and ties the interlock input of each NAND3 to VDD, so each channel is decoded from its select literals alone. The patch was applied with `git apply` to a detached scratch worktree of commit 7e78c8d, and `signoff sim signoff/sibtel.toml mux_select --corner C --out build/sim/mux_select-C -j 1` was run there at each corner. The scratch worktree was then removed.
+
+| Corner | overlaps with the fault | Fewest channels on at once | wrong_codes | leakage_error_mv |
+|---|---|---|---|---|
+| tt | 12 | 1 | 0 | 0.000084 mV |
+| ss_cold | 12 | 1 | 0 | 0.000072 mV |
+| ss_hot | 12 | 1 | 0 | 0.0063 mV |
+| ff_hot | 12 | 1 | 0 | 0.0069 mV |
+
+The bench changes the code twelve times, and the plain decoder joins two channels at every change, so the fault is caught by mux_select_overlap at every corner. Its entry mux_no_break in signoff/sibtel.toml has not yet been run by `signoff run`.
+
+### Failures met on the way
+
+| Seen | Cause | Fix |
+|---|---|---|
+| switch_ron stopped with "unknown subckt" for a mux_gate instance | signoff includes only the cells that a deck names, and mux_gate lives inside the file of the cell mux | the bench instantiates the whole mux with SEL1 and SEL0 low and the other three channels on MUXO |
+
 ## Run times
 
 | Bench | Corner | Wall time, one core |
