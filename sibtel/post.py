@@ -6,6 +6,7 @@ from pathlib import Path
 
 from sibtel.density import ones_density, overlap_count
 from sibtel.rejection import magnitude_at, rejection_db
+from sibtel.residue import phi1_residue
 from sibtel.settling import worst_settle
 from sibtel.supply import clocked_rejection
 from sibtel.waveform import MeasurementError, read_table
@@ -44,15 +45,46 @@ def settle(folder, vdd):
 def modulator(folder, vdd):
     record = read_table(folder / "modulator.txt", ["time", "clk", "rsti", "bit", "selp", "seln"])
     progress("modulator", f"read {len(record['time'])} samples")
+    figures, _ = density_figures("modulator", record, vdd)
+    return figures
+
+
+def density_figures(bench, record, vdd):
     density, details = ones_density(record["time"], record["clk"], record["rsti"], record["bit"], vdd)
-    progress("modulator", "bits " + "".join(str(b) for b in details["bits"]))
+    progress(bench, "bits " + "".join(str(b) for b in details["bits"]))
     overlap = overlap_count(record["time"], record["selp"], record["seln"], vdd)
-    return {
+    figures = {
         "density": density,
         "first_bit": details["first_bit"],
         "ones": details["ones"],
         "dac_overlap": overlap,
     }
+    return figures, details
+
+
+def adc(folder, vdd):
+    record = read_table(folder / "adc.txt", ["time", "clk", "rsti", "bit", "selp", "seln", "phi1r", "phi1d",
+                                             "phi2d", "bp", "tp", "vin", "vcm"])
+    progress("adc", f"read {len(record['time'])} samples")
+    figures, details = density_figures("adc", record, vdd)
+
+    # residue over the phi1 samples of the counted clocks, from the forced first phi2 on
+    residue = phi1_residue(record["time"], record["phi1r"], record["phi1d"], record["phi2d"], record["bp"],
+                           record["tp"], record["vin"], record["vcm"], vdd, details["edges"][0], len(details["bits"]))
+    progress("adc", f"{residue['steps_up']} up and {residue['steps_down']} down steps, "
+             f"S1 closed {residue['window'] * 1e9:.2f} ns before S2 opens")
+    figures |= {
+        "residue": residue["residue"],
+        "residue_offset_mv": residue["offset"] * 1e3,
+        "residue_up": residue["residue_up"],
+        "residue_down": residue["residue_down"],
+        "phi1_window_ns": residue["window"] * 1e9,
+    }
+    if residue["time_constant"] is None:
+        progress("adc", f"no phi1 time constant for a residue of {residue['residue']:.4g}")
+    else:
+        figures["phi1_tau_ns"] = residue["time_constant"] * 1e9
+    return figures
 
 
 def psrr(folder, vdd):
@@ -79,6 +111,34 @@ def psrr(folder, vdd):
     return checked | rejection
 
 
+def mux_psrr(folder, vdd):
+    sweep = read_table(folder / "mux_psrr.txt", ["frequency", "h_vdd", "h_in"])
+    point = read_table(folder / "mux_psrr_op.txt", ["sampled", "expected"], min_rows=1)
+    if len(point["sampled"]) != 1:
+        raise MeasurementError(f"mux_psrr_op.txt has {len(point['sampled'])} rows, one expected")
+    sampled, expected = point["sampled"][0], point["expected"][0]
+    progress("mux_psrr", f"read {len(sweep['frequency'])} frequencies, sampled {sampled:.4f} V "
+             f"where {expected:.4f} V is expected")
+
+    # print the operating point even when the rejection is refused
+    checked = {
+        "sampled_error_mv": (sampled - expected) * 1e3,
+        "h_in_80k": magnitude_at(sweep["frequency"], sweep["h_in"], 80e3),
+    }
+
+    # the sampled voltage follows the source in full in phi1
+    try:
+        rejection = {
+            "psrr_80k_db": rejection_db(sweep["frequency"], sweep["h_vdd"], sweep["h_in"], 80e3,
+                                        sampled, expected, expected_h_in=1.0),
+            "psrr_5m_db": rejection_db(sweep["frequency"], sweep["h_vdd"], sweep["h_in"], 5e6,
+                                       sampled, expected, expected_h_in=1.0, tolerance=None),
+        }
+    except MeasurementError as error:
+        raise PartialFigures(str(error), checked) from None
+    return checked | rejection
+
+
 def supply_step(folder, vdd):
     record = read_table(folder / "supply_step.txt", ["time", "vo", "vdd"])
     progress("supply_step", f"read {len(record['time'])} samples")
@@ -91,7 +151,8 @@ def supply_step(folder, vdd):
 PERIOD = 97.65625e-9
 STEP_TIME = 5e-6
 
-BENCHES = {"settle": settle, "modulator": modulator, "psrr": psrr, "supply_step": supply_step}
+BENCHES = {"settle": settle, "modulator": modulator, "adc": adc, "psrr": psrr, "mux_psrr": mux_psrr,
+           "supply_step": supply_step}
 
 
 def main(arguments):

@@ -44,6 +44,14 @@ def breakpoint_grid(signals, stop, extra=()):
 
 
 def modulator_record(pattern, reset_cycles=2, period=PERIOD, vdd=VDD, first_bit=0):
+    signals, stop, _ = modulator_signals(pattern, reset_cycles, period, vdd, first_bit)
+    grid = breakpoint_grid(signals.values(), stop)
+    record = {"time": grid}
+    record.update({name: on_grid(grid, points) for name, points in signals.items()})
+    return record
+
+
+def modulator_signals(pattern, reset_cycles, period, vdd, first_bit):
     # CLK is high (phi2) in the first half of each period, so rising edges fall on multiples of the period
     cycles = reset_cycles + len(pattern) + 3
     stop = cycles * period
@@ -71,6 +79,57 @@ def modulator_record(pattern, reset_cycles=2, period=PERIOD, vdd=VDD, first_bit=
     seln = logic(seln_changes, vdd=vdd)
 
     signals = {"clk": clk, "rsti": rsti, "bit": bit, "selp": selp, "seln": seln}
+    return signals, stop, held
+
+
+# Phase edges of the adc record, from the start of each half period
+PHI2D_RISE = 1.0e-9
+PHI2D_FALL = 0.5e-9
+PHI1R_RISE = 1.5e-9
+PHI1D_RISE = 2.0e-9
+PHI1R_FALL = 0.3e-9
+PHI1D_FALL = 0.8e-9
+SAMPLE_DELAY = PHI1R_FALL - 0.4 * EDGE
+
+
+def adc_record(pattern, residue_up, residue_down=None, offset=0.0, vin=0.8, vcm=0.7, injection=-3e-3,
+               reset_cycles=2, period=PERIOD, vdd=VDD):
+    # The sampled voltage bp - tp ends each counted phi1 at
+    # (VIN - VCM) + e (VDAC[n-1] - VIN) + offset, with e taken by step direction,
+    # and S2's opening then moves tp by the injection until the next phi2.
+    residue_down = residue_up if residue_down is None else residue_down
+    signals, stop, held = modulator_signals(pattern, reset_cycles, period, vdd, 0)
+    cycles = len(held) - 2
+    release = reset_cycles + 1
+    half = period / 2
+
+    # S2 closed through reset, then on phi1 only
+    phi1r = [(release * period + PHI1R_FALL, 0)]
+    phi1d, phi2d = [], []
+    for k in range(1, cycles):
+        phi1d += [(k * period + half + PHI1D_RISE, 1), ((k + 1) * period + PHI1D_FALL, 0)]
+        if k >= release:
+            phi2d += [(k * period + PHI2D_RISE, 1), (k * period + half + PHI2D_FALL, 0)]
+            phi1r += [(k * period + half + PHI1R_RISE, 1), ((k + 1) * period + PHI1R_FALL, 0)]
+
+    # bottom plate on VDAC through each phi2, settling towards VIN in the phi1 after it
+    bp = [(0.0, vin)]
+    tp = [(0.0, vcm)]
+    for k in range(release, cycles):
+        vdac = 1.1 if held[k] else 0.3
+        residue = residue_up if vdac < vin else residue_down
+        closed = k * period + half + PHI1D_RISE
+        sample = (k + 1) * period + SAMPLE_DELAY
+        settled = vin + residue * (vdac - vin) + offset
+        bp += [(k * period + PHI2D_RISE, bp[-1][1]), (k * period + PHI2D_RISE + 2e-9, vdac),
+               (closed, vdac), (closed + 10e-9, settled), ((k + 1) * period + PHI1D_FALL, settled)]
+        opened = (k + 1) * period + PHI1R_FALL + EDGE / 2
+        tp += [(opened, vcm), (opened + 0.2e-9, vcm + injection),
+               ((k + 1) * period + PHI2D_RISE, vcm + injection), ((k + 1) * period + PHI2D_RISE + 1e-9, vcm)]
+
+    signals |= {"phi1r": logic(phi1r, initial=1, vdd=vdd), "phi1d": logic(phi1d, vdd=vdd),
+                "phi2d": logic(phi2d, vdd=vdd), "bp": bp, "tp": tp,
+                "vin": [(0.0, vin), (stop, vin)], "vcm": [(0.0, vcm), (stop, vcm)]}
     grid = breakpoint_grid(signals.values(), stop)
     record = {"time": grid}
     record.update({name: on_grid(grid, points) for name, points in signals.items()})

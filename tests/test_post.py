@@ -78,10 +78,54 @@ def test_psrr_off_h_in(tmp_path):
     assert "H_in" in result.stderr
 
 
+def test_adc(tmp_path):
+    result, figures = run_post("adc", "adc_good", tmp_path)
+    assert result.returncode == 0, result.stderr
+    window = (97.66 / 2 - 2.0 + 0.3 - 0.08)
+    residue = (0.5 * 0.03 + 0.3 * 0.02) / 0.8
+    assert figures == {
+        "density": 0.625, "first_bit": 0, "ones": 80, "dac_overlap": 0,
+        "residue": pytest.approx(residue, abs=1e-6),
+        "residue_offset_mv": pytest.approx(-0.5 * 30 + 0.5 * residue * 1e3, abs=1e-4),
+        "residue_up": pytest.approx(0.03, abs=1e-6),
+        "residue_down": pytest.approx(0.02, abs=1e-6),
+        "phi1_window_ns": pytest.approx(window, abs=1e-4),
+        "phi1_tau_ns": pytest.approx(window / math.log(1 / residue), rel=1e-4),
+    }
+
+
+def test_mux_psrr(tmp_path):
+    result, figures = run_post("mux_psrr", "mux_psrr_good", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["sampled_error_mv"] == pytest.approx(1.2)
+    assert figures["h_in_80k"] == pytest.approx(1.0)
+    assert figures["psrr_80k_db"] == pytest.approx(60 - 10 * math.log10(1.0064), abs=0.02)
+    assert figures["psrr_5m_db"] == pytest.approx(60 - 10 * math.log10(26), abs=0.1)
+
+
+def test_mux_psrr_off_operating_point(tmp_path):
+    result, figures = run_post("mux_psrr", "mux_psrr_off_op", tmp_path)
+    assert_failed(result, figures, {"sampled_error_mv": pytest.approx(30.0), "h_in_80k": pytest.approx(1.0)})
+    assert "operating point" in result.stderr
+
+
+def test_mux_psrr_half_gain_is_refused(tmp_path):
+    folder = tmp_path / "case"
+    shutil.copytree(CASES / "mux_psrr_good", folder)
+    sweep = (folder / "mux_psrr.txt").read_text().splitlines()
+    halved = [sweep[0]] + [" ".join(line.split()[:2] + ["5.00000000e-01"]) for line in sweep[1:]]
+    (folder / "mux_psrr.txt").write_text("\n".join(halved) + "\n")
+    result, figures = run_post("mux_psrr", None, tmp_path, environment={"SIGNOFF_DIR": str(folder)})
+    assert_failed(result, figures, {"sampled_error_mv": pytest.approx(1.2), "h_in_80k": pytest.approx(0.5)})
+    assert "H_in" in result.stderr
+
+
 @pytest.mark.parametrize("bench, case, message", [
     ("settle", "settle_garbled", "NaN"),
     ("modulator", "modulator_garbled", "fields"),
+    ("adc", "adc_garbled", "non-numeric"),
     ("psrr", "psrr_garbled", "not strictly increasing"),
+    ("mux_psrr", "mux_psrr_garbled", "fields"),
 ])
 def test_garbled_files_fail(tmp_path, bench, case, message):
     result, figures = run_post(bench, case, tmp_path)
@@ -89,7 +133,7 @@ def test_garbled_files_fail(tmp_path, bench, case, message):
     assert message in result.stderr
 
 
-@pytest.mark.parametrize("bench", ["settle", "modulator", "psrr"])
+@pytest.mark.parametrize("bench", ["settle", "modulator", "adc", "psrr", "mux_psrr"])
 def test_missing_files_fail(tmp_path, bench):
     result, figures = run_post(bench, None, tmp_path)
     assert_failed(result, figures)
@@ -103,6 +147,15 @@ def test_missing_op_file_fails(tmp_path):
     result, figures = run_post("psrr", None, tmp_path, environment={"SIGNOFF_DIR": str(folder)})
     assert_failed(result, figures)
     assert "psrr_op.txt" in result.stderr
+
+
+def test_missing_mux_psrr_op_file_fails(tmp_path):
+    folder = tmp_path / "case"
+    shutil.copytree(CASES / "mux_psrr_good", folder)
+    (folder / "mux_psrr_op.txt").unlink()
+    result, figures = run_post("mux_psrr", None, tmp_path, environment={"SIGNOFF_DIR": str(folder)})
+    assert_failed(result, figures)
+    assert "mux_psrr_op.txt" in result.stderr
 
 
 def test_wrong_supply_fails(tmp_path):

@@ -11,7 +11,7 @@ import numpy as np
 CASES = Path(__file__).resolve().parent
 sys.path.insert(0, str(CASES.parent))
 
-from conftest import ideal_bits, modulator_record, settle_record, write_table  # noqa: E402
+from conftest import adc_record, ideal_bits, modulator_record, settle_record, write_table  # noqa: E402
 
 
 def folder(name):
@@ -63,6 +63,24 @@ def main():
     garble(CASES / "psrr_good" / "psrr.txt", garbled / "psrr.txt", 50, 0, "1.00000000e+04", keep=82)
     (garbled / "psrr_op.txt").write_text((CASES / "psrr_good" / "psrr_op.txt").read_text())
     print("psrr: 4 cases")
+
+    # adc: ideal loop for 0.8 V with 3% residue on up steps and 2% on down steps
+    record = adc_record(ideal_bits(800, 128), 0.03, 0.02)
+    write_table(folder("adc_good") / "adc.txt", record)
+    garble(folder("adc_good") / "adc.txt", folder("adc_garbled") / "adc.txt", 40, 9, "0.7.1")
+    print(f"adc: {len(record['time'])} rows")
+
+    # mux_psrr: flat H_in of 1, H_vdd rising from 1e-3 above 1 MHz
+    h_vdd = 1e-3 * np.sqrt(1 + (frequency / 1e6) ** 2)
+    points = {"mux_psrr_good": 0.1012, "mux_psrr_off_op": 0.13}
+    for name, sampled in points.items():
+        write_table(folder(name) / "mux_psrr.txt",
+                    {"frequency": frequency, "h_vdd": h_vdd, "h_in": np.ones_like(frequency)})
+        write_table(folder(name) / "mux_psrr_op.txt", {"sampled": np.array([sampled]), "expected": np.array([0.1])})
+    garbled = folder("mux_psrr_garbled")
+    garble(CASES / "mux_psrr_good" / "mux_psrr.txt", garbled / "mux_psrr.txt", 50, 2, None, keep=82)
+    (garbled / "mux_psrr_op.txt").write_text((CASES / "mux_psrr_good" / "mux_psrr_op.txt").read_text())
+    print("mux_psrr: 3 cases")
 
 
 if __name__ == "__main__":
