@@ -424,6 +424,70 @@ In the final `.ci/run` (commit d1ce0b9) signoff applied the patch to a copy, ran
 
 The first catch attempt failed. With the slew rate read as the steepest 2 ns slope 3 ns after the phi2d edge, the model bench on a patched scratch clone gave 9.9 V/us and 44.67 dB at tt, over the limit, so the fault was not caught there. The slow OTA's recovery from the DAC edge's kick lasts past that hold-off. The 20% to 80% rise now read instead gives 4.0 V/us, the slope that the fault's own notes above measure at the middle of the step. Under the fault the model is pessimistic: for the 0.39 V up step at tt it leaves 0.21 V unmoved at the end of a 45.8 ns phase, where the transistors leave 0.12 V, because the model has no term for the fast part of the step that the DAC edge gives by charge sharing. On the clean tree every step settles within the phase, so the clean figures do not rest on that term.
 
+## The adc level and its benches
+
+spice/adc.spice holds the level adc, which places the mux in front of the modulator's input switch S1 with a 10 fF wire estimate on MUXO. As in spice/modulator.spice, adc_open leaves the loop open (the DAC on BITIN, the comparator on BITOUT) and adc closes it. The level has the modulator's pins less VIN, with VIN0 to VIN3, SEL1 and SEL0 added. Both benches take the channel from the deck parameter `channel` (default 0) and drive SEL1 and SEL0 from it through 50 Ohm. Every channel is fed through the deck parameter `rsource` (default 10000 Ohm). The selected channel sits at 0.8 V, and the others sit at 0.3 V, 1.1 V, 0.3 V and 1.1 V by channel number, so both ends of full scale are among the unselected channels at channel 0 and at channel 3.
+
+Every figure below comes from the commit that added the benches, 1719848, with the OTA extracted from build/layout/ota.gds and the other blocks on their schematics. Runs were made one bench and one corner at a time with `-j 1`.
+
+### Supply rejection of the multiplexer
+
+mux_psrr holds CLK low through 50 Ohm, so the clock generator holds phi1 from the perturbed VDD, with S1 and S2 closed and RST_N released. BIT is 0 from the bench. The synchroniser's slave nodes are held through 1 kOhm as in the psrr bench, and at tt the master nodes sat at 1.8 V and the slave nodes within 1 uV of 0 V, so the holds agree with the latches and carry no current. Because S4 is open in phi1 and nothing else holds the virtual ground, the 20 MOhm across CI of the psrr bench sets the OTA's operating point here too. The deck prints RSTI, BLANK, PHI1R, PHI1D and PHI2, and writes its operating point only when RSTI, BLANK and PHI2 are under 10% of VDD and PHI1R and PHI1D are over 90%. The post step refuses any figure when the sampled voltage (the bottom plate less the top plate of Cs) is more than 20 mV from the selected source less VCM, or when |H_in| at 80 kHz is more than 5% from 1.
+
+`signoff sim signoff/sibtel.toml mux_psrr --corner C`, at channel 0:
+
+| Corner | Rejection at 80 kHz | Rejection at 5 MHz | Sampled voltage less expected | VO |
+|---|---|---|---|---|
+| tt | 61.06 dB | 25.15 dB | 0.000 mV | 0.7004 V |
+| ss_cold | 61.09 dB | 25.18 dB | 0.000 mV | 0.7003 V |
+| ss_hot | 59.97 dB | 24.06 dB | -0.008 mV | 0.7027 V |
+| ff_hot | 61.33 dB | 25.42 dB | -0.008 mV | 0.7033 V |
+
+The row mux_supply_rejection (at least 45 dB) is met at every corner. The budget expected about 58 dB at 80 kHz and 23 dB at 5 MHz for 0.2 pF from VDD. At 59.97 dB through the 11.6 kOhm of the budget, the worst corner corresponds to about 0.17 pF. With `--at channel=3` at tt the deck decoded channel 3 and gave the same 61.06 dB, because the four gates are identical.
+
+The crossings were run once outside CI. `signoff sim signoff/sibtel.toml mux_psrr --corner ff_hot --at vdd=1.62` gave 60.66 dB at 80 kHz and 24.75 dB at 5 MHz. `signoff sim signoff/sibtel.toml mux_psrr --corner ss_cold --at vdd=1.98` gave 62.18 dB and 26.27 dB. Both operating points passed their check.
+
+### Density through the multiplexer and the phi1 residue
+
+The adc bench is the modulator bench (same clock, reset, references and 13.4 us run) with the adc level in place of the modulator. It prints the density and DAC overlap through the modulator's own post step and power_mw over the 128 counted clocks. It also prints the residue of the sampled voltage at the end of phi1.
+
+S2 is driven by PHI1R and S1 by PHI1D and PHI1DB. S2 opens first, so the charge on Cs is fixed when PHI1R falls. The sampled voltage v = bp - tp is therefore taken where PHI1R falls through 90% of VDD, ahead of S2's own charge injection. VDAC[n-1] is the bottom plate where PHI2D falls through 90% of VDD at the end of the phi2 before it. Over the 128 phi1 samples that follow the forced first phi2 and the phi2s of bits 1 to 127, sibtel/residue.py fits
+
+    v[n] - (VIN - VCM) = e (VDAC[n-1] - VIN) + c
+
+and prints e as `residue` and c as `residue_offset_mv`. An up step is one where the bottom plate rises from VREFN to VIN. With a DC input the steps fall into two clusters (0.5 V up and 0.3 V down), so the fit cannot tell a DC error from a residue that differs by direction. The bench therefore also prints `residue_up` and `residue_down`, each fitted through the origin for its own direction, in which c shows as c divided by that step. `phi1_window_ns` is the time from PHI1D rising to the sample, and `phi1_tau_ns` is the single time constant that leaves the residue e in that window.
+
+`signoff sim signoff/sibtel.toml adc --corner C` runs channels 0 and 3 in turn. The figures of channel 3 agree with those of channel 0 to within 0.01% of residue and 2 uW.
+
+| Corner | Density (ones) | Power | Residue | c | Up | Down | Window | Time constant |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.633 (81) | 0.269 mW | 0.57% | 0.32 mV | 0.51% | 0.67% | 45.9 ns | 8.9 ns |
+| ss_cold | 0.633 (81) | 0.236 mW | 1.34% | 0.46 mV | 1.25% | 1.48% | 44.6 ns | 10.3 ns |
+| ss_hot | 0.633 (81) | 0.236 mW | 1.71% | -0.28 mV | 1.77% | 1.63% | 44.5 ns | 10.9 ns |
+| ff_hot | 0.633 (81) | 0.359 mW | 0.39% | 0.21 mV | 0.35% | 0.46% | 46.5 ns | 8.4 ns |
+
+The row density_mux (0.595 to 0.655) is met at channels 0 and 3 at every corner, with the same 81 ones that the modulator bench counts. The DAC overlap is 0 and the first bit is 0 in every run.
+
+At ss_cold the equivalent phi1 time constant is 10.3 ns against the budget's 12 ns, and the residue is 1.34% against its 2.6%. ss_hot is the worst corner, with 10.9 ns and 1.71%. Part of each step is covered at once by charge sharing. The pins and MUXO hold VIN between samples, so within 2 ns of S1 closing the sampled voltage has covered 20% of an up step and 35% of a down step at ss_cold. The time constant is therefore an equivalent figure, not the pole of one network. In the tt waveform both plates of Cs zigzag together by about 4 mV from one time step to the next through the middle of phi1, while bp - tp stays smooth. This looks like the trapezoidal method's ringing on a node with no DC path of its own, and it cancels in the sampled voltage.
+
+`signoff sim signoff/sibtel.toml adc --corner tt --at rsource=20000,100000` ran both channels at each resistance once, outside CI. The residue grows with the source resistance, and the density does not move, as the budget's argument expects for a linear residue.
+
+| Source | Residue | c | Up | Down | Time constant | Density |
+|---|---|---|---|---|---|---|
+| 10 kOhm | 0.57% | 0.32 mV | 0.51% | 0.67% | 8.9 ns | 0.633 |
+| 20 kOhm | 5.43% | 1.46 mV | 5.14% | 5.88% | 15.8 ns | 0.633 |
+| 100 kOhm | 37.70% | -0.88 mV | 37.87% | 37.42% | 47.0 ns | 0.633 |
+
+No run missed a row, and no design change was needed. One mistake was caught while the measurement was being written. PHI1R falls just after the forced first phi2's CLK edge, at the end of the phi1 that follows reset, and no phi2 precedes that phi1. Samples are therefore anchored on the phi2 before each one, not on the CLK edges, and a phi1 without exactly one phi2 before it stops the measurement.
+
+### Run times
+
+| Bench | Corner | Wall time, one core |
+|---|---|---|
+| mux_psrr | each corner | 5 to 11 s |
+| adc, channels 0 and 3 in turn | each corner | 4 min 17 s to 4 min 48 s |
+| adc, both channels at 20 kOhm and 100 kOhm | tt | 8 min 52 s |
+
 ## Run times
 
 | Bench | Corner | Wall time, one core |
