@@ -15,13 +15,14 @@ def magnitude_at(frequency, magnitude, at_hz):
     return float(np.interp(np.log10(at_hz), np.log10(frequency), np.abs(magnitude)))
 
 
-def rejection_db(frequency, h_vdd, h_in, at_hz, vo, vcm, expected_h_in=0.5,
+def rejection_db(frequency, h_vdd, h_in, at_hz, level, expected_level, expected_h_in=0.5,
                  max_offset=20e-3, tolerance=0.05):
     # Pass tolerance=None well above the band, where the loop no longer holds |H_in| at Cs/CI.
-    # refuse an operating point off VCM, because the AC figures then describe another circuit
-    if abs(vo - vcm) > max_offset:
+    # refuse an operating point off its level, because the AC figures then describe another circuit
+    if abs(level - expected_level) > max_offset:
         raise MeasurementError(
-            f"operating point is off: VO - VCM = {(vo - vcm) * 1e3:.1f} mV, limit {max_offset * 1e3:.0f} mV")
+            f"operating point is off: {(level - expected_level) * 1e3:.1f} mV from its level, "
+            f"limit {max_offset * 1e3:.0f} mV")
 
     # check the signal gain before dividing by it
     gain_in = magnitude_at(frequency, h_in, at_hz)
