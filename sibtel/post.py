@@ -87,56 +87,41 @@ def adc(folder, vdd):
     return figures
 
 
-def psrr(folder, vdd):
-    sweep = read_table(folder / "psrr.txt", ["frequency", "h_vdd", "h_in"])
-    point = read_table(folder / "psrr_op.txt", ["vo", "vcm"], min_rows=1)
-    if len(point["vo"]) != 1:
-        raise MeasurementError(f"psrr_op.txt has {len(point['vo'])} rows, one expected")
-    vo, vcm = point["vo"][0], point["vcm"][0]
-    progress("psrr", f"read {len(sweep['frequency'])} frequencies, VO = {vo:.4f} V, VCM = {vcm:.4f} V")
-
-    # print the operating point even when the rejection is refused
-    checked = {
-        "vo_error_mv": (vo - vcm) * 1e3,
-        "h_in_80k": magnitude_at(sweep["frequency"], sweep["h_in"], 80e3),
-    }
-    try:
-        rejection = {
-            "psrr_80k_db": rejection_db(sweep["frequency"], sweep["h_vdd"], sweep["h_in"], 80e3, vo, vcm),
-            "psrr_5m_db": rejection_db(sweep["frequency"], sweep["h_vdd"], sweep["h_in"], 5e6, vo, vcm,
-                                       tolerance=None),
-        }
-    except MeasurementError as error:
-        raise PartialFigures(str(error), checked) from None
-    return checked | rejection
-
-
-def mux_psrr(folder, vdd):
-    sweep = read_table(folder / "mux_psrr.txt", ["frequency", "h_vdd", "h_in"])
-    point = read_table(folder / "mux_psrr_op.txt", ["sampled", "expected"], min_rows=1)
-    if len(point["sampled"]) != 1:
-        raise MeasurementError(f"mux_psrr_op.txt has {len(point['sampled'])} rows, one expected")
-    sampled, expected = point["sampled"][0], point["expected"][0]
-    progress("mux_psrr", f"read {len(sweep['frequency'])} frequencies, sampled {sampled:.4f} V "
+def rejection_figures(folder, bench, point_columns, error_name, expected_h_in):
+    sweep = read_table(folder / f"{bench}.txt", ["frequency", "h_vdd", "h_in"])
+    point = read_table(folder / f"{bench}_op.txt", list(point_columns), min_rows=1)
+    level_name, expected_name = point_columns
+    if len(point[level_name]) != 1:
+        raise MeasurementError(f"{bench}_op.txt has {len(point[level_name])} rows, one expected")
+    level, expected = point[level_name][0], point[expected_name][0]
+    progress(bench, f"read {len(sweep['frequency'])} frequencies, {level_name} {level:.4f} V "
              f"where {expected:.4f} V is expected")
 
     # print the operating point even when the rejection is refused
     checked = {
-        "sampled_error_mv": (sampled - expected) * 1e3,
+        error_name: (level - expected) * 1e3,
         "h_in_80k": magnitude_at(sweep["frequency"], sweep["h_in"], 80e3),
     }
-
-    # the sampled voltage follows the source in full in phi1
     try:
         rejection = {
             "psrr_80k_db": rejection_db(sweep["frequency"], sweep["h_vdd"], sweep["h_in"], 80e3,
-                                        sampled, expected, expected_h_in=1.0),
+                                        level, expected, expected_h_in=expected_h_in),
             "psrr_5m_db": rejection_db(sweep["frequency"], sweep["h_vdd"], sweep["h_in"], 5e6,
-                                       sampled, expected, expected_h_in=1.0, tolerance=None),
+                                       level, expected, expected_h_in=expected_h_in, tolerance=None),
         }
     except MeasurementError as error:
         raise PartialFigures(str(error), checked) from None
     return checked | rejection
+
+
+def psrr(folder, vdd):
+    # the integrator holds |H_in| at Cs/CI, with VO at VCM
+    return rejection_figures(folder, "psrr", ("vo", "vcm"), "vo_error_mv", 0.5)
+
+
+def mux_psrr(folder, vdd):
+    # the sampled voltage follows the source in full in phi1
+    return rejection_figures(folder, "mux_psrr", ("sampled", "expected"), "sampled_error_mv", 1.0)
 
 
 def supply_step(folder, vdd):
