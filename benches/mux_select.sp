@@ -39,12 +39,13 @@ CWSEL1 sel1 0 10f
 CWSEL0 sel0 0 10f
 
 .control
-save vdd muxo src0 src1 src2 src3
+save vdd sel1 sel0 muxo src0 src1 src2 src3
 + xmux.en0 xmux.en1 xmux.en2 xmux.en3 xmux.enb0 xmux.enb1 xmux.enb2 xmux.enb3
 
 * Cap the step at 10 ps, because an overlap of the enables lasts only a few
 * gate delays and a coarser step steps over it.
 tran 10p 1100n
+set tran_plot = "$curplot"
 let vddv = mean(v(vdd))
 let vhalf = vddv/2
 set vdd_level = "$&vddv"
@@ -107,5 +108,39 @@ foreach selected 0 1 2 3
 end
 let leakage_error_mv = $worst
 print leakage_error_mv
+
+* Resample the two skewed changes into their own plot, at 25 ps through the
+* decoder's switching and 0.5 ns around it, to keep the file small.
+setplot new
+let before = 9
+let fine = 340
+let after = 45
+let per_change = before + fine + after
+let point = vector(2*per_change)
+let second = point ge per_change
+let step = point - per_change*second
+let offset = (step lt before)*(-5n + 0.5n*step)
++ + (step ge before)*(step lt before + fine)*(-0.5n + 25p*(step - before))
++ + (step ge before + fine)*(8n + 0.5n*(step - before - fine))
+let time = 800n + 200n*second + offset
+setscale time
+
+* write the selects, enables and MUXO
+let sel1 = interpolate({$tran_plot}.v(sel1))
+let sel0 = interpolate({$tran_plot}.v(sel0))
+let en0 = interpolate({$tran_plot}.v(xmux.en0))
+let en1 = interpolate({$tran_plot}.v(xmux.en1))
+let en2 = interpolate({$tran_plot}.v(xmux.en2))
+let en3 = interpolate({$tran_plot}.v(xmux.en3))
+let enb0 = interpolate({$tran_plot}.v(xmux.enb0))
+let enb1 = interpolate({$tran_plot}.v(xmux.enb1))
+let enb2 = interpolate({$tran_plot}.v(xmux.enb2))
+let enb3 = interpolate({$tran_plot}.v(xmux.enb3))
+let muxo = interpolate({$tran_plot}.v(muxo))
+let vdd = interpolate({$tran_plot}.v(vdd))
+set wr_vecnames
+set wr_singlescale
+set numdgt=6
+wrdata mux_select.txt sel1 sel0 en0 en1 en2 en3 enb0 enb1 enb2 enb3 muxo vdd
 .endc
 .end
