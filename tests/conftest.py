@@ -136,6 +136,59 @@ def adc_record(pattern, residue_up, residue_down=None, offset=0.0, vin=0.8, vcm=
     return record
 
 
+# Channel changes of the decoder at the two skewed select changes of mux_select, as
+# (delay from the change, channel, on). A channel turns off as its nfet gate falls,
+# 0.4 ns after its pfet gate rises, and turns on as its pfet gate falls, 0.3 ns
+# before its nfet gate rises.
+MUX_SWITCHING = {
+    800e-9: [(0.9e-9, 1, False), (1.4e-9, 3, True), (6.1e-9, 3, False), (6.5e-9, 2, True)],
+    1000e-9: [(1.1e-9, 1, False), (1.6e-9, 0, True), (5.9e-9, 0, False), (6.4e-9, 2, True)],
+}
+MUX_LEVELS = (0.3, 0.55, 0.85, 1.1)
+
+
+def mux_select_record(vdd=VDD, window=(-5e-9, 30e-9), step=0.5e-9):
+    # SEL1 leads at 800 ns (01, 11, 10) and trails at 1 us (01, 00, 10), with channel 1 on before each
+    selects = {
+        "sel1": logic([(800.1e-9, 1), (900e-9, 0), (1005.1e-9, 1)], vdd=vdd),
+        "sel0": logic([(805.1e-9, 0), (900e-9, 1), (1000.1e-9, 0)], initial=1, vdd=vdd),
+    }
+    nfet = {channel: [] for channel in range(4)}
+    pfet = {channel: [] for channel in range(4)}
+    muxo = [(0.0, MUX_LEVELS[1])]
+
+    # channel 2 hands back to channel 1 at 900 ns, between the windows
+    events = [(change + delay, channel, on) for change, changes in MUX_SWITCHING.items()
+              for delay, channel, on in changes]
+    for at, channel, on in sorted(events + [(900.5e-9, 2, False), (900.6e-9, 1, True)]):
+        if on:
+            pfet[channel].append((at, 0))
+            nfet[channel].append((at + 0.3e-9, 1))
+            muxo += [(at, muxo[-1][1]), (at + 5e-9, MUX_LEVELS[channel])]
+        else:
+            pfet[channel].append((at - 0.4e-9, 1))
+            nfet[channel].append((at, 0))
+
+    signals = dict(selects)
+    for channel in range(4):
+        signals[f"en{channel}"] = logic(nfet[channel], initial=int(channel == 1), vdd=vdd)
+        signals[f"enb{channel}"] = logic(pfet[channel], initial=int(channel != 1), vdd=vdd)
+    signals["muxo"] = muxo + [(1100e-9, muxo[-1][1])]
+
+    # sample the two windows alone, as the bench writes them
+    grid = []
+    for change in MUX_SWITCHING:
+        start, stop = change + window[0], change + window[1]
+        edges = [t for points in signals.values() for t, _ in points if start <= t <= stop]
+        grid.append(np.arange(start, stop + step / 2, step))
+        grid.append(np.array(edges))
+    grid = np.unique(np.round(np.concatenate(grid), 13))
+    record = {"time": grid}
+    record.update({name: on_grid(grid, points) for name, points in signals.items()})
+    record["vdd"] = np.full_like(grid, vdd)
+    return record
+
+
 def step_response(elapsed, level, target, tau, slew=math.inf, dead=0.0):
     # hold for the dead time, slew until within SR tau of the target, then settle exponentially
     t = np.clip(elapsed - dead, 0, None)

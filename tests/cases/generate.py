@@ -11,7 +11,7 @@ import numpy as np
 CASES = Path(__file__).resolve().parent
 sys.path.insert(0, str(CASES.parent))
 
-from conftest import adc_record, ideal_bits, modulator_record, settle_record, write_table  # noqa: E402
+from conftest import adc_record, ideal_bits, modulator_record, mux_select_record, settle_record, write_table  # noqa: E402
 
 
 def folder(name):
@@ -81,6 +81,13 @@ def main():
     garble(CASES / "mux_psrr_good" / "mux_psrr.txt", garbled / "mux_psrr.txt", 50, 2, None, keep=82)
     (garbled / "mux_psrr_op.txt").write_text((CASES / "mux_psrr_good" / "mux_psrr_op.txt").read_text())
     print("mux_psrr: 3 cases")
+
+    # mux_select: decoder windows around the two skewed changes at 1.62 V, break before make
+    record = mux_select_record(vdd=1.62)
+    write_table(folder("mux_select_good") / "mux_select.txt", record)
+    garble(folder("mux_select_good") / "mux_select.txt", folder("mux_select_garbled") / "mux_select.txt",
+           40, 4, "1.6.2")
+    print(f"mux_select: {len(record['time'])} rows")
 
 
 if __name__ == "__main__":
