@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from sibtel import model
 from sibtel.model_bench import BAND_HZ, BUDGET_TONE, DENSITY_BITS, FIGURE, RECORD, TONES, VIN_DENSITY
-from sibtel.waveform import MeasurementError, read_table
+from sibtel.waveform import MeasurementError, crossings, read_table
 
 DEFAULT_SPEC = ROOT / "build" / "signoff" / "sibtel" / "spec"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
@@ -28,6 +28,16 @@ DPI = 100
 REJECTION_LIMITS = ((80e3, 45.0, "limit 45 dB at 80 kHz"), (5e6, 15.0, "stretch 15 dB at 5 MHz"))
 SNDR_LIMIT = (-6.0, 44.0)
 DROOP_SPAN_HZ = 240e3
+
+MUX_CORNERS = ("ss_cold", "ff_hot")
+MUX_COLUMNS = ["time", "sel1", "sel0", "en0", "en1", "en2", "en3", "enb0", "enb1", "enb2", "enb3", "muxo", "vdd"]
+MUX_CHANGES = ((800e-9, "SEL1 leads SEL0 by 5 ns"), (1000e-9, "SEL1 trails SEL0 by 5 ns"))
+MUX_VIEW = (-1e-9, 9e-9)
+CHANNEL_COLOURS = ("tab:purple", "tab:green", "tab:brown", "tab:cyan")
+ADC_CORNER = "ss_cold"
+ADC_CHANNEL = 0
+ADC_COLUMNS = ["time", "clk", "rsti", "phi1r", "phi1d", "phi2d", "bp", "tp", "vin", "vcm"]
+ADC_PHASES = 4
 
 NAMED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=")
 
@@ -96,7 +106,52 @@ def load(spec):
                                                ["sndr_db", "worst_tone_bin", "density_transistors"])
         runs["ota_figures"][corner] = read_figures(corner_file(spec, "ota_ac", corner, "run.log"),
                                                    ["ugf_mhz", "phase_margin_deg"])
+    runs["mux"] = load_mux(spec)
+    runs["adc"] = load_adc(spec)
     return runs
+
+
+def load_mux(spec):
+    """The decoder's record at the slowest corner, and at ff_hot where the run has it."""
+    tables = {}
+    for corner in MUX_CORNERS:
+        if corner != MUX_CORNERS[0] and not (spec / "mux_select" / corner).is_dir():
+            progress(f"mux_select has no run at {corner}, drawing {MUX_CORNERS[0]} alone")
+            continue
+        progress(f"reading mux_select at {corner}")
+        tables[corner] = read_columns(corner_file(spec, "mux_select", corner, "mux_select.txt"), MUX_COLUMNS)
+    return tables
+
+
+def adc_folder(spec, corner, channel):
+    """The adc run of one corner and channel, which signoff names after its at parameter."""
+    prefix = f"{corner}_channel_"
+    found = []
+    for folder in sorted((spec / "adc").glob(prefix + "*")):
+        try:
+            if float(folder.name[len(prefix):]) == channel:
+                found.append(folder)
+        except ValueError:
+            continue
+    if len(found) != 1:
+        raise PlotError(f"{spec / 'adc'}: {len(found)} run folders for {corner} at channel {channel}, one expected")
+    return found[0]
+
+
+def load_adc(spec):
+    folder = adc_folder(spec, ADC_CORNER, ADC_CHANNEL)
+    progress(f"reading adc in {folder.name}")
+    table = read_columns(folder / "adc.txt", ADC_COLUMNS)
+
+    # take the supply from CLK, which the bench drives from VDD through 50 Ohm into gates alone
+    high = table["clk"] > np.max(table["clk"]) / 2
+    if not high.any() or high.all():
+        raise PlotError(f"{folder / 'adc.txt'}: CLK never changes")
+    return {
+        "table": table,
+        "figures": read_figures(folder / "post.log", ["residue", "residue_up", "residue_down"]),
+        "vdd": float(np.median(table["clk"][high])),
+    }
 
 
 # Figures from the tables
@@ -153,13 +208,14 @@ def droop_db(frequency, taps=None):
 
 # Draw the figures
 
-def save(figure, name, source):
-    path = HERE / name
+def save(figure, name, source, folder=HERE):
+    path = folder / name
     figure.tight_layout()
     figure.savefig(path, dpi=DPI, pil_kwargs={"optimize": True},
                    metadata={"Software": "doc/plots/datasheet.py", "Source": source})
     plt.close(figure)
-    progress(f"wrote {path.relative_to(ROOT)} ({path.stat().st_size / 1024:.0f} kB)")
+    shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+    progress(f"wrote {shown} ({path.stat().st_size / 1024:.0f} kB)")
 
 
 def derive(runs):
@@ -214,6 +270,87 @@ def derive(runs):
                  f"model {np.interp(VIN_DENSITY, table['vin'], table['density']):.4f}")
 
     runs["taps"] = decimator_taps()
+
+    # find the channels that switch at each skewed change
+    runs["switching"] = {corner: [channel_events(table, corner, change) for change, _ in MUX_CHANGES]
+                         for corner, table in runs["mux"].items()}
+
+    # pick the phi1 phases to show
+    runs["phases"] = shown_phases(phi1_phases(runs["adc"]["table"], runs["adc"]["vdd"]))
+
+
+def channel_events(table, corner, change):
+    """Channels that turn on or off around a select change, each as (time, channel, on), in time order.
+
+    A channel is on while its nfet gate is above VDD/2 or its pfet gate below it, as the bench counts."""
+    start, stop = change + MUX_VIEW[0], change + MUX_VIEW[1]
+    time = table["time"]
+    shown = (time >= start) & (time <= stop)
+    inside = time[shown]
+    if not len(inside) or inside[0] - start > 1e-9 or stop - inside[-1] > 1e-9 or np.any(np.diff(inside) > 1e-9):
+        raise PlotError(f"mux_select.txt at {corner} does not cover {start * 1e9:g} to {stop * 1e9:g} ns "
+                        "in steps of 1 ns or less")
+    half = np.mean(table["vdd"]) / 2
+    events = []
+    for channel in range(4):
+        margin = np.maximum(table[f"en{channel}"][shown] - half, half - table[f"enb{channel}"][shown])
+        events += [(at, channel, True) for at in crossings(inside, margin, 0.0, rising=True)]
+        events += [(at, channel, False) for at in crossings(inside, margin, 0.0, rising=False)]
+    events.sort()
+    if len({channel for _, channel, _ in events}) < 2:
+        raise PlotError(f"mux_select.txt at {corner}: fewer than two channels switch around {change * 1e9:g} ns")
+    progress(f"mux_select {corner} at {change * 1e9:g} ns: " + ", ".join(
+        f"channel {channel} {'on' if on else 'off'} at {at * 1e9:.2f} ns" for at, channel, on in events))
+    return events
+
+
+def phi1_phases(table, vdd):
+    """Every phi1 after the release that follows a phi2, from S1 closing to S1 opening.
+
+    The sample is where PHI1R falls through 90% of VDD, and the step starts from the bottom plate
+    where PHI2D falls through 90% of VDD at the end of the phi2 before it."""
+    time = table["time"]
+    releases = crossings(time, table["rsti"], vdd / 2, rising=False)
+    if not len(releases):
+        raise PlotError("adc.txt: RSTI never falls")
+    dac_ends = crossings(time, table["phi2d"], 0.9 * vdd, rising=False)
+    dac_ends = dac_ends[dac_ends > releases[0]]
+    samples = crossings(time, table["phi1r"], 0.9 * vdd, rising=False)
+    closes = crossings(time, table["phi1d"], vdd / 2, rising=True)
+    opens = crossings(time, table["phi1d"], vdd / 2, rising=False)
+    error = table["bp"] - table["tp"] - (table["vin"] - table["vcm"])
+
+    phases = []
+    following = np.concatenate([dac_ends[1:], [np.inf]])
+    for dac_end, next_dac_end in zip(dac_ends, following):
+        sample = samples[(samples > dac_end) & (samples < next_dac_end)]
+        closed = closes[(closes > dac_end) & (closes < next_dac_end)]
+        opened = opens[(opens > dac_end) & (opens < next_dac_end)]
+        if not len(opened) and np.isinf(next_dac_end):
+            break
+        if len(sample) != 1 or len(closed) != 1 or len(opened) != 1 or not closed[0] < sample[0] < opened[0]:
+            raise PlotError(f"adc.txt: the phi1 after the phi2 that ends at {dac_end * 1e9:.1f} ns does not close S1, "
+                            "open S2 and open S1 once each, in that order")
+        step = np.interp(dac_end, time, table["bp"]) - np.interp(dac_end, time, table["vin"])
+        phases.append({"closed": closed[0], "sample": sample[0], "opened": opened[0], "up": step < 0,
+                       "step": step, "error": float(np.interp(sample[0], time, error))})
+    if not phases:
+        raise PlotError("adc.txt holds no whole phi1 after a phi2")
+    return {"phases": phases, "time": time, "error": error}
+
+
+def shown_phases(found):
+    """The first run of consecutive phases from the middle of the record that has steps both ways."""
+    phases = found["phases"]
+    for first in range(len(phases) // 2, len(phases) - ADC_PHASES + 1):
+        chosen = phases[first:first + ADC_PHASES]
+        if len({phase["up"] for phase in chosen}) == 2:
+            for phase in chosen:
+                progress(f"adc phi1 at {phase['sample'] * 1e9:.1f} ns: {'up' if phase['up'] else 'down'} step of "
+                         f"{abs(phase['step']) * 1e3:.0f} mV leaves {phase['error'] * 1e3:+.2f} mV")
+            return found | {"shown": chosen}
+    raise PlotError(f"adc.txt has no {ADC_PHASES} consecutive phi1 phases with steps both ways "
+                    "in the second half of the record")
 
 
 def draw_bode(runs):
@@ -356,6 +493,90 @@ def draw_droop(runs):
     save(figure, "droop.png", "sibtel.model.decimate")
 
 
+def draw_mux_select(runs, folder=HERE):
+    corners = list(runs["mux"])
+    figure, axes = plt.subplots(1 + len(corners), len(MUX_CHANGES), sharex="col", figsize=SIZE,
+                                gridspec_kw={"height_ratios": [1] + [2] * len(corners)})
+    slowest = runs["mux"][corners[0]]
+    for column, (change, title) in enumerate(MUX_CHANGES):
+        start, stop = change + MUX_VIEW[0], change + MUX_VIEW[1]
+
+        # selects of the slowest corner on top
+        select_axis = axes[0][column]
+        shown = (slowest["time"] >= start) & (slowest["time"] <= stop)
+        time_ns = slowest["time"][shown] * 1e9
+        select_axis.plot(time_ns, slowest["sel1"][shown], color="black", linewidth=0.9, label="SEL1")
+        select_axis.plot(time_ns, slowest["sel0"][shown], color="black", linewidth=0.9, linestyle="--", label="SEL0")
+        select_axis.axhline(np.mean(slowest["vdd"]) / 2, color="tab:red", linestyle=":", linewidth=0.8)
+        select_axis.set_title(f"{title} ({change * 1e9:g} ns)", fontsize=8)
+
+        # enables of the channels that switch, one row a corner
+        for row, corner in enumerate(corners, 1):
+            table = runs["mux"][corner]
+            shown = (table["time"] >= start) & (table["time"] <= stop)
+            time_ns = table["time"][shown] * 1e9
+            axis = axes[row][column]
+            channels = dict.fromkeys(channel for _, channel, _ in runs["switching"][corner][column])
+            for channel in channels:
+                colour = CHANNEL_COLOURS[channel]
+                axis.plot(time_ns, table[f"en{channel}"][shown], color=colour, linewidth=0.9, label=f"VIN{channel}")
+                axis.plot(time_ns, table[f"enb{channel}"][shown], color=colour, linewidth=0.9, linestyle="--")
+            axis.axhline(np.mean(table["vdd"]) / 2, color="tab:red", linestyle=":", linewidth=0.8)
+            axis.legend(fontsize=5, ncol=len(channels), loc="center", handlelength=1.2, columnspacing=0.8)
+            if column == 0:
+                axis.set_ylabel(f"{corner} (V)", fontsize=7)
+        axes[-1][column].set_xlabel("Time (ns)", fontsize=7)
+        axes[-1][column].set_xlim(start * 1e9, stop * 1e9)
+
+    # key to the line styles
+    axes[0][0].set_ylabel(f"{corners[0]} (V)", fontsize=7)
+    axes[0][0].legend(fontsize=5, ncol=2, loc="center", handlelength=2)
+    key = [plt.Line2D([], [], color="grey", linewidth=0.9, label="EN, nfet gate"),
+           plt.Line2D([], [], color="grey", linewidth=0.9, linestyle="--", label="ENB, pfet gate"),
+           plt.Line2D([], [], color="tab:red", linewidth=0.8, linestyle=":", label="VDD/2")]
+    axes[0][-1].legend(handles=key, fontsize=5, ncol=3, loc="center", handlelength=2, columnspacing=0.8)
+    for axis in np.ravel(axes):
+        axis.tick_params(labelsize=6)
+        axis.grid(True, linewidth=0.3)
+    figure.suptitle("Multiplexer decoder across the skewed 01 to 10 change, schematic", fontsize=9)
+    save(figure, "mux_select.png", runs["source"], folder)
+
+
+def draw_adc_phi1(runs, folder=HERE):
+    phases = runs["phases"]
+    figures = runs["adc"]["figures"]
+    time, error = phases["time"], phases["error"] * 1e3
+    colours = {True: "tab:blue", False: "tab:orange"}
+    labels = {True: f"up step, residue_up {figures['residue_up'] * 100:.2f}%",
+              False: f"down step, residue_down {figures['residue_down'] * 100:.2f}%"}
+    figure, (axis, zoom_axis) = plt.subplots(2, 1, sharex=True, figsize=SIZE)
+
+    # error through each phi1, from S1 closing to S1 opening
+    for phase in phases["shown"]:
+        inside = (time >= phase["closed"]) & (time <= phase["opened"])
+        label = labels.pop(phase["up"], None)
+        for target in (axis, zoom_axis):
+            target.plot(time[inside] * 1e9, error[inside], color=colours[phase["up"]], linewidth=0.9,
+                        label=label if target is axis else None)
+            target.axvline(phase["sample"] * 1e9, color="grey", linestyle=":", linewidth=0.8)
+        zoom_axis.plot(phase["sample"] * 1e9, phase["error"] * 1e3, "o", color=colours[phase["up"]], markersize=4)
+    axis.plot([], [], "o:", color="grey", markersize=4, linewidth=0.8, label="PHI1R falls (sample)")
+
+    # zoom on what is left at the samples
+    reach = max(abs(phase["error"]) for phase in phases["shown"]) * 1e3
+    zoom_axis.set_ylim(-2.5 * reach, 2.5 * reach)
+    axis.set_ylabel("Error (mV)")
+    zoom_axis.set_ylabel("Error, zoom (mV)")
+    zoom_axis.set_xlabel("Time (ns)")
+    axis.set_title(f"Sampled voltage less (VIN - VCM) in phi1 at {ADC_CORNER}, channel {ADC_CHANNEL}: "
+                   f"residue {figures['residue'] * 100:.2f}%", fontsize=9)
+    axis.legend(fontsize=6, loc="lower right")
+    for target in (axis, zoom_axis):
+        target.axhline(0, color="grey", linewidth=0.5)
+        target.grid(True, linewidth=0.3)
+    save(figure, "adc_phi1.png", runs["source"], folder)
+
+
 def main(arguments):
     if len(arguments) > 1:
         print("usage: python3 doc/plots/datasheet.py [SPEC_FOLDER]", file=sys.stderr)
@@ -376,6 +597,8 @@ def main(arguments):
         draw_sndr_level(runs)
         draw_density(runs)
         draw_droop(runs)
+        draw_mux_select(runs)
+        draw_adc_phi1(runs)
     except PlotError as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 1
