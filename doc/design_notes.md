@@ -602,6 +602,55 @@ The sweep has not been run, because the adc and mux_psrr benches are not yet in 
 | a first trial of the noise check, on the ideal loop without dither, moved the in-band noise by -5 to +10 dB for e = 0.3, depending on the tone | the undithered first-order loop is tonal, and e moves its idle tones | the test dithers the loop with 40 mV rms of OTA noise, after which five tones and several seeds all read 3.0 to 3.4 dB |
 | `python3 -m pytest` found no pytest | the default interpreter had numpy and matplotlib but not pytest or scipy | `make deps` installed requirements.txt |
 
+## Multiplexer curves
+
+Two datasheet curves show the multiplexer in the waveforms themselves. doc/plots/mux_select.png shows the decoder across the two skewed changes from 01 to 10, and doc/plots/adc_phi1.png shows the error of the sampled voltage through a few phi1 phases at ss_cold. `make plots` draws both with the other curves from the spec folder of a sign-off run.
+
+### Decoder record of mux_select
+
+After its last figure is printed, the mux_select bench writes mux_select.txt with SEL1, SEL0, the four nfet enables (xmux.en0 to en3), the four pfet enables (xmux.enb0 to enb3), MUXO and VDD. It covers 795 ns to 830 ns and 995 ns to 1030 ns, so both skewed changes are held. The 10 ps step gives about 3,500 points in each window, which would make a file of more than 1 MB. The vectors are therefore interpolated linearly onto a grid of 25 ps from 0.5 ns before each change to 8 ns after it and of 0.5 ns elsewhere in the window, which gives 788 rows and 144 kB. The grid is built in a plot of its own, so the counts of the bench do not see it.
+
+The bench was run with `signoff sim signoff/sibtel.toml mux_select --corner C --out build/sim/mux_select-C -j 1` at tt and ss_cold before and after the change. Every line that it prints for the codes, the overlaps and the leakage was the same in both runs: wrong_codes 0, overlaps 0, fewest channels on at once 0, leakage_error_mv 8.4076e-05 at tt and 7.1894e-05 at ss_cold. Each run took 31 s.
+
+### Decoder curve
+
+The curve has one column for each change. The selects of ss_cold are drawn on top, and below them the enables of the channels that switch, one row for ss_cold and one for ff_hot, with VDD/2 marked. The ff_hot row is left out when the spec folder holds no ff_hot run. A channel counts as on while its nfet gate is above VDD/2 or its pfet gate is below it, as in the bench's overlap count. The script prints the instants where each channel turns on or off. These are from the ss_cold run above and the same command at ff_hot, both with the bench of commit 5d7ff6d.
+
+| Change | Corner | Old channel off | Next channel on | Then off | Last channel on |
+|---|---|---|---|---|---|
+| 800 ns, SEL1 leads | ss_cold | 1 at 800.92 ns | 3 at 801.37 ns | 3 at 806.12 ns | 2 at 806.51 ns |
+| 800 ns, SEL1 leads | ff_hot | 1 at 800.54 ns | 3 at 800.73 ns | 3 at 805.68 ns | 2 at 805.85 ns |
+| 1 us, SEL1 trails | ss_cold | 1 at 1001.13 ns | 0 at 1001.61 ns | 0 at 1005.92 ns | 2 at 1006.39 ns |
+| 1 us, SEL1 trails | ff_hot | 1 at 1000.62 ns | 0 at 1000.83 ns | 0 at 1005.52 ns | 2 at 1005.72 ns |
+
+Every channel is off 0.39 ns to 0.48 ns before the next one turns on at ss_cold, and 0.17 ns to 0.21 ns at ff_hot.
+
+### Phi1 residue curve
+
+The curve is drawn from the adc run at ss_cold and channel 0. signoff names the run folder of a bench with an `at` parameter after the corner and the value, and `signoff sim signoff/sibtel.toml adc --corner ss_cold --at channel=0 --out build/sim/adc-ss_cold -j 1` wrote spec/adc/ss_cold_channel_0.0. The script therefore takes the one folder whose name is ss_cold_channel_ followed by a number equal to 0, and it refuses none or several. The supply is taken from the high level of CLK in adc.txt, because that file holds no VDD.
+
+The error (bp - tp) - (VIN - VCM) is drawn from S1 closing (PHI1D rising through VDD/2) to S1 opening, for four consecutive phi1 phases from the middle of the counted run that hold steps both ways. The instant where PHI1R falls through 90% of VDD is marked, as in the residue measurement. A second panel zooms in on the error at those instants. The title and legend give residue, residue_up and residue_down from the run's post.log.
+
+| Figure, ss_cold, channel 0 | Value |
+|---|---|
+| residue | 1.34% |
+| residue_up | 1.25% |
+| residue_down | 1.48% |
+| residue_offset_mv | 0.46 mV |
+| density | 0.633 (81 ones) |
+| error at the sample after a 519 mV up step | -6.52 mV |
+| error at the sample after a 326 mV down step | +4.85 mV |
+
+These come from the adc command above on commit 5d7ff6d, which took 2 min 15 s. They agree with the ss_cold row recorded under "The adc level and its benches".
+
+### Tests
+
+tests/test_plots.py reads a synthetic mux_select record from tests/cases/mux_select_good, whose enables break before make at known instants, and checks the order and time of every channel change to 1 ps. It reads tests/cases/adc_good, with a residue of 3% on up steps and 2% on down steps, and checks the error at every sample. Both curves are drawn from these records. A garbled row, a missing record or post.log, a missing residue line, a record without the second change and a run folder of the wrong channel, or of the same channel twice, are refused with PlotError. The tests fail if the pfet enable is read with the wrong polarity, if the sample is taken on PHI1R rising, or if the step direction or the sign of the sampled voltage is swapped.
+
+### What was not run
+
+`make plots` was not run on a whole spec folder, because no sign-off run of this branch exists, and it stops at the first missing file of the other curves. The two curves were checked by calling the script's load, derive and draw functions on a scratch spec folder that held the three runs above, and the pictures were not kept. The run folder name that `signoff run` gives the adc bench for the row's channel values has not been seen. The script accepts any number equal to 0 after ss_cold_channel_.
+
 ## Run times
 
 | Bench | Corner | Wall time, one core |
