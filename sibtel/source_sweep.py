@@ -14,7 +14,7 @@ from sibtel.waveform import MeasurementError
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "sibtel.limits.toml"
 
-RESISTANCES = (10e3, 20e3, 50e3, 100e3)
+RESISTANCES = (10e3, 20e3, 30e3, 40e3, 50e3, 100e3)
 COLUMNS = ("rsource", "density", "residue", "psrr_80k_db", "sndr_db")
 VALUE_HEADER = ("row", "where", "value")
 LOGS = ("run.log", "post.log", "command.log")

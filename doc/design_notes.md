@@ -581,7 +581,7 @@ tests/test_model.py checks the term against answers worked by hand. Three clocks
 
 ### Sweep
 
-`make sweep-source` runs scripts/sweep_source.py, which runs three benches at tt for each source resistance of 10, 20, 50 and 100 kOhm, one after another:
+`make sweep-source` runs scripts/sweep_source.py, which runs three benches at tt for each source resistance of 10, 20, 30, 40, 50 and 100 kOhm, one after another:
 
 | Bench | Settings | Figure taken |
 |---|---|---|
