@@ -7,9 +7,12 @@ cases S-1 and S-2. Case S-3 came from the first corner runs and changed S4 and
 the OTA bias, and those changes were reviewed again in the same way, with
 short simulations of scratch copies, which gave R-1 to R-3. A review of the
 first landing of the whole modulator gave L-1 to L-6. L-1 and L-2 belong to
-reset and to the drawn OTA, and L-3 to L-6 to the model. Each finding below
-has a failing case, the change that the design carries for it, and the
-bench, row or test that now shows it.
+reset and to the drawn OTA, and L-3 to L-6 to the model. A review of the plan
+for the multiplexer and the drawn integrator, by one reviewer who worked
+cases through it by hand, gave M-1 to M-5. M-3 to M-5 belong to the
+multiplexer, and M-1 and M-2 to the drawn integrator, which is not built yet.
+Each finding below has a failing case, the change that the design carries
+for it, and the bench, row or test that now shows it.
 
 .. list-table::
    :header-rows: 1
@@ -241,3 +244,66 @@ bench, row or test that now shows it.
        corner). The same runs print the error without the offset term and
        with it reversed, 31 to 239 mV in the final CI run, which the row
        fails (design notes, model).
+   * - M-1
+     - At ff_hot the phi2 network gives 46.5 dB of supply rejection at
+       80 kHz (4.73e-3 input-referred). 47 dB would need 0.13 fF less
+       coupling onto the virtual ground, and drawing the integrator can only
+       add coupling.
+     - The drawn integrator could miss supply_rejection
+     - The drawing budget comes from the limit: at most 0.3 fF in all onto
+       VG, INN and tp from every net at VDD or VBP in the held phi2, which
+       gives 45.5 dB at ff_hot. 47 dB stays a target that only a circuit
+       change to S4 or its gate drive can reach, run with settle at ss_hot.
+     - Not covered yet. The drawn integrator, its coupling sum and its
+       extracted rejection row are not built, and stand in signoff/pending
+       (``integrator_drawn``).
+   * - M-2
+     - The list of VDD-level nets left out phi2d, which is high for all of
+       phi2 and runs beside Cs, and each cell is extracted alone, so
+       coupling from the multiplexer's enables and n-wells onto a
+       neighbouring cell shows in no netlist. Five microns of metal1 at
+       minimum spacing spend the whole budget.
+     - The drawn integrator could miss supply_rejection unseen
+     - The list of nets comes from the psrr bench's operating point, and
+       the integrator cell shields VG, INN and tp with VSS or VCM metal
+       beside and above them.
+     - Not covered yet, with M-1 (``integrator_drawn`` and ``mux_drawn`` in
+       signoff/pending).
+   * - M-3
+     - The phi1 time constant left out S1's own gate and junctions and S2's
+       3.39 kOhm in series with Cs. With a 10 kOhm source at ss_cold it is
+       about 12 ns, and 44 ns of phi1 leaves about 2.6% of
+       VIN - VDAC[n-1] on Cs, not 0.7%.
+     - A residue that nothing measured
+     - The budget was recomputed, and the adc bench prints the residue of
+       the sampled voltage at the end of phi1 as a fraction of its step.
+     - adc bench figures ``residue``, ``residue_up`` and ``residue_down`` at
+       every corner with channels 0 and 3 (1.34% at ss_cold and 1.71% at
+       ss_hot, the worst, in the final CI run), the rows
+       ``density_mux``, and tests ``test_residue`` (a known residue in both
+       step directions, a wrong sign and a wrong sampling edge caught).
+   * - M-4
+     - At tt the density does not see a linear residue, so a sweep of the
+       source resistance bounded only by density and rejection would stop
+       near 56 kOhm, where each sample recovers only about 57% of its step
+       and the loop's noise transfer has changed.
+     - The datasheet's largest source resistance would be unchecked
+     - The model takes the sampled input as VIN + e (VDAC[n-1] - VIN), with
+       e from the adc bench, and the sweep requires 44 dB of model SNDR
+       besides the density and rejection bounds.
+     - Model term ``source_sampled`` with tests in ``test_model`` (e = 0
+       leaves the loop unchanged, e = 0.3 raises the in-band noise by
+       20 log10(1/(1 - e)), a reversed or doubled e caught), the sweep
+       ``make sweep-source`` with tests ``test_source_sweep``, and the
+       datasheet's table of its run on commit d34388a, where the SNDR bound
+       of 31.6 kOhm at tt comes before the rejection bound of 64 kOhm.
+   * - M-5
+     - At ff_hot the density window of +/-0.03 is +/-24 mV of input, about
+       2 uA through 11.6 kOhm, some fifty times the leakage the plan
+       expected, so a leak fifty times over budget still passes the density
+       row.
+     - Leakage that no row could see
+     - mux_select prints MUXO less the selected source at DC with the other
+       channels at the ends of full scale.
+     - Project row ``mux_leakage`` (at most 0.5 mV at every corner, 0.0069 mV
+       at worst, at ff_hot, in the final CI run).

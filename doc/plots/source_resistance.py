@@ -46,7 +46,7 @@ def draw(table, found, path, source):
     axis.set_xlabel("Source resistance (kOhm)")
     axis.set_ylabel("dB")
     axis.set_xticks(resistance, [f"{value:g}" for value in resistance])
-    axis.set_title(f"SNDR and rejection against the channel's source at tt, "
+    axis.set_title(f"SNDR and rejection against the source at tt, "
                    f"smallest bound {source_sweep.smallest(found).text()}", fontsize=10)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7)

@@ -3,21 +3,25 @@
 Sibtel is the housekeeping ADC of a power-management chip. It reads battery, rail and die-temperature voltages beside the buck gate drivers, so supply rejection drives its design. It is a first-order single-ended switched-capacitor delta-sigma modulator on SKY130 1.8 V devices, clocked at 10.24 MHz with an oversampling ratio of 64, and a sinc-squared decimator gives a 13-bit word at 160 kHz over an 80 kHz band. The supply range is 1.62 V to 1.98 V and the temperature range is -40 C to 125 C.
 
 ```
-              phi1d                 phi2
-  VIN  --[S1]--+                 +--[S4]--+------||------+       CI = 1 pF
-               |-- Cs 0.5 pF ----|        |              |
-  VDAC --[S3]--+                 +--[S2]--VCM  (-)       |
-        phi2d                      phi1r  +---(-)\       |
-                                   VCM -------(+) OTA* --+-- VO --> StrongARM --> SR latch --> BIT
-  VREFP/VREFN, chosen by BIT in phi2d -------------------------------(VO vs VCM, phi1)       |
-  ^------------------------------------------------------------------------------------------+
+  SEL1, SEL0 --> decoder, break before make, enables to G0 to G3
+  VIN0 --[G0]--+
+  VIN1 --[G1]--+                phi1d                 phi2
+  VIN2 --[G2]--+---MUXO----[S1]--+                 +--[S4]--+------||------+       CI = 1 pF
+  VIN3 --[G3]--+                 |-- Cs 0.5 pF ----|        |              |
+    mux             VDAC --[S3]--+                 +--[S2]--VCM  (-)       |
+                          phi2d                      phi1r  +---(-)\       |
+                                                     VCM -------(+) OTA* --+-- VO --> StrongARM --> SR latch --> BIT
+                    VREFP/VREFN, chosen by BIT in phi2d -------------------------------(VO vs VCM, phi1)       |
+                    ^------------------------------------------------------------------------------------------+
 
   * drawn and extracted: every bench that holds the OTA simulates the netlist that Magic
-    extracts from its layout. The switches, capacitors, DAC, clock generator and comparator
-    are simulated on their schematics.
+    extracts from its layout. The multiplexer, switches, capacitors, DAC, clock generator
+    and comparator are simulated on their schematics.
 ```
 
 In phi1 the input is sampled onto Cs and the comparator decides on the held integrator output. In phi2 the reference chosen by the last decision is switched onto Cs, and the charge difference moves onto CI, so VO[n+1] = VO[n] + 0.5 (VIN[n] - VDAC[n]). Full scale is 0.3 V to 1.1 V, and 0.8 V in gives a ones-density of 0.625.
+
+Four channels share the modulator through the multiplexer in front of S1. Each channel is a transmission gate of nfet_01v8_lvt and pfet_01v8_lvt onto MUXO, at most 1 kOhm from 0.3 V to 1.1 V at ss_cold. A static-CMOS decoder of SEL1 and SEL0 drives the gates, and each channel's enable waits until the other three nfet gates are low, so no two channels are joined even while SEL1 and SEL0 change a few nanoseconds apart. The gates do not switch with the clock. A channel is changed while RST_N is low, and the modulator then starts from reset.
 
 While RSTI is high, the clock generator holds PHI2, PHI2X and PHI2D low and keeps S2 closed through its own drive PHI1R, so Cs only samples the input and no charge reaches CI while the reset switch clears it. The first phi2 starts after the first whole phi1 that follows the release, and it uses VREFN because BIT is still blanked.
 
@@ -37,9 +41,11 @@ The integrator's OTA carries the design. It is a two-stage Miller OTA sized from
 | dac | spice/dac.spice | two reference gates selected by BIT during phi2d, never on together |
 | clockgen | spice/clockgen.spice | non-overlapping two-phase generator, the S4 boost pulse, the reset synchroniser and the phase gating through reset |
 | comparator | spice/comparator.spice | StrongARM latch on phi1 into a NOR latch, cleared by BLANK |
+| mux | spice/mux.spice | four lvt transmission gates onto MUXO and their break-before-make decoder of SEL1 and SEL0 |
 | integrator | spice/integrator.spice | level: Cs, CI, S1 to S4, the reset switch and the OTA |
 | decimator | rtl/decimator.sv | second-order CIC dividing by 64 into 13-bit words with a VALID strobe, in SystemVerilog |
 | modulator | spice/modulator.spice | level: integrator, DAC, clock generator and comparator, as modulator_open with the loop open and modulator with it closed |
+| adc | spice/adc.spice | level: the multiplexer in front of the modulator, as adc_open with the loop open and adc with it closed |
 
 The modulator's model (sibtel/model.py) runs the same difference equation, VO[n+1] = p VO[n] + g (VIN[n] + e_in[n] - VDAC[n]) less the charge that phi2 leaves unmoved, with one named term for each effect: leak and gain error from the OTA's finite gain, settling and slew, kT/C noise, the OTA's noise (an estimate from .noise), the held integrator's offset, the comparator's offset and supply coupling through the measured rejection. The `model` bench takes every parameter from block runs at its own corner, in the same sign-off run, and prints the SNDR of five -6 dBFS tones on the bitstream and on the decimator's words, the ideal loop's SNDR, the error budget, the density against the transistors and the tracking of the transistors' VO. The decimator (rtl/decimator.sv) is a second-order CIC filter that divides by 64 into 13-bit words, checked bit for bit against the model's filter in Icarus and taken through the stock OpenROAD flow on sky130hd. doc/datasheet.md gives every figure with its view and its run.
 
@@ -56,9 +62,16 @@ The modulator's model (sibtel/model.py) runs the same difference equation, VO[n+
 | RST_N | digital in | low is reset | asynchronous, released on a CLK falling edge through a two-stage synchroniser |
 | BIT | digital out | CMOS | bitstream, held at 0 through the first phi1 after release |
 
+The level adc has the modulator's pins less VIN, and these:
+
+| Pin | Direction | Level | Description |
+|---|---|---|---|
+| VIN0 to VIN3 | analog in | 0.3 to 1.1 V | the four channels, each from a source of up to 10 kOhm |
+| SEL1, SEL0 | digital in | CMOS | channel select (SEL1 SEL0 = 00 selects VIN0, 11 selects VIN3), changed only while RST_N is low |
+
 ## Results
 
-The figures below come from the final `.ci/run` on commit d1ce0b9, in a fresh clone with an empty HOME on 2026-12-25, whose `make test` ran `signoff run signoff/ota.toml` and `signoff run signoff/sibtel.toml` (their tables are build/signoff/ota/spec/table.md and build/signoff/sibtel/spec/table.md). Both ended SIGNOFF PASS. signoff/pending lists the unmet SNDR stretch row and the later four-channel input multiplexer. The run took 15 min 46 s on 8 cores. The OTA is simulated as extracted from its layout, and the other blocks on their schematics with junction areas and wire estimates. The model's rows use the Python model with its parameters from block runs at the same corner in the same run. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). doc/datasheet.md gives the typical figures, the curves and the error budget.
+The figures below come from the final `.ci/run` on commit d34388a, in a fresh clone with an empty HOME on 2026-12-25, whose `make test` ran `signoff run signoff/ota.toml` and `signoff run signoff/sibtel.toml` (their tables are build/signoff/ota/spec/table.md and build/signoff/sibtel/spec/table.md). Both ended SIGNOFF PASS. signoff/pending lists the unmet SNDR stretch row, and the drawn integrator and drawn multiplexer, whose own configurations are not built yet. The run took 17 min 55 s on 8 cores. The OTA is simulated as extracted from its layout, and the other blocks, the multiplexer included, on their schematics with junction areas and wire estimates. The model's rows use the Python model with its parameters from block runs at the same corner in the same run. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). doc/datasheet.md gives the typical figures, the curves and the error budget.
 
 | Row | Limit | Worst | At | View | Status |
 |---|---|---|---|---|---|
@@ -72,6 +85,8 @@ The figures below come from the final `.ci/run` on commit d1ce0b9, in a fresh cl
 | OTA offset, one sigma of 30 samples | at most 3 mV | 2.41 mV | tt, as the specification sets | extracted OTA, with the kit's mismatch | met |
 | Power | at most 0.4 mW | 0.269 mW | tt, as the specification sets | extracted OTA | met |
 | Ones-density for 0.8 V, 128 clocks | 0.595 to 0.655 | 0.625 | every corner, 5 samples at tt | extracted OTA | met |
+| Supply rejection of the multiplexer at 80 kHz, input-referred, phi1 network, 10 kOhm source | at least 45 dB | 59.97 dB | ss_hot | multiplexer on its schematic, extracted OTA | met |
+| Ones-density for 0.8 V through the multiplexer, 10 kOhm source, 128 clocks | 0.595 to 0.655 | 0.633 | every corner, channels 0 and 3 | multiplexer on its schematic, extracted OTA | met |
 | SNDR, -6 dBFS, 80 kHz, on the bitstream | at least 44 dB | 47.1 dB | tt | model | met |
 | SNDR (stretch) | at least 48 dB | 47.1 dB | tt | model | unmet |
 | Model against transistors, ones-density | at most 0.015 | 0 | every corner | model and extracted OTA | met |
@@ -83,15 +98,17 @@ The figures below come from the final `.ci/run` on commit d1ce0b9, in a fresh cl
 
 The SNDR stretch row is unmet at every corner (47.1 to 47.8 dB), as the design's budget expected. The ideal first-order loop gives 46.3 dB at its worst tone, the model's noise terms lift that tone to 47.1 dB at tt, and no circuit change, such as dither, was tried. Stretch rows gate nothing. The SNDR on the decimator's words, printed beside the bitstream's, is 45.5 dB at worst (ff_hot, 62.7 kHz), where the filter droops 4.6 dB.
 
-The project adds rows of its own, each met at every corner in the same run. On the extracted OTA: bias start-up from a supply ramp, the clocked supply rejection of the held integrator (51.4 dB at ss_cold, at least 45 dB), the reset residue (|VO - VCM| where RSTI falls, 0.60 mV at worst, at tt, against at most 4 mV, for VIN at 0.3 V and 1.1 V), no overlap of the DAC selects, the first bit after reset at 0, and the model's integrator driven by the transistors' own bits tracking their VO (7.17 mV at worst, at ss_hot, against at most 10 mV). On blocks without the OTA, all on schematics: clock gap (1.50 ns at ff_hot, at least 1 ns), shortest phase (45.17 ns at ss_cold, at least 44 ns), reset release with the phases held through reset and blanking, the S4 boost pulse inside PHI2, comparator decision for 1 mV (2.26 ns at ss_cold, at most 5 ns) with no wrong decision at the corners' own supplies or at 1.62 V.
+The project adds rows of its own, each met at every corner in the same run. On the extracted OTA: bias start-up from a supply ramp, the clocked supply rejection of the held integrator (51.4 dB at ss_cold, at least 45 dB), the reset residue (|VO - VCM| where RSTI falls, 0.60 mV at worst, at tt, against at most 4 mV, for VIN at 0.3 V and 1.1 V), no overlap of the DAC selects, the first bit after reset at 0, and the model's integrator driven by the transistors' own bits tracking their VO (7.17 mV at worst, at ss_hot, against at most 10 mV). On blocks without the OTA, all on schematics: clock gap (1.50 ns at ff_hot, at least 1 ns), shortest phase (45.17 ns at ss_cold, at least 44 ns), reset release with the phases held through reset and blanking, the S4 boost pulse inside PHI2, comparator decision for 1 mV (2.26 ns at ss_cold, at most 5 ns) with no wrong decision at the corners' own supplies or at 1.62 V. On the multiplexer, also on its schematic: the on-resistance of one gate from 0.3 V to 1.1 V (898 Ohm at ss_cold, at most 1 kOhm), every code selecting its own channel, no moment with two channels on over every code and the change from 01 to 10 with SEL1 and SEL0 5 ns apart both ways, and MUXO within 0.5 mV of the selected source at DC with the other channels at the other end of full scale (0.0069 mV at worst, at ff_hot).
 
-All four planted faults were caught in the same run: the dropped via in the drawn OTA by LVS, Cc wired without Rz by the phase margin row (34.6 degrees at ff_hot), the tail source at an eighth of its width by the SNDR row (33.8 dB at ss_hot, every corner under 44 dB), and the narrow decimator filter by the decimator bench (89 mismatched words).
+The multiplexer's rows hold with a 10 kOhm source, as the benches drive it. A larger source leaves more of each step on Cs, which changes the loop's noise transfer, so `make sweep-source` bounds it at tt by the density, the rejection and the model's SNDR with the residue that the adc bench measures. Its run on commit d34388a, after the final CI run, gives 31.6 kOhm, set by the SNDR (doc/datasheet.md, source resistance). It was not run at the other corners.
+
+All five planted faults were caught in the same run: the dropped via in the drawn OTA by LVS, Cc wired without Rz by the phase margin row (34.6 degrees at ff_hot), the tail source at an eighth of its width by the SNDR row (33.8 dB at ss_hot, every corner under 44 dB), the narrow decimator filter by the decimator bench (89 mismatched words), and the multiplexer's decoder without its break-before-make interlock by the overlap row (12 overlaps, one at each change of code, at every corner).
 
 The drawn OTA is 121.88 um by 134.54 um, 16,397 um^2 (ota.area_um2 of `signoff run signoff/ota.toml`), with zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match in netgen. Its floorplan, finger plan and extracted capacitances are in doc/design_notes.md. The picture below is drawn from build/layout/ota.gds by `make layout-plot`.
 
 ![OTA layout: the NMOS rows and bias along the bottom on a substrate tap strip, the input pair and MR in their own n-wells, the VDD well with MPD, MP5 and M7 at the top](doc/plots/ota_layout.png)
 
-Each block's shortest bench was also run once outside CI at the crossings of the ranges (fast and hot at 1.62 V, and the passives at the other extreme from the transistors), on the schematics before the OTA was drawn. Those runs are recorded in doc/design_notes.md. The comparator's miss at fast and hot with 1.62 V came from too coarse a time step in its bench. It is mended, and it is kept as the row comparator_low_supply.
+Each block's shortest bench was also run once outside CI at the crossings of the ranges (fast and hot at 1.62 V, and the passives at the other extreme from the transistors), on the schematics before the OTA was drawn. Those runs are recorded in doc/design_notes.md. mux_select and mux_psrr were run at fast and hot with 1.62 V and at slow and cold with 1.98 V, and held their rows. The comparator's miss at fast and hot with 1.62 V came from too coarse a time step in its bench. It is mended, and it is kept as the row comparator_low_supply.
 
 ## Using it
 
@@ -104,19 +121,19 @@ Two commands set up and run everything. Each installs the Python packages that t
 
 The project needs `signoff`, the sign-off command of this machine, with ngspice 45, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason, and that list is printed at the end of every test run. While you work on one block, `signoff sim signoff/sibtel.toml BENCH --corner tt` runs one bench at one corner.
 
-Other targets: `make layout` draws the OTA into build/layout/ota.gds, `make layout-plot` redraws doc/plots/ota_layout.png from it, `make plots` redraws the datasheet curves in doc/plots from build/signoff/sibtel/spec or from the spec folder given as SPEC, `make ron` sweeps the input switch resistance at ss_cold, `make gmid` redraws the gm/ID curves, and `make flow` takes the decimator through the stock OpenROAD flow into build/flow and prints its slacks and routing violations.
+Other targets: `make layout` draws the OTA into build/layout/ota.gds, `make layout-plot` redraws doc/plots/ota_layout.png from it, `make plots` redraws the datasheet curves in doc/plots from build/signoff/sibtel/spec or from the spec folder given as SPEC, `make ron` sweeps the input switch and a multiplexer gate at ss_cold, `make sweep-source` sweeps the selected channel's source resistance at tt into build/sweep_source, `make source-plot` redraws its curve, `make gmid` redraws the gm/ID curves, and `make flow` takes the decimator through the stock OpenROAD flow into build/flow and prints its slacks and routing violations.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block, and the two levels above them |
+| spice/ | one hand-written subcircuit a block, and the three levels above them |
 | layout/ | the klayout.db script that draws the OTA |
 | rtl/ | the decimator in SystemVerilog |
 | benches/ | plain ngspice decks, one for each deck bench of signoff/sibtel.toml and the comparator's threshold staircase that the model runs, with the bench sources, the bench clock and reset, and the comparator's rig that several of them include, and the decimator's Icarus testbench |
-| sibtel/ | the modulator's model and its bench, the decimator bench, Python measurements of density, settling, rejection, clocked supply drift and SNDR, and the post step of the benches |
+| sibtel/ | the modulator's model and its bench, the decimator bench, Python measurements of density, settling, rejection, clocked supply drift, phi1 residue and SNDR, the post step of the benches, and the source-resistance sweep's table and bounds |
 | tests/ | tests of the measurements, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the configuration, the locked limits and the list of open items |
 | flow/ | the decimator's configuration, constraints and script for the stock OpenROAD flow |
-| scripts/ | the gm/ID sweep |
+| scripts/ | the gm/ID sweep and the source-resistance sweep |
 | doc/ | the datasheet, design notes, the design review table, and the plots with the scripts that draw them |

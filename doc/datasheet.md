@@ -1,15 +1,16 @@
 # Sibtel datasheet
 
-Sibtel is the housekeeping ADC of a power-management chip. It reads battery, rail and die-temperature voltages beside buck gate drivers. A first-order single-ended switched-capacitor delta-sigma modulator on SKY130 1.8 V devices samples the input at 10.24 MHz, and a sinc-squared decimator divides its bitstream by 64 into 13-bit words at 160 kHz over an 80 kHz band. The integrator's OTA is a two-stage Miller amplifier with a pfet_01v8_lvt input pair, biased from an NMOS wide-swing cascode mirror, and it is drawn and extracted. The other analog blocks are simulated on their schematics.
+Sibtel is the housekeeping ADC of a power-management chip. It reads battery, rail and die-temperature voltages beside buck gate drivers. A first-order single-ended switched-capacitor delta-sigma modulator on SKY130 1.8 V devices samples the input at 10.24 MHz, and a sinc-squared decimator divides its bitstream by 64 into 13-bit words at 160 kHz over an 80 kHz band. The integrator's OTA is a two-stage Miller amplifier with a pfet_01v8_lvt input pair, biased from an NMOS wide-swing cascode mirror, and it is drawn and extracted. Four input channels share the modulator through a multiplexer of transmission gates with a break-before-make decoder. The other analog blocks are simulated on their schematics.
 
-Every figure below comes from the final `.ci/run` on commit d1ce0b9, run in a fresh clone with an empty HOME on 2026-12-25, which ran `signoff run signoff/ota.toml` and `signoff run signoff/sibtel.toml`. Both ended SIGNOFF PASS. Their tables are build/signoff/ota/spec/table.md and build/signoff/sibtel/spec/table.md, and the curves were drawn from that run's folder by `make plots SPEC=<clone>/build/signoff/sibtel/spec`.
+Every figure below comes from the final `.ci/run` on commit d34388a, run in a fresh clone with an empty HOME on 2026-12-25, which ran `signoff run signoff/ota.toml` and `signoff run signoff/sibtel.toml`. Both ended SIGNOFF PASS. Their tables are build/signoff/ota/spec/table.md and build/signoff/sibtel/spec/table.md, and the curves were drawn from that run's folder by `make plots SPEC=<clone>/build/signoff/sibtel/spec`.
 
 ## Pins
 
 | Pin | Direction | Level | Description |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, 0 V | one supply for analog and logic |
-| VIN | analog in | 0.3 to 1.1 V | sampled input |
+| VIN0 to VIN3 | analog in | 0.3 to 1.1 V | the four channels, each from a source of up to 10 kOhm (see the source resistance below) |
+| SEL1, SEL0 | digital in | CMOS | channel select, SEL1 SEL0 = 00 selects VIN0 and 11 selects VIN3, changed only while RST_N is low |
 | VREFP, VREFN | analog in | 1.1 V, 0.3 V | DAC references |
 | VCM | analog in | 0.7 V | virtual ground and comparator threshold |
 | IBIAS | analog in | 10 uA into the pin | reference current for the OTA bias |
@@ -25,18 +26,27 @@ Every figure below comes from the final `.ci/run` on commit d1ce0b9, run in a fr
 |---|---|---|---|---|
 | Supply VDD | 1.62 | 1.8 | 1.98 | V |
 | Temperature | -40 | 27 | 125 | C |
-| Input VIN, full scale | 0.3 | | 1.1 | V |
+| Input VIN0 to VIN3, full scale | 0.3 | | 1.1 | V |
+| Source resistance of the selected channel | | 10 | 10 | kOhm |
 | VREFP, VREFN, VCM | | 1.1, 0.3, 0.7 | | V |
 | IBIAS | | 10 | | uA |
 | CLK | | 10.24 | | MHz |
 
-The benches feed VIN through 1 kOhm, the references through 50 Ohm with 10 pF at each pin, IBIAS from a 10 uA source on VDD with 10 MOhm across it, and CLK and RST_N with 200 ps edges through 50 Ohm. BIT drives 5 fF. Full scale is 0.3 V to 1.1 V, and 0 dBFS is a 0.4 V sine about 0.7 V. A DC input gives a ones-density of (VIN - 0.3 V) / 0.8 V, and a word of 4096 times that density.
+The multiplexer's benches feed the selected channel through 10 kOhm and hold the other three channels at 0.3 V and 1.1 V, and the modulator's own benches feed its input VIN through 1 kOhm. Every bench feeds the references through 50 Ohm with 10 pF at each pin, IBIAS from a 10 uA source on VDD with 10 MOhm across it, and CLK and RST_N with 200 ps edges through 50 Ohm. BIT drives 5 fF. Full scale is 0.3 V to 1.1 V, and 0 dBFS is a 0.4 V sine about 0.7 V. A DC input gives a ones-density of (VIN - 0.3 V) / 0.8 V, and a word of 4096 times that density.
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C).
 
+## Changing the channel
+
+SEL1 and SEL0 choose the channel: 00 selects VIN0, 01 VIN1, 10 VIN2 and 11 VIN3. Change them only while RST_N is low. The decoder breaks before it makes, so the old channel's gate is open before the new one's closes, and two sensed rails are never joined, even while SEL1 and SEL0 change a few nanoseconds apart. The gates do not switch with the clock.
+
+After RST_N rises, the modulator starts from reset as for any reset. The integrator has been cleared, the release is synchronised to a falling edge of CLK, and BIT is held at 0 until the first phi2. The first word with VALID is the second word after the release, at the 128th rising edge of CLK after the release, about 12.5 us after RST_N rises at 10.24 MHz. Its window holds the two clocks of the synchroniser, in which BIT is still 0, and on the model it reads 2559 for 0.8 V where the settled word is 2560. Every later word is a whole window of the new channel.
+
+![The decoder across the two skewed changes from 01 to 10, each channel on while its nfet gate is above VDD/2 or its pfet gate below it, schematic](plots/mux_select.png)
+
 ## Performance
 
-The view names what was simulated. Extracted means that the OTA is the netlist that Magic extracts from its layout, with the switches, DAC, clock generator and comparator on their schematics with junction areas and wire estimates. signoff's own table calls those runs "on the schematic", because most of their cells are schematics. Model means the Python model of the modulator with its parameters from block runs at the same corner, in the same run.
+The view names what was simulated. Extracted means that the OTA is the netlist that Magic extracts from its layout, with the multiplexer, switches, DAC, clock generator and comparator on their schematics with junction areas and wire estimates. signoff's own table calls those runs "on the schematic", because most of their cells are schematics. Model means the Python model of the modulator with its parameters from block runs at the same corner, in the same run.
 
 | Row | Limit | Typical (tt) | Worst | At | View | Status |
 |---|---|---|---|---|---|---|
@@ -51,6 +61,8 @@ The view names what was simulated. Extracted means that the OTA is the netlist t
 | Power | at most 0.4 mW | 0.269 mW | | tt only | extracted | met |
 | Ones-density for 0.8 V, 128 clocks from reset | 0.595 to 0.655 | 0.633 | 0.633 | every corner | extracted | met |
 | The same, 5 mismatch samples | 0.595 to 0.655 | 0.625 to 0.633 | 0.625 | tt | extracted | met |
+| Supply rejection of the multiplexer at 80 kHz, input-referred, phi1 network, 10 kOhm source | at least 45 dB | 61.06 dB | 59.97 dB | ss_hot | extracted | met |
+| Ones-density for 0.8 V through the multiplexer, 10 kOhm source, 128 clocks from reset | 0.595 to 0.655 | 0.633 | 0.633 | every corner, channels 0 and 3 | extracted | met |
 | SNDR, -6 dBFS, 80 kHz, on the bitstream | at least 44 dB | 47.1 dB | 47.1 dB | tt | model | met |
 | SNDR (stretch) | at least 48 dB | 47.1 dB | 47.1 dB | tt | model | unmet |
 | Model against transistors, ones-density | at most 0.015 | 0 | 0 | every corner | model and extracted | met |
@@ -62,7 +74,50 @@ The view names what was simulated. Extracted means that the OTA is the netlist t
 
 The offset and power rows are set at tt only by the specification. The 5 MHz rejection row is a stretch row and is met. The SNDR stretch row is unmet at every corner (47.1 to 47.8 dB against 48 dB), as the design's SNDR budget expected. The ideal loop gives 46.3 dB at its worst tone, and the model's noise terms lift that tone to 47.1 dB at tt. No circuit change, such as dither, was tried.
 
-The project's own rows on the blocks are met at every corner in the same run. The worst figures are a clock gap of 1.50 ns at ff_hot (at least 1 ns), a shortest phase of 45.17 ns at ss_cold (at least 44 ns), a comparator decision for 1 mV of 2.26 ns at ss_cold (at most 5 ns), a clocked supply rejection of 51.4 dB at ss_cold (at least 45 dB), a reset residue of 0.60 mV at tt (at most 4 mV, for VIN at 0.3 V and 1.1 V), and a model tracking error of 7.17 mV at ss_hot (at most 10 mV, below).
+The project's own rows on the blocks are met at every corner in the same run. The worst figures are a clock gap of 1.50 ns at ff_hot (at least 1 ns), a shortest phase of 45.17 ns at ss_cold (at least 44 ns), a comparator decision for 1 mV of 2.26 ns at ss_cold (at most 5 ns), a clocked supply rejection of 51.4 dB at ss_cold (at least 45 dB), a reset residue of 0.60 mV at tt (at most 4 mV, for VIN at 0.3 V and 1.1 V), a model tracking error of 7.17 mV at ss_hot (at most 10 mV, below), a multiplexer gate resistance of 898 Ohm at ss_cold (at most 1 kOhm from 0.3 V to 1.1 V), and a multiplexer leakage error of 0.0069 mV at ff_hot (at most 0.5 mV). Every code selects its own channel, and no two channels are on at once at any corner.
+
+## Input multiplexer
+
+Each channel is a transmission gate of an 11/0.15 nfet_01v8_lvt and a 30/0.35 pfet_01v8_lvt with its n-well on VDD. In phi1 the selected source charges Cs through its gate, MUXO and S1, while S2 holds the top plate at VCM. The sampled voltage is the bottom plate less the top plate of Cs when S2 opens. The table gives the multiplexer's figures at each corner with a 10 kOhm source, the selected channel at 0.8 V and the other channels at 0.3 V and 1.1 V. Channels 0 and 3 gave the same figures within 0.0005 of residue and 2 uW.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Gate resistance, worst from 0.3 V to 1.1 V | 260 Ohm | 898 Ohm | 427 Ohm | 146 Ohm |
+| Supply rejection at 80 kHz, phi1 network | 61.06 dB | 61.09 dB | 59.97 dB | 61.33 dB |
+| Supply rejection at 5 MHz, phi1 network | 25.15 dB | 25.18 dB | 24.06 dB | 25.42 dB |
+| Residue of the step at the end of phi1 | 0.57% | 1.34% | 1.71% | 0.39% |
+| Equivalent phi1 time constant | 8.89 ns | 10.34 ns | 10.95 ns | 8.38 ns |
+| MUXO less the selected source at DC | 0.00008 mV | 0.00007 mV | 0.0063 mV | 0.0069 mV |
+| Ones-density for 0.8 V, channels 0 and 3 | 0.633 | 0.633 | 0.633 | 0.633 |
+| Power of the whole ADC from VDD | 0.269 mW | 0.236 mW | 0.236 mW | 0.360 mW |
+
+The residue is the part of the step from the last reference, VDAC[n-1] - VIN, that is still on Cs when S2 opens, fitted over the 128 counted clocks so that a DC error goes into its own term. The time constant is the one that would leave that residue over the phi1 window, and not a single pole, since charge sharing with MUXO moves 20% to 35% of the step within 2 ns of S1 closing. A linear residue leaves the density unchanged, because the loop makes the mean of VDAC equal VIN, but it changes the loop's noise transfer, which sets the largest source resistance below.
+
+![The sampled voltage's error through four phi1 phases at ss_cold, channel 0, with the instant where S2 opens, schematic multiplexer and extracted OTA](plots/adc_phi1.png)
+
+## Source resistance
+
+Every row of the multiplexer holds with a 10 kOhm source at every corner, and that is the source resistance that this datasheet supports. A larger source leaves more of each step on Cs. The density stays right, but the loop's noise transfer changes, so the largest source is set by the model's SNDR with the residue that the transistors leave, besides the density and the rejection. `make sweep-source` measures all three at tt: the adc bench gives the density and the residue e for channel 0, mux_psrr the rejection at 80 kHz, and the model bench the SNDR of the five -6 dBFS tones with the sampled input taken as VIN + e (VDAC[n-1] - VIN). The table is from its run on commit d34388a, after the final CI run.
+
+| Source (kOhm) | Density for 0.8 V | Residue e | Rejection at 80 kHz | Model SNDR, worst tone |
+|---|---|---|---|---|
+| 10 | 0.633 | 0.57% | 61.06 dB | 47.36 dB |
+| 20 | 0.633 | 5.43% | 55.08 dB | 46.49 dB |
+| 30 | 0.633 | 11.9% | 51.57 dB | 44.52 dB |
+| 40 | 0.633 | 17.8% | 49.08 dB | 41.63 dB |
+| 50 | 0.641 | 22.8% | 47.15 dB | 39.21 dB |
+| 100 | 0.633 | 37.7% | 41.14 dB | 33.63 dB |
+
+| Bound | Limit | Largest source at tt |
+|---|---|---|
+| Density | 0.595 to 0.655 | above 100 kOhm |
+| Rejection at 80 kHz | at least 45 dB | 64 kOhm |
+| Model SNDR | at least 44 dB | 31.6 kOhm |
+| Smallest of the three | | 31.6 kOhm |
+
+Each bound is interpolated on a log axis of the source resistance between the last point that meets its limit and the first that misses it. At tt a channel can therefore take up to 31.6 kOhm, set by the SNDR. The SNDR of a first-order loop is tonal, and a residue moves its idle tones as well as its noise floor, so the SNDR falls faster than the linear estimate of 20 log10(1/(1 - e)). The sweep was run at tt only. The residue at 10 kOhm is three times larger at ss_hot (1.71%) than at tt (0.57%), so the bound at the slow corners is lower than 31.6 kOhm, and it was not measured.
+
+![Model SNDR and the multiplexer's rejection at 80 kHz against the source resistance at tt, with their limits](plots/source_resistance.png)
 
 ## SNDR on the bitstream and on DATA
 
@@ -131,4 +186,4 @@ The decimator holds two integrators at 10.24 MHz and a two-stage comb at 160 kHz
 | Item | Reason |
 |---|---|
 | SNDR stretch row, 48 dB | unmet, 47.1 dB at tt at worst, listed in signoff/pending. The ideal loop gives 46.3 dB at its worst tone and the noise terms lift it to 47.1 dB. No circuit change was tried |
-| Four-channel input multiplexer with its own supply rejection | not built, later work, listed in signoff/pending |
+| Drawn integrator and drawn multiplexer, with their own configurations | not built yet, listed in signoff/pending |

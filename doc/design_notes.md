@@ -481,7 +481,7 @@ tests/faults/mux_no_break.patch removes the four NOR3 interlocks and ties the in
 | ss_hot | 12 | 1 | 0 | 0.0063 mV |
 | ff_hot | 12 | 1 | 0 | 0.0069 mV |
 
-The bench changes the code twelve times, and the plain decoder joins two channels at every change, so the fault is caught by mux_select_overlap at every corner. Its entry mux_no_break in signoff/sibtel.toml has not yet been run by `signoff run`.
+The bench changes the code twelve times, and the plain decoder joins two channels at every change, so the fault is caught by mux_select_overlap at every corner. In the final `.ci/run` of commit d34388a, signoff applied the patch to a copy and caught it by spec:mux_select_overlap with 12 overlaps at every corner.
 
 ### Failures met on the way
 
@@ -593,7 +593,22 @@ Each run goes to build/sweep_source/BENCH-Rk, with signoff's output beside it in
 
 Each bound is the largest R below which every point of the sweep meets the row's limit in signoff/sibtel.limits.toml. It is interpolated on a log axis of R between the last point that meets the limit and the first that misses it. A figure that never misses gives "above 100 kOhm", and one that misses at 10 kOhm gives "below 10 kOhm". The limits are the density window of 0.595 to 0.655, 45 dB of rejection at 80 kHz, and 44 dB of model SNDR, and the smallest of the three bounds is the largest source resistance. `make source-plot` draws doc/plots/source_resistance.png (SNDR and rejection against R with their limits) from the table, or from the table given as SWEEP.
 
-The sweep has not been run, because the adc and mux_psrr benches are not yet in this branch. Without them, `make sweep-source` stopped at its first run with signoff's "there is no bench adc" and exit code 1, and wrote no table.
+Before the adc and mux_psrr benches existed, `make sweep-source` stopped at its first run with signoff's "there is no bench adc" and exit code 1, and wrote no table.
+
+### Sweep runs
+
+The first whole run, at 10, 20, 50 and 100 kOhm, was started on commit d22bc28, and the commits up to c7568ee, which shared the rejection benches' post step and added the multiplexer curves, landed in the tree while it ran. It put the SNDR bound at 27.4 kOhm, interpolated between 46.49 dB at 20 kOhm and 39.21 dB at 50 kOhm. Because the SNDR is a tonal figure, a crossing interpolated across that wide a gap is coarse, so 30 and 40 kOhm were added to the sweep. A second run on commit d34388a was started at the lowest priority beside the final CI run, and its first adc run did not finish within the bench's 10 minutes, so the sweep stopped with the error "0 lines for row density_mux" and wrote no table. It was run again alone after CI, with `make sweep-source` on commit d34388a, in 48 minutes:
+
+| Source (kOhm) | Density for 0.8 V | Residue | Rejection at 80 kHz (dB) | Model SNDR (dB) |
+|---|---|---|---|---|
+| 10 | 0.6328 | 0.0057 | 61.06 | 47.36 |
+| 20 | 0.6328 | 0.0543 | 55.08 | 46.49 |
+| 30 | 0.6328 | 0.1192 | 51.57 | 44.52 |
+| 40 | 0.6328 | 0.1784 | 49.08 | 41.63 |
+| 50 | 0.6406 | 0.2282 | 47.15 | 39.21 |
+| 100 | 0.6328 | 0.3770 | 41.14 | 33.63 |
+
+The points at 10, 20, 50 and 100 kOhm gave the same figures as in the first run. The bounds are above 100 kOhm from the density, 64 kOhm from the rejection and 31.6 kOhm from the model's SNDR, so a channel can take up to 31.6 kOhm at tt. signoff exited with 1 for the model runs at 40, 50 and 100 kOhm and for mux_psrr at 100 kOhm, because the sndr and mux_supply_rejection rows miss there, which is what the sweep looks for. The density at 50 kOhm counts one more one (82 of 128). `make source-plot` drew doc/plots/source_resistance.png from this table. The sweep was not run at any other corner. At 10 kOhm the residue at ss_hot is three times that at tt, so the bound there is lower, by an amount that was not measured.
 
 ### Failures met on the way
 
@@ -647,9 +662,9 @@ These come from the adc command above on commit 5d7ff6d, which took 2 min 15 s. 
 
 tests/test_plots.py reads a synthetic mux_select record from tests/cases/mux_select_good, whose enables break before make at known instants, and checks the order and time of every channel change to 1 ps. It reads tests/cases/adc_good, with a residue of 3% on up steps and 2% on down steps, and checks the error at every sample. Both curves are drawn from these records. A garbled row, a missing record or post.log, a missing residue line, a record without the second change and a run folder of the wrong channel, or of the same channel twice, are refused with PlotError. The tests fail if the pfet enable is read with the wrong polarity, if the sample is taken on PHI1R rising, or if the step direction or the sign of the sampled voltage is swapped.
 
-### What was not run
+### Runs of the curves
 
-`make plots` was not run on a whole spec folder, because no sign-off run of this branch exists, and it stops at the first missing file of the other curves. The two curves were checked by calling the script's load, derive and draw functions on a scratch spec folder that held the three runs above, and the pictures were not kept. The run folder name that `signoff run` gives the adc bench for the row's channel values has not been seen. The script accepts any number equal to 0 after ss_cold_channel_.
+Before the final CI run, the two curves were checked by calling the script's load, derive and draw functions on a scratch spec folder that held the three runs above, and those pictures were not kept. `signoff run` names the adc bench's run folders after the row's channel values as ss_cold_channel_0 and so on, which the script accepts. The committed curves were drawn by `make plots SPEC=<clone>/build/signoff/sibtel/spec` from the final `.ci/run` of commit d34388a, and gave the same instants and residues as the tables above. The other curves drawn by the same command came out unchanged, byte for byte.
 
 ## Run times
 
@@ -670,8 +685,14 @@ tests/test_plots.py reads a synthetic mux_select record from tests/cases/mux_sel
 | flow, in the same run | tt | 2 min 57 s |
 | faults of signoff/sibtel.toml in the same run, after its 547 s of rows | all | 6 min 21 s |
 | whole `.ci/run` with the model, decimator and flow, 8 cores, fresh clone of commit d1ce0b9, empty HOME | all | 15 min 46 s |
+| adc, 13.4 us, in the final `.ci/run` of commit d34388a beside the other benches | each corner and channel | 2 min 4 s to 3 min 50 s |
+| mux_psrr, in the same run | each corner | 5 s to 20 s |
+| mux_select, 1.1 us with a 10 ps step, in the same run | each corner | 31 s |
+| rows of signoff/sibtel.toml in the same run | all | 11 min 24 s |
+| faults of signoff/sibtel.toml in the same run, the multiplexer's included | all | 6 min 13 s |
+| whole `.ci/run` with the multiplexer and the adc level, 8 cores, fresh clone of commit d34388a, empty HOME | all | 17 min 55 s |
 | clockgen, 610 ns | tt | 13 s |
 | comparator, 1 us, 10 ps step | tt | about 107 s |
 | decimator, six streams, 11,776 clocks in Icarus | tt | 1 s |
 
-The whole `.ci/run` of commit d1ce0b9 took 15 min 46 s on 8 cores, against a target of 30 minutes. The model bench took 4 min 42 s to 5 min 0 s a corner beside the other benches, within the plan's 5 minutes for it. Three earlier `.ci/run`s, of commits 69c77d3, fb68c71 and e638332, made before the shared table reader, the comparator's shared rig and the single description of the model's step, gave the same values.csv in 16 min 42 s, 17 min 9 s and 16 min 23 s. Its longest decks, the modulator and the comparator's threshold staircase, run on its two workers side by side.
+The whole `.ci/run` of commit d34388a, which added the multiplexer, the adc level and their benches, took 17 min 55 s on 8 cores in a fresh clone with ../shared beside it and an empty HOME, against a target of 30 minutes. Both configurations ended SIGNOFF PASS, with 37 of 37 items of the sibtel specification passed and all five planted faults caught. The worst figure of every row that was there before is the same as in the run of d1ce0b9, to the digits that the README gives. The run of d1ce0b9 had taken 15 min 46 s. The model bench took 4 min 42 s to 5 min 0 s a corner beside the other benches, within the plan's 5 minutes for it. Three earlier `.ci/run`s, of commits 69c77d3, fb68c71 and e638332, made before the shared table reader, the comparator's shared rig and the single description of the model's step, gave the same values.csv in 16 min 42 s, 17 min 9 s and 16 min 23 s. Its longest decks, the modulator and the comparator's threshold staircase, run on its two workers side by side.
