@@ -11,20 +11,7 @@ VDD vdd 0 dc {vdd} ac 1
 .include "$ROOT/benches/sources.spice"
 
 * selected channel at 0.8 V, the others at the ends of full scale
-VIN0 in0_src 0 dc {channel==0 ? 0.8 : 0.3} ac 0
-VIN1 in1_src 0 dc {channel==1 ? 0.8 : 1.1} ac 0
-VIN2 in2_src 0 dc {channel==2 ? 0.8 : 0.3} ac 0
-VIN3 in3_src 0 dc {channel==3 ? 0.8 : 1.1} ac 0
-RIN0 in0_src vin0 {rsource}
-RIN1 in1_src vin1 {rsource}
-RIN2 in2_src vin2 {rsource}
-RIN3 in3_src vin3 {rsource}
-
-* static channel select
-VSEL1 sel1_src 0 {vdd*floor(channel/2)}
-RSEL1 sel1_src sel1 50
-VSEL0 sel0_src 0 {vdd*(channel-2*floor(channel/2))}
-RSEL0 sel0_src sel0 50
+.include "$ROOT/benches/channels.spice"
 
 * CLK held low, so the chip's own clock generator holds phi1 from the perturbed VDD
 VCLK clk_src 0 0

@@ -553,6 +553,10 @@ No run missed a row, and no design change was needed. One mistake was caught whi
 | adc, channels 0 and 3 in turn | each corner | 4 min 17 s to 4 min 48 s |
 | adc, both channels at 20 kOhm and 100 kOhm | tt | 8 min 52 s |
 
+### Channel sources shared
+
+The adc and mux_psrr decks first wrote out the same four channel sources, their source resistors and the static select. They now include benches/channels.spice. Rerun after that change with `signoff sim signoff/sibtel.toml BENCH --corner C`, mux_psrr gave 59.966 dB and 24.059 dB at ss_hot and 61.061 dB and 25.145 dB at tt with channel 3, and adc at tt with channel 3 gave a density of 0.633, 0.26872 mW and a residue of 0.0057161, as in the final CI run of d34388a.
+
 ## Largest source resistance
 
 A source of resistance R on the selected channel charges Cs through the mux and S1 during phi1, and the part of the step that has not settled when S1 opens stays on Cs. The sampled input is then VIN[n] + e (VDAC[n-1] - VIN[n]), where VDAC[n-1] is the reference of the previous phi2 and e is the residue that the adc bench prints. The model carries this as its source term (source_sampled in sibtel/model.py), with e in Parameters.source_residue. Because e defaults to 0, the sndr row and the error budget are unchanged, and Terms.none() still gives the ideal loop. Phi2 0 follows a whole phi1 after reset in which Cs only samples the input, so that phase carries no earlier reference and samples VIN itself.
