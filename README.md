@@ -130,7 +130,7 @@ Other targets: `make layout` draws the OTA into build/layout/ota.gds, `make layo
 | spice/ | one hand-written subcircuit a block, and the three levels above them |
 | layout/ | the klayout.db script that draws the OTA |
 | rtl/ | the decimator in SystemVerilog |
-| benches/ | plain ngspice decks, one for each deck bench of signoff/sibtel.toml and the comparator's threshold staircase that the model runs, with the bench sources, the bench clock and reset, and the comparator's rig that several of them include, and the decimator's Icarus testbench |
+| benches/ | plain ngspice decks, one for each deck bench of signoff/sibtel.toml and the comparator's threshold staircase that the model runs, with the bench sources, the bench clock and reset, the multiplexer benches' channel sources, and the comparator's rig that several of them include, and the decimator's Icarus testbench |
 | sibtel/ | the modulator's model and its bench, the decimator bench, Python measurements of density, settling, rejection, clocked supply drift, phi1 residue and SNDR, the post step of the benches, and the source-resistance sweep's table and bounds |
 | tests/ | tests of the measurements, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the configuration, the locked limits and the list of open items |
