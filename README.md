@@ -71,7 +71,7 @@ The level adc has the modulator's pins less VIN, and these:
 
 ## Results
 
-The figures below come from the final `.ci/run` on commit d34388a, in a fresh clone with an empty HOME on 2026-12-25, whose `make test` ran `signoff run signoff/ota.toml` and `signoff run signoff/sibtel.toml` (their tables are build/signoff/ota/spec/table.md and build/signoff/sibtel/spec/table.md). Both ended SIGNOFF PASS. signoff/pending lists the unmet SNDR stretch row, and the drawn integrator and drawn multiplexer, whose own configurations are not built yet. The run took 17 min 55 s on 8 cores. The OTA is simulated as extracted from its layout, and the other blocks, the multiplexer included, on their schematics with junction areas and wire estimates. The model's rows use the Python model with its parameters from block runs at the same corner in the same run. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). doc/datasheet.md gives the typical figures, the curves and the error budget.
+The figures below come from the final `.ci/run` on commit 614c1a1, in a fresh clone with an empty HOME on 2026-12-25, whose `make test` ran `signoff run signoff/ota.toml` and `signoff run signoff/sibtel.toml` (their tables are build/signoff/ota/spec/table.md and build/signoff/sibtel/spec/table.md). Both ended SIGNOFF PASS. signoff/pending lists the unmet SNDR stretch row, and the drawn integrator and drawn multiplexer, whose own configurations are not built yet. The run took 18 min 4 s on 8 cores. The OTA is simulated as extracted from its layout, and the other blocks, the multiplexer included, on their schematics with junction areas and wire estimates. The model's rows use the Python model with its parameters from block runs at the same corner in the same run. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). doc/datasheet.md gives the typical figures, the curves and the error budget.
 
 | Row | Limit | Worst | At | View | Status |
 |---|---|---|---|---|---|
@@ -100,7 +100,7 @@ The SNDR stretch row is unmet at every corner (47.1 to 47.8 dB), as the design's
 
 The project adds rows of its own, each met at every corner in the same run. On the extracted OTA: bias start-up from a supply ramp, the clocked supply rejection of the held integrator (51.4 dB at ss_cold, at least 45 dB), the reset residue (|VO - VCM| where RSTI falls, 0.60 mV at worst, at tt, against at most 4 mV, for VIN at 0.3 V and 1.1 V), no overlap of the DAC selects, the first bit after reset at 0, and the model's integrator driven by the transistors' own bits tracking their VO (7.17 mV at worst, at ss_hot, against at most 10 mV). On blocks without the OTA, all on schematics: clock gap (1.50 ns at ff_hot, at least 1 ns), shortest phase (45.17 ns at ss_cold, at least 44 ns), reset release with the phases held through reset and blanking, the S4 boost pulse inside PHI2, comparator decision for 1 mV (2.26 ns at ss_cold, at most 5 ns) with no wrong decision at the corners' own supplies or at 1.62 V. On the multiplexer, also on its schematic: the on-resistance of one gate from 0.3 V to 1.1 V (898 Ohm at ss_cold, at most 1 kOhm), every code selecting its own channel, no moment with two channels on over every code and the change from 01 to 10 with SEL1 and SEL0 5 ns apart both ways, and MUXO within 0.5 mV of the selected source at DC with the other channels at the other end of full scale (0.0069 mV at worst, at ff_hot).
 
-The multiplexer's rows hold with a 10 kOhm source, as the benches drive it. A larger source leaves more of each step on Cs, which changes the loop's noise transfer, so `make sweep-source` bounds it at tt by the density, the rejection and the model's SNDR with the residue that the adc bench measures. Its run on commit d34388a, after the final CI run, gives 31.6 kOhm, set by the SNDR (doc/datasheet.md, source resistance). It was not run at the other corners.
+The multiplexer's rows hold with a 10 kOhm source, as the benches drive it. A larger source leaves more of each step on Cs, which changes the loop's noise transfer, so `make sweep-source` bounds it at tt by the density, the rejection and the model's SNDR with the residue that the adc bench measures. Its run on commit d34388a, whose benches give the same figures as those of the final CI run, gives 31.6 kOhm, set by the SNDR (doc/datasheet.md, source resistance). It was not run at the other corners.
 
 All five planted faults were caught in the same run: the dropped via in the drawn OTA by LVS, Cc wired without Rz by the phase margin row (34.6 degrees at ff_hot), the tail source at an eighth of its width by the SNDR row (33.8 dB at ss_hot, every corner under 44 dB), the narrow decimator filter by the decimator bench (89 mismatched words), and the multiplexer's decoder without its break-before-make interlock by the overlap row (12 overlaps, one at each change of code, at every corner).
 

@@ -2,7 +2,7 @@
 
 Sibtel is the housekeeping ADC of a power-management chip. It reads battery, rail and die-temperature voltages beside buck gate drivers. A first-order single-ended switched-capacitor delta-sigma modulator on SKY130 1.8 V devices samples the input at 10.24 MHz, and a sinc-squared decimator divides its bitstream by 64 into 13-bit words at 160 kHz over an 80 kHz band. The integrator's OTA is a two-stage Miller amplifier with a pfet_01v8_lvt input pair, biased from an NMOS wide-swing cascode mirror, and it is drawn and extracted. Four input channels share the modulator through a multiplexer of transmission gates with a break-before-make decoder. The other analog blocks are simulated on their schematics.
 
-Every figure below comes from the final `.ci/run` on commit d34388a, run in a fresh clone with an empty HOME on 2026-12-25, which ran `signoff run signoff/ota.toml` and `signoff run signoff/sibtel.toml`. Both ended SIGNOFF PASS. Their tables are build/signoff/ota/spec/table.md and build/signoff/sibtel/spec/table.md, and the curves were drawn from that run's folder by `make plots SPEC=<clone>/build/signoff/sibtel/spec`.
+Every figure below comes from the final `.ci/run` on commit 614c1a1, run in a fresh clone with an empty HOME on 2026-12-25, which ran `signoff run signoff/ota.toml` and `signoff run signoff/sibtel.toml`. Both ended SIGNOFF PASS. Their tables are build/signoff/ota/spec/table.md and build/signoff/sibtel/spec/table.md, and the curves were drawn from that run's folder by `make plots SPEC=<clone>/build/signoff/sibtel/spec`.
 
 ## Pins
 
@@ -97,7 +97,7 @@ The residue is the part of the step from the last reference, VDAC[n-1] - VIN, th
 
 ## Source resistance
 
-Every row of the multiplexer holds with a 10 kOhm source at every corner, and that is the source resistance that this datasheet supports. A larger source leaves more of each step on Cs. The density stays right, but the loop's noise transfer changes, so the largest source is set by the model's SNDR with the residue that the transistors leave, besides the density and the rejection. `make sweep-source` measures all three at tt: the adc bench gives the density and the residue e for channel 0, mux_psrr the rejection at 80 kHz, and the model bench the SNDR of the five -6 dBFS tones with the sampled input taken as VIN + e (VDAC[n-1] - VIN). The table is from its run on commit d34388a, after the final CI run.
+Every row of the multiplexer holds with a 10 kOhm source at every corner, and that is the source resistance that this datasheet supports. A larger source leaves more of each step on Cs. The density stays right, but the loop's noise transfer changes, so the largest source is set by the model's SNDR with the residue that the transistors leave, besides the density and the rejection. `make sweep-source` measures all three at tt: the adc bench gives the density and the residue e for channel 0, mux_psrr the rejection at 80 kHz, and the model bench the SNDR of the five -6 dBFS tones with the sampled input taken as VIN + e (VDAC[n-1] - VIN). The table is from its run on commit d34388a, whose benches differ from those of the final CI run only in a shared include of the channel sources.
 
 | Source (kOhm) | Density for 0.8 V | Residue e | Rejection at 80 kHz | Model SNDR, worst tone |
 |---|---|---|---|---|
