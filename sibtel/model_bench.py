@@ -17,7 +17,7 @@ from sibtel.rejection import magnitude_at, rejection_db
 from sibtel.settling import settle_parameters, worst_settle
 from sibtel.spectrum import inband_power_dbfs, power_spectrum, sndr, worst_sndr
 from sibtel.supply import clocked_rejection
-from sibtel.waveform import MeasurementError, check_record, crossings, read_table
+from sibtel.waveform import FIGURE, MeasurementError, check_record, crossings, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ("ota", "switch_tg", "switch_n", "switch_vg", "switch_reset", "dac", "clockgen", "comparator")
@@ -41,7 +41,6 @@ RATIO_HZ = 1e6
 VIN_DENSITY = 0.8
 DENSITY_BITS = 128
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ERROR = re.compile(r"^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted|doAnalyses:")
 
 

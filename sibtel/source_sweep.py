@@ -8,8 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sibtel.model_bench import FIGURE
-from sibtel.waveform import MeasurementError
+from sibtel.waveform import MeasurementError, read_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "sibtel.limits.toml"
@@ -17,7 +16,6 @@ LIMITS = ROOT / "signoff" / "sibtel.limits.toml"
 RESISTANCES = (10e3, 20e3, 30e3, 40e3, 50e3, 100e3)
 COLUMNS = ("rsource", "density", "residue", "psrr_80k_db", "sndr_db")
 VALUE_HEADER = ("row", "where", "value")
-LOGS = ("run.log", "post.log", "command.log")
 
 # Each bound is the row whose limits a column is held to
 BOUND_ROWS = {"density": "density_mux", "psrr_80k_db": "mux_supply_rejection", "sndr_db": "sndr"}
@@ -98,25 +96,12 @@ def read_row(path, row):
 
 
 def read_figure(folder, name):
-    """A figure printed as name = number in the logs of a bench's one run folder."""
+    """A figure that the post step of a bench's one run folder printed."""
     folder = Path(folder)
     runs = [path for path in folder.iterdir() if path.is_dir()] if folder.is_dir() else []
     if len(runs) != 1:
         raise MeasurementError(f"{folder}: {len(runs)} run folders, where one is due")
-    values = set()
-    for log in (runs[0] / log for log in LOGS):
-        if not log.is_file():
-            continue
-        for line in log.read_text(errors="replace").splitlines():
-            if line.split("=")[0].strip() != name:
-                continue
-            figure = FIGURE.match(line)
-            if not figure:
-                raise MeasurementError(f"{log}: {name} has no number: {line.strip()}")
-            values.add(float(figure[2]))
-    if len(values) != 1:
-        raise MeasurementError(f"{runs[0]}: {len(values)} values of {name}, where one is due")
-    return number(values.pop(), f"{runs[0]}: {name}")
+    return read_figures(runs[0] / "post.log", [name])[name]
 
 
 def number(text, where):

@@ -1,14 +1,41 @@
 # Waveform tables and edges
 
+import re
 from pathlib import Path
 
 import numpy as np
 
 SCALES = ("time", "frequency")
 
+# a figure printed as name = number
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+NAMED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=")
+
 
 class MeasurementError(ValueError):
     pass
+
+
+def read_figures(path, names):
+    """Figures printed as name = number in a log, each exactly once or always alike."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file is missing")
+    found = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        named = NAMED.match(line)
+        if not named or named[1] not in names:
+            continue
+        figure = FIGURE.match(line)
+        if not figure:
+            raise MeasurementError(f"{path}:{number}: {named[1]} has no number: {line.strip()}")
+        value = float(figure[2])
+        if found.setdefault(figure[1], value) != value:
+            raise MeasurementError(f"{path}:{number}: {figure[1]} is printed twice with different values")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"{path}: no line for {', '.join(missing)}")
+    return found
 
 
 def read_table(path, columns, min_rows=2, nan_allowed=()):

@@ -143,14 +143,14 @@ def run_folder(tmp_path, post_text, run_text="Doing analysis at TEMP = 27.0\n"):
     return tmp_path / "adc"
 
 
-def test_figure_from_the_run_logs(tmp_path):
+def test_figure_from_the_post_log(tmp_path):
     folder = run_folder(tmp_path, "density = 0.625\nresidue = 0.0263\nresidue_mv = 10.5\n")
     assert source_sweep.read_figure(folder, "residue") == 0.0263
 
 
 @pytest.mark.parametrize("text, message", [
-    ("density = 0.625\n", "0 values of residue"),
-    ("residue = 0.0263\nresidue = 0.0301\n", "2 values of residue"),
+    ("density = 0.625\n", "no line for residue"),
+    ("residue = 0.0263\nresidue = 0.0301\n", "printed twice"),
     ("residue = n/a\n", "has no number"),
     ("residue = nan\n", "has no number"),
 ])

@@ -1,6 +1,5 @@
 # Datasheet curves
 
-import re
 import sys
 from pathlib import Path
 
@@ -14,8 +13,8 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sibtel import model
-from sibtel.model_bench import BAND_HZ, BUDGET_TONE, DENSITY_BITS, FIGURE, RECORD, TONES, VIN_DENSITY
+from sibtel import model, waveform
+from sibtel.model_bench import BAND_HZ, BUDGET_TONE, DENSITY_BITS, RECORD, TONES, VIN_DENSITY
 from sibtel.waveform import MeasurementError, crossings, read_table
 
 DEFAULT_SPEC = ROOT / "build" / "signoff" / "sibtel" / "spec"
@@ -39,7 +38,6 @@ ADC_CHANNEL = 0
 ADC_COLUMNS = ["time", "clk", "rsti", "phi1r", "phi1d", "phi2d", "bp", "tp", "vin", "vcm"]
 ADC_PHASES = 4
 
-NAMED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=")
 
 
 class PlotError(RuntimeError):
@@ -64,24 +62,10 @@ def read_columns(path, columns, nan_allowed=()):
 
 
 def read_figures(path, names):
-    """Figures printed as name = number in a command log, each exactly once or always alike."""
-    if not path.is_file():
-        raise PlotError(f"{path}: file is missing")
-    found = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        named = NAMED.match(line)
-        if not named or named[1] not in names:
-            continue
-        figure = FIGURE.match(line)
-        if not figure:
-            raise PlotError(f"{path}:{number}: {named[1]} has no number: {line.strip()}")
-        value = float(figure[2])
-        if found.setdefault(figure[1], value) != value:
-            raise PlotError(f"{path}:{number}: {figure[1]} is printed twice with different values")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise PlotError(f"{path}: no line for {', '.join(missing)}")
-    return found
+    try:
+        return waveform.read_figures(path, names)
+    except MeasurementError as error:
+        raise PlotError(str(error)) from None
 
 
 def corner_file(spec, bench, corner, name):

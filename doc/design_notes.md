@@ -589,11 +589,11 @@ tests/test_model.py checks the term against answers worked by hand. Three clocks
 
 | Bench | Settings | Figure taken |
 |---|---|---|
-| adc | `--at channel=0 --at rsource=R` | the density_mux row, and residue from the run's logs |
+| adc | `--at channel=0 --at rsource=R` | the density_mux row, and residue from the run's post.log |
 | mux_psrr | `--at rsource=R` | the mux_supply_rejection row (psrr_80k_db) |
 | model | `--at source_residue=E`, with E from the adc run | the sndr row (sndr_db) |
 
-Each run goes to build/sweep_source/BENCH-Rk, with signoff's output beside it in BENCH-Rk.log. The rows are read from the run's spec/values.csv, which holds one line a row (row, where, value, unit, netlist), with the corner and the `at` settings in where (for example `tt source_residue=0.3`). A figure without a row, such as residue, does not appear there, so it is read from the logs of the bench's one run folder (run.log, post.log or command.log). A run that measures nothing leaves no line in values.csv and stops the sweep. A missed row still leaves its value, and signoff then exits non-zero, so the sweep goes on. The table is written to build/sweep_source/source_sweep.csv after each resistance, and with the bounds to source_sweep.md at the end.
+Each run goes to build/sweep_source/BENCH-Rk, with signoff's output beside it in BENCH-Rk.log. The rows are read from the run's spec/values.csv, which holds one line a row (row, where, value, unit, netlist), with the corner and the `at` settings in where (for example `tt source_residue=0.3`). A figure without a row, such as residue, does not appear there, so it is read from the post step's log of the bench's one run folder (post.log), with the reader of printed figures that the datasheet curves use too. A run that measures nothing leaves no line in values.csv and stops the sweep. A missed row still leaves its value, and signoff then exits non-zero, so the sweep goes on. The table is written to build/sweep_source/source_sweep.csv after each resistance, and with the bounds to source_sweep.md at the end.
 
 Each bound is the largest R below which every point of the sweep meets the row's limit in signoff/sibtel.limits.toml. It is interpolated on a log axis of R between the last point that meets the limit and the first that misses it. A figure that never misses gives "above 100 kOhm", and one that misses at 10 kOhm gives "below 10 kOhm". The limits are the density window of 0.595 to 0.655, 45 dB of rejection at 80 kHz, and 44 dB of model SNDR, and the smallest of the three bounds is the largest source resistance. `make source-plot` draws doc/plots/source_resistance.png (SNDR and rejection against R with their limits) from the table, or from the table given as SWEEP.
 
