@@ -140,22 +140,14 @@ def test_missing_files_fail(tmp_path, bench):
     assert "missing" in result.stderr
 
 
-def test_missing_op_file_fails(tmp_path):
+@pytest.mark.parametrize("bench", ["psrr", "mux_psrr"])
+def test_missing_op_file_fails(tmp_path, bench):
     folder = tmp_path / "case"
-    shutil.copytree(CASES / "psrr_good", folder)
-    (folder / "psrr_op.txt").unlink()
-    result, figures = run_post("psrr", None, tmp_path, environment={"SIGNOFF_DIR": str(folder)})
+    shutil.copytree(CASES / f"{bench}_good", folder)
+    (folder / f"{bench}_op.txt").unlink()
+    result, figures = run_post(bench, None, tmp_path, environment={"SIGNOFF_DIR": str(folder)})
     assert_failed(result, figures)
-    assert "psrr_op.txt" in result.stderr
-
-
-def test_missing_mux_psrr_op_file_fails(tmp_path):
-    folder = tmp_path / "case"
-    shutil.copytree(CASES / "mux_psrr_good", folder)
-    (folder / "mux_psrr_op.txt").unlink()
-    result, figures = run_post("mux_psrr", None, tmp_path, environment={"SIGNOFF_DIR": str(folder)})
-    assert_failed(result, figures)
-    assert "mux_psrr_op.txt" in result.stderr
+    assert f"{bench}_op.txt" in result.stderr
 
 
 def test_wrong_supply_fails(tmp_path):
