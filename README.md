@@ -71,7 +71,7 @@ The level adc has the modulator's pins less VIN, and these:
 
 ## Results
 
-The figures below come from the final `.ci/run` on commit 614c1a1, in a fresh clone with an empty HOME on 2026-12-25, whose `make test` ran `signoff run signoff/ota.toml` and `signoff run signoff/sibtel.toml` (their tables are build/signoff/ota/spec/table.md and build/signoff/sibtel/spec/table.md). Both ended SIGNOFF PASS. signoff/pending lists the unmet SNDR stretch row, and the drawn integrator and drawn multiplexer, whose own configurations are not built yet. The run took 18 min 4 s on 8 cores. The OTA is simulated as extracted from its layout, and the other blocks, the multiplexer included, on their schematics with junction areas and wire estimates. The model's rows use the Python model with its parameters from block runs at the same corner in the same run. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). doc/datasheet.md gives the typical figures, the curves and the error budget.
+The figures below come from the final `.ci/run` on commit ce82b66, in a fresh clone with an empty HOME on 2026-12-25, whose `make test` ran `signoff run signoff/ota.toml` and `signoff run signoff/sibtel.toml` (their tables are build/signoff/ota/spec/table.md and build/signoff/sibtel/spec/table.md). Both ended SIGNOFF PASS. signoff/pending lists the unmet SNDR stretch row, and the drawn integrator and drawn multiplexer, whose own configurations are not built yet. The run took 17 min 29 s on 8 cores. The OTA is simulated as extracted from its layout, and the other blocks, the multiplexer included, on their schematics with junction areas and wire estimates. The model's rows use the Python model with its parameters from block runs at the same corner in the same run. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). doc/datasheet.md gives the typical figures, the curves and the error budget.
 
 | Row | Limit | Worst | At | View | Status |
 |---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 Sibtel is the housekeeping ADC of a power-management chip. It reads battery, rail and die-temperature voltages beside buck gate drivers. A first-order single-ended switched-capacitor delta-sigma modulator on SKY130 1.8 V devices samples the input at 10.24 MHz, and a sinc-squared decimator divides its bitstream by 64 into 13-bit words at 160 kHz over an 80 kHz band. The integrator's OTA is a two-stage Miller amplifier with a pfet_01v8_lvt input pair, biased from an NMOS wide-swing cascode mirror, and it is drawn and extracted. Four input channels share the modulator through a multiplexer of transmission gates with a break-before-make decoder. The other analog blocks are simulated on their schematics.
 
-Every figure below comes from the final `.ci/run` on commit 614c1a1, run in a fresh clone with an empty HOME on 2026-12-25, which ran `signoff run signoff/ota.toml` and `signoff run signoff/sibtel.toml`. Both ended SIGNOFF PASS. Their tables are build/signoff/ota/spec/table.md and build/signoff/sibtel/spec/table.md, and the curves were drawn from that run's folder by `make plots SPEC=<clone>/build/signoff/sibtel/spec`.
+Every figure below comes from the final `.ci/run` on commit ce82b66, run in a fresh clone with an empty HOME on 2026-12-25, which ran `signoff run signoff/ota.toml` and `signoff run signoff/sibtel.toml`. Both ended SIGNOFF PASS. Their tables are build/signoff/ota/spec/table.md and build/signoff/sibtel/spec/table.md, and the curves were drawn from that run's folder by `make plots SPEC=<clone>/build/signoff/sibtel/spec`.
 
 ## Pins
 

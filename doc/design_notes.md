@@ -481,7 +481,7 @@ tests/faults/mux_no_break.patch removes the four NOR3 interlocks and ties the in
 | ss_hot | 12 | 1 | 0 | 0.0063 mV |
 | ff_hot | 12 | 1 | 0 | 0.0069 mV |
 
-The bench changes the code twelve times, and the plain decoder joins two channels at every change, so the fault is caught by mux_select_overlap at every corner. In the `.ci/run`s of commits d34388a and 614c1a1, signoff applied the patch to a copy and caught it by spec:mux_select_overlap with 12 overlaps at every corner.
+The bench changes the code twelve times, and the plain decoder joins two channels at every change, so the fault is caught by mux_select_overlap at every corner. In the `.ci/run`s of commits d34388a, 614c1a1 and ce82b66, signoff applied the patch to a copy and caught it by spec:mux_select_overlap with 12 overlaps at every corner.
 
 ### Failures met on the way
 
@@ -668,7 +668,7 @@ tests/test_plots.py reads a synthetic mux_select record from tests/cases/mux_sel
 
 ### Runs of the curves
 
-Before the final CI run, the two curves were checked by calling the script's load, derive and draw functions on a scratch spec folder that held the three runs above, and those pictures were not kept. `signoff run` names the adc bench's run folders after the row's channel values as ss_cold_channel_0 and so on, which the script accepts. The committed curves were drawn by `make plots SPEC=<clone>/build/signoff/sibtel/spec` from the `.ci/run` of commit d34388a, and again from the final one of 614c1a1 with the same bytes, and gave the same instants and residues as the tables above. The other curves drawn by the same command came out unchanged, byte for byte.
+Before the final CI run, the two curves were checked by calling the script's load, derive and draw functions on a scratch spec folder that held the three runs above, and those pictures were not kept. `signoff run` names the adc bench's run folders after the row's channel values as ss_cold_channel_0 and so on, which the script accepts. The committed curves were drawn by `make plots SPEC=<clone>/build/signoff/sibtel/spec` from the `.ci/run` of commit d34388a, and again from those of 614c1a1 and ce82b66 with the same bytes, and gave the same instants and residues as the tables above. The other curves drawn by the same command came out unchanged, byte for byte.
 
 ## Run times
 
@@ -696,8 +696,9 @@ Before the final CI run, the two curves were checked by calling the script's loa
 | faults of signoff/sibtel.toml in the same run, the multiplexer's included | all | 6 min 13 s |
 | whole `.ci/run` with the multiplexer and the adc level, 8 cores, fresh clone of commit d34388a, empty HOME | all | 17 min 55 s |
 | whole `.ci/run`, 8 cores, fresh clone of commit 614c1a1, empty HOME | all | 18 min 4 s |
+| whole `.ci/run`, 8 cores, fresh clone of commit ce82b66, empty HOME | all | 17 min 29 s |
 | clockgen, 610 ns | tt | 13 s |
 | comparator, 1 us, 10 ps step | tt | about 107 s |
 | decimator, six streams, 11,776 clocks in Icarus | tt | 1 s |
 
-The whole `.ci/run` of commit d34388a, which added the multiplexer, the adc level and their benches, took 17 min 55 s on 8 cores in a fresh clone with ../shared beside it and an empty HOME, against a target of 30 minutes. Both configurations ended SIGNOFF PASS, with 37 of 37 items of the sibtel specification passed and all five planted faults caught. The worst figure of every row that was there before is the same as in the run of d1ce0b9, to the digits that the README gives. The run of d1ce0b9 had taken 15 min 46 s. The final `.ci/run`, of commit 614c1a1, where the adc and mux_psrr decks share their channel sources, also ended SIGNOFF PASS on both configurations, in 18 min 4 s. The worst figure of every row, the adc bench's residue and power and mux_psrr's two rejections at every corner, and the five faults' figures were the same as in the run of d34388a. The model bench took 4 min 42 s to 5 min 0 s a corner beside the other benches, within the plan's 5 minutes for it. Three earlier `.ci/run`s, of commits 69c77d3, fb68c71 and e638332, made before the shared table reader, the comparator's shared rig and the single description of the model's step, gave the same values.csv in 16 min 42 s, 17 min 9 s and 16 min 23 s. Its longest decks, the modulator and the comparator's threshold staircase, run on its two workers side by side.
+The whole `.ci/run` of commit d34388a, which added the multiplexer, the adc level and their benches, took 17 min 55 s on 8 cores in a fresh clone with ../shared beside it and an empty HOME, against a target of 30 minutes. Both configurations ended SIGNOFF PASS, with 37 of 37 items of the sibtel specification passed and all five planted faults caught. The worst figure of every row that was there before is the same as in the run of d1ce0b9, to the digits that the README gives. The run of d1ce0b9 had taken 15 min 46 s. The `.ci/run` of commit 614c1a1, where the adc and mux_psrr decks share their channel sources, also ended SIGNOFF PASS on both configurations, in 18 min 4 s. So did the final one, of commit ce82b66, where one reader of printed figures serves the model bench, the curves and the source sweep, in 17 min 29 s, with the same worst figures and fault figures. The worst figure of every row, the adc bench's residue and power and mux_psrr's two rejections at every corner, and the five faults' figures were the same as in the run of d34388a. The model bench took 4 min 42 s to 5 min 0 s a corner beside the other benches, within the plan's 5 minutes for it. Three earlier `.ci/run`s, of commits 69c77d3, fb68c71 and e638332, made before the shared table reader, the comparator's shared rig and the single description of the model's step, gave the same values.csv in 16 min 42 s, 17 min 9 s and 16 min 23 s. Its longest decks, the modulator and the comparator's threshold staircase, run on its two workers side by side.
