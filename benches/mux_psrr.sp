@@ -2,6 +2,9 @@
 .include "$ROOT/spice/integrator.spice"
 .include "$ROOT/spice/modulator.spice"
 .include "$ROOT/spice/adc.spice"
+.include "$ROOT/spice/clockgen.spice"
+.include "$ROOT/spice/comparator.spice"
+.include "$ROOT/spice/dac.spice"
 
 .param channel=0
 .param rsource=10000

@@ -1,6 +1,9 @@
 * Supply rejection of the integrator in its phi2 network
 .include "$ROOT/spice/integrator.spice"
 .include "$ROOT/spice/modulator.spice"
+.include "$ROOT/spice/clockgen.spice"
+.include "$ROOT/spice/comparator.spice"
+.include "$ROOT/spice/dac.spice"
 
 * supply with the AC disturbance, references and bias
 VDD vdd 0 dc {vdd} ac 1

@@ -1,4 +1,12 @@
 * Switched-capacitor integrator
+
+* the drawn cell holds these, so its own sign-off reads them from here
+.include "switch_tg.spice"
+.include "switch_n.spice"
+.include "switch_vg.spice"
+.include "switch_reset.spice"
+.include "ota.spice"
+
 .subckt integrator VIN VDAC VCM VO VG IBIAS PHI1R PHI1D PHI1DB PHI2 PHI2X PHI2D PHI2DB RSTI VDD VSS
 
 * input and DAC switches on the bottom plate
@@ -12,16 +20,12 @@ XCS tp bp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XS2 tp VCM PHI1R VSS switch_n
 XS4 tp VG PHI2 PHI2X VSS switch_vg
 
-* integrating capacitor, 1 pF, top plate on the virtual ground
-XCI VG VO sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+* integrating capacitor, 1 pF as two units of Cs, top plate on the virtual ground
+XCI1 VG VO sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCI2 VG VO sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * reset across CI
 XSR VG VO RSTI VSS switch_reset
 
 XOTA VG VCM VO IBIAS VDD VSS ota
-
-* wiring between blocks
-CWBP bp VSS 10f
-CWTP tp VSS 10f
-CWVG VG VSS 10f
 .ends integrator

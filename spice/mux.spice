@@ -29,19 +29,6 @@ XG0 VIN0 MUXO en0 enb0 VDD VSS mux_gate
 XG1 VIN1 MUXO en1 enb1 VDD VSS mux_gate
 XG2 VIN2 MUXO en2 enb2 VDD VSS mux_gate
 XG3 VIN3 MUXO en3 enb3 VDD VSS mux_gate
-
-* wiring estimates
-CWSEL1 SEL1 VSS 1f
-CWSEL0 SEL0 VSS 1f
-CWS1 s1 VSS 1f
-CWS1B s1b VSS 1f
-CWS0 s0 VSS 1f
-CWS0B s0b VSS 1f
-CWOK0 ok0 VSS 1f
-CWOK1 ok1 VSS 1f
-CWOK2 ok2 VSS 1f
-CWOK3 ok3 VSS 1f
-CWMUXO MUXO VSS 2f
 .ends mux
 
 * Channel transmission gate
@@ -53,11 +40,6 @@ XMN A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 
 * carries the top of the range alone, n-well on VDD, so its junctions and,
 * when off, its gate overlap put 12.8 fF of VDD onto MUXO
 XMP A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
-
-* wiring estimate
-CWA A VSS 1f
-CWEN EN VSS 1f
-CWENB ENB VSS 1f
 .ends mux_gate
 
 * Inverter
@@ -67,7 +49,6 @@ CWENB ENB VSS 1f
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * twice the nfet for the lower hole mobility
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-CWY Y VSS 1f
 .ends mux_inv
 
 * Three-input NAND
@@ -84,9 +65,6 @@ XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.
 XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * parallel pull-up, holds the channel off while another enable is on
 XMPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-CWS1 s1 VSS 1f
-CWS2 s2 VSS 1f
-CWY Y VSS 1f
 .ends mux_nand3
 
 * Three-input NOR
@@ -103,7 +81,4 @@ XMPA s1 A VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5
 XMPB s2 B s1 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 * series pull-up, the third of the stack
 XMPC Y C s2 VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-CWS1 s1 VSS 1f
-CWS2 s2 VSS 1f
-CWY Y VSS 1f
 .ends mux_nor3

@@ -5,8 +5,4 @@
 * source near 0.7 V. Its gate is low through phi2, so its width adds no VDD
 * path into the virtual ground there.
 XMN A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-
-* wiring estimate
-CWA A VSS 1f
-CWB B VSS 1f
 .ends switch_n

@@ -4,8 +4,4 @@
 * virtual ground at 125 C. Narrower lvt devices lose most of their drive to the
 * narrow-width threshold rise.
 XMN A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-
-* wiring estimate
-CWA A VSS 1f
-CWB B VSS 1f
 .ends switch_reset

@@ -5,8 +5,4 @@
 XMN A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * carries the top of the range alone, about 260 Ohm at 1.1 V at ss_cold
 XMP A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 ad=12.76 as=12.76 pd=88.58 ps=88.58
-
-* wiring estimate
-CWA A VSS 1f
-CWB B VSS 1f
 .ends switch_tg

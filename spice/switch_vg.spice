@@ -9,8 +9,4 @@ XMN A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 * Both its edges fall while the narrow half joins A to B, so the charge that
 * its gate moves at turn-on returns at turn-off and VDD drops out of the sum.
 XMX A ENX B VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* wiring estimate
-CWA A VSS 1f
-CWB B VSS 1f
 .ends switch_vg
