@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SPEC ?= build/signoff/sibtel/spec
 SWEEP ?= build/sweep_source/source_sweep.csv
 
-.PHONY: all deps modulator test pytest layout layout-plot plots signoff pending ron sweep-source source-plot gmid flow clean
+.PHONY: all deps modulator test pytest layout layout-plot coupling plots signoff pending ron sweep-source source-plot gmid flow clean
 
 all: modulator
 
@@ -25,13 +25,24 @@ test: deps pytest layout signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Draw the OTA into build/layout/ota.gds, every time, so a changed script is never skipped
+# Draw the OTA, the integrator and the multiplexer into build/layout, every time,
+# so a changed script is never skipped
 layout:
 	$(KLAYOUT_PYTHON) layout/ota.py
+	$(KLAYOUT_PYTHON) layout/integrator.py
+	$(KLAYOUT_PYTHON) layout/mux.py
 
-# Redraw the layout picture of the docs from the GDS
+# Redraw the layout pictures of the docs from the GDS
 layout-plot: layout
-	$(KLAYOUT_PYTHON) doc/plots/ota_layout.py
+	$(KLAYOUT_PYTHON) doc/plots/layout_picture.py ota integrator mux
+
+# Sum the coupling onto VG and tp from the nets at VDD or VBP in held phi2, from the
+# schematic psrr run's operating point and the extracted integrator (run outside CI).
+# The run's rows are judged on the ota, which --schematic leaves out, so its exit status is not used.
+coupling: deps layout
+	signoff extract signoff/sibtel.toml integrator
+	-signoff sim signoff/sibtel.toml psrr --corner ff_hot --schematic --out build/coupling -j 1
+	$(PYTHON) scripts/coupling.py build/coupling/spec/psrr/ff_hot/psrr_nodes.raw
 
 # Redraw the datasheet curves from the spec folder of a sibtel run
 plots: deps

@@ -50,6 +50,10 @@ let blank_op_v = v(xrig.blank)
 let phi2_op_v = v(xrig.phi2)
 print rsti_op_v blank_op_v phi2_op_v
 
+* keep every node of the held phi2, for the list of nets at VDD or VBP
+set filetype=ascii
+write psrr_nodes.raw
+
 * write the operating point only when the network is the released phi2 one,
 * with every control at a full logic level
 let vlow = 0.1*v(vdd)

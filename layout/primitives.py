@@ -269,3 +269,17 @@ def mim(cv, x, y, side):
     cv.rect("m3", x - 140, y - 140, x + side + 140, y + side + 140)
     cv.cuts("via3", x + 400, y + 400, x + side - 400, y + side - 400, 200, 800)
     cv.rect("m4", x + 200, y + 200, x + side - 200, y + side - 200)
+
+
+# Layers above the MIM straps
+DRAWING.update({"via4": (71, 44), "m5": (72, 20)})
+PIN["m5"] = (72, 16)
+LABEL["m5"] = (72, 5)
+
+
+def via4(cv, x, y):
+    """One via4 centred at (x, y) with its metal4 landing. Its metal5 pad is under the 4 um^2
+    minimum, so it must sit in a wider metal5 shape."""
+    cv.rect("via4", x - 400, y - 400, x + 400, y + 400)
+    cv.rect("m4", x - 590, y - 590, x + 590, y + 590)
+    cv.rect("m5", x - 800, y - 800, x + 800, y + 800)

@@ -545,7 +545,33 @@ At ss_cold the equivalent phi1 time constant is 10.3 ns against the budget's 12 
 
 No run missed a row, and no design change was needed. One mistake was caught while the measurement was being written. PHI1R falls just after the forced first phi2's CLK edge, at the end of the phi1 that follows reset, and no phi2 precedes that phi1. Samples are therefore anchored on the phi2 before each one, not on the CLK edges, and a phi1 without exactly one phi2 before it stops the measurement.
 
-### Run times
+### Integrator and multiplexer layout
+
+layout/integrator.py places the OTA's cell from layout/ota.py at the right and draws Cs, CI (two units with one bottom plate), S1 to S4, the reset switch and their wires to its left, into build/layout/integrator.gds. layout/mux.py draws the four channel gates with their decoder into build/layout/mux.gds. Both use the shared primitives of layout/primitives.py. `make layout` draws all three cells.
+
+### Integrator floor plan
+
+Cs, CI1 and CI2 sit in one row to the left of the OTA, with Cs outermost. S2, both halves of S4 and the reset switch sit in one row under the capacitors, with their gate lines (PHI1R, PHI2, PHI2X, RSTI) on metal2 running straight down to the bottom edge, away from the plates. tp and VG leave that row upwards on metal2 buses and metal4 straps to the top plates, and VG runs on metal4 from CI2 to a via stack that lands on the OTA's INN. S1 and S3 sit at the top left, with VIN, VDAC, their four clocks and VDD on the left edge, at least 18.4 um from tp and VG. VO runs on metal4 from the OTA's output to a tab on the CI bottom plate.
+
+The quiet nets are shielded on every side that a neighbour could reach. VSS metal3 covers the switch row, VSS metal4 surrounds every quiet metal4 shape at 0.5 um, and a VSS metal5 cover lies over the plates, the straps and the OTA's INN region. A VSS metal2 guard runs above the VG bus. No clock wire crosses VG or tp on any layer. The clocks come nearest only at each switch's own gate. The metal5 cover adds 35.9 fF from VG and 17.3 fF from tp to VSS (from a Magic extraction without it). The total wiring capacitance is 107 fF on VG and 49 fF on tp.
+
+### Coupling onto the virtual ground
+
+The nets that sit at VDD or VBP in the held phi2 were taken from the psrr bench's operating point. The bench writes every node of that point into psrr_nodes.raw. scripts/coupling.py maps each port of the extracted integrator to the bench's node through the modulator's XINT line, and each inner net to the integrator's own node. It then adds up the capacitors of build/extracted/integrator.spice between VG or tp and every net at or above 0.9 VDD or within 20 mV of VBP. A net with no voltage in the operating point would be counted, but none occurred. `make coupling` runs it on the schematic psrr run at ff_hot (`signoff sim signoff/sibtel.toml psrr --corner ff_hot --schematic --out build/coupling`), so the sum comes before any extracted psrr run.
+
+The run on the final layout, with S4 at 0.8 um and 6 um, gave 0.057 fF against the 0.3 fF budget:
+
+| Quiet net | Net | Held phi2 | Coupling (fF) |
+|---|---|---|---|
+| tp | PHI2 | 1.98 V | 0.0237 |
+| VG | VDD (with every n-well) | 1.98 V | 0.0156 |
+| VG | xota_vbp | 1.617 V | 0.0095 |
+| VG | PHI2 | 1.98 V | 0.0080 |
+| | | sum | 0.0569 |
+
+PHI2D, PHI1DB and the other clocks couple nothing onto either net. Three clock nets that are low in the held phi2 do couple: PHI2X (0.0762 fF onto tp, 0.0702 fF onto VG), PHI1R (0.0122 fF onto tp) and RSTI (0.0058 fF onto VG). Even with those counted, the sum is 0.221 fF. Most of the coupling lies in the switch row itself, between each switch's own gate and its source and drain contacts. A first version of the row had metal1 strips along the gate edges and gate contacts facing the strip ends, and gave 0.677 fF, 0.53 fF of it from PHI2X. The switches were then redrawn with li-only strips, metal1 pads past the gate ends, and gate bars 0.5 um from the diffusion, contacted at their ends.
+
+## Run times
 
 | Bench | Corner | Wall time, one core |
 |---|---|---|
