@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-# Source resistance sweep at tt
+# Source resistance sweep at one corner
 
+import argparse
 import subprocess
 import sys
 from pathlib import Path
@@ -12,77 +13,146 @@ from sibtel import source_sweep  # noqa: E402
 from sibtel.waveform import MeasurementError  # noqa: E402
 
 CONFIG = "signoff/sibtel.toml"
-CORNER = "tt"
 CHANNEL = 0
+BENCHES = ROOT / "benches"
 OUT = ROOT / "build" / "sweep_source"
-TABLE = OUT / "source_sweep.csv"
-REPORT = OUT / "source_sweep.md"
+
+# The --at settings that each deck must declare, the model being a command bench
+DECK_SETTINGS = {"adc": ("channel", "rsource", "vin"), "mux_psrr": ("rsource",)}
 
 
 def progress(message):
     print(f"sweep_source: {message}", flush=True)
 
 
-def simulate(bench, name, **settings):
-    """One bench at tt with its --at settings, and the spec folder of its run."""
-    out = OUT / name
-    command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--out", str(out.relative_to(ROOT)), "-j", "1"]
-    for key, value in settings.items():
-        command += ["--at", f"{key}={value}"]
-    progress(" ".join(command))
-    log = OUT / f"{name}.log"
-    with open(log, "w") as file:
-        result = subprocess.run(command, cwd=ROOT, stdout=file, stderr=subprocess.STDOUT)
-
-    # A missed row also exits non-zero, so the run's own values decide what was measured.
-    if result.returncode:
-        progress(f"{name}: signoff exited with {result.returncode} (see {log.relative_to(ROOT)})")
-    return out / "spec"
+def parse(arguments):
+    corners = source_sweep.read_corners()
+    parser = argparse.ArgumentParser(description="Sweep the selected channel's source resistance at one corner.")
+    parser.add_argument("--corner", default="tt", choices=corners, help="corner of every run (default tt)")
+    parser.add_argument("--dry-run", action="store_true", help="check the decks and print the runs, run nothing")
+    return parser.parse_args(arguments)
 
 
-def measure(rsource):
-    name = f"{rsource / 1e3:g}k"
-    ohms = f"{rsource:g}"
+class Sweep:
+    def __init__(self, corner, dry_run=False):
+        self.corner = corner
+        self.dry_run = dry_run
+        self.folder = OUT / corner
+        self.table = self.folder / "source_sweep.csv"
+        self.report = self.folder / "source_sweep.md"
 
-    # take density and residue from the adc bench
-    spec = simulate("adc", f"adc-{name}", channel=CHANNEL, rsource=ohms)
-    density = source_sweep.read_row(spec / "values.csv", "density_mux")
-    residue = source_sweep.read_figure(spec / "adc", "residue")
-    progress(f"{name}: density {density:.4f}, residue {residue:.4f}")
+    def command(self, bench, name, settings):
+        out = (self.folder / name).relative_to(ROOT)
+        command = ["signoff", "sim", CONFIG, bench, "--corner", self.corner, "--out", str(out), "-j", "1"]
+        for key, value in settings.items():
+            command += ["--at", f"{key}={value}"]
+        return command
 
-    # take the mux's rejection at 80 kHz
-    spec = simulate("mux_psrr", f"mux_psrr-{name}", rsource=ohms)
-    rejection = source_sweep.read_row(spec / "values.csv", "mux_supply_rejection")
-    progress(f"{name}: rejection {rejection:.2f} dB at 80 kHz")
+    def simulate(self, bench, name, **settings):
+        """One bench with its --at settings, and the spec folder of its run."""
+        command = self.command(bench, name, settings)
+        progress(" ".join(command))
+        log = self.folder / f"{name}.log"
+        with open(log, "w") as file:
+            result = subprocess.run(command, cwd=ROOT, stdout=file, stderr=subprocess.STDOUT)
 
-    # run the model with that residue
-    spec = simulate("model", f"model-{name}", source_residue=f"{residue:.6g}")
-    sndr = source_sweep.read_row(spec / "values.csv", "sndr")
-    progress(f"{name}: model SNDR {sndr:.2f} dB")
-    return {"rsource": rsource, "density": density, "residue": residue, "psrr_80k_db": rejection, "sndr_db": sndr}
+        # A missed row also exits non-zero, so the run's own values decide what was measured.
+        if result.returncode:
+            progress(f"{name}: signoff exited with {result.returncode} (see {log.relative_to(ROOT)})")
+        return self.folder / name / "spec"
 
+    def residue(self, name, rsource, vin=None):
+        """Density row and residue of the adc bench on the channel, at the deck's own input or at vin."""
+        settings = {"channel": CHANNEL, "rsource": f"{rsource:g}"}
+        if vin is not None:
+            settings["vin"] = f"{vin:g}"
+        spec = self.simulate("adc", name, **settings)
+        source_sweep.read_input(spec / "adc", source_sweep.SWEEP_INPUT if vin is None else vin)
+        residue = source_sweep.read_figure(spec / "adc", "residue")
+        return spec, residue
 
-def main():
-    OUT.mkdir(parents=True, exist_ok=True)
-    try:
+    def measure(self, rsource):
+        name = f"{rsource / 1e3:g}k"
+        ohms = f"{rsource:g}"
+
+        # take density and residue from the adc bench
+        spec, residue = self.residue(f"adc-{name}", rsource)
+        density = source_sweep.read_row(spec / "values.csv", "density_mux")
+        progress(f"{name}: density {density:.4f}, residue {residue:.4f}")
+
+        # take the mux's rejection at 80 kHz
+        spec = self.simulate("mux_psrr", f"mux_psrr-{name}", rsource=ohms)
+        rejection = source_sweep.read_row(spec / "values.csv", "mux_supply_rejection")
+        progress(f"{name}: rejection {rejection:.2f} dB at 80 kHz")
+
+        # run the model with that residue
+        spec = self.simulate("model", f"model-{name}", source_residue=f"{residue:.6g}")
+        sndr = source_sweep.read_row(spec / "values.csv", "sndr")
+        progress(f"{name}: model SNDR {sndr:.2f} dB")
+        return {"rsource": rsource, "density": density, "residue": residue, "psrr_80k_db": rejection, "sndr_db": sndr}
+
+    def check_decks(self):
+        for bench, names in DECK_SETTINGS.items():
+            missing = source_sweep.undeclared(BENCHES / f"{bench}.sp", names)
+            if missing:
+                raise MeasurementError(f"benches/{bench}.sp declares no .param {', '.join(missing)}, "
+                                       "so --at would not reach it")
+
+    def plan(self):
+        high = source_sweep.DATASHEET_SOURCE
+        commands = [self.command("adc", f"adc-{high / 1e3:g}k-vin{source_sweep.HIGH_INPUT:g}",
+                                 {"channel": CHANNEL, "rsource": f"{high:g}", "vin": f"{source_sweep.HIGH_INPUT:g}"})]
+        for rsource in source_sweep.RESISTANCES:
+            name = f"{rsource / 1e3:g}k"
+            commands.append(self.command("adc", f"adc-{name}", {"channel": CHANNEL, "rsource": f"{rsource:g}"}))
+            commands.append(self.command("mux_psrr", f"mux_psrr-{name}", {"rsource": f"{rsource:g}"}))
+            commands.append(self.command("model", f"model-{name}", {"source_residue": f"<residue of adc-{name}>"}))
+        return commands
+
+    def run(self):
         limits = source_sweep.read_limits()
+        self.check_decks()
+        if self.dry_run:
+            for command in self.plan():
+                progress(f"would run {' '.join(command)}")
+            progress(f"would write {self.table.relative_to(ROOT)} and {self.report.relative_to(ROOT)}")
+            return
+
+        # Take the residue near the top of the range first, so that a deck that ignores vin stops the sweep early.
+        self.folder.mkdir(parents=True, exist_ok=True)
+        high = source_sweep.DATASHEET_SOURCE
+        _, high_residue = self.residue(f"adc-{high / 1e3:g}k-vin{source_sweep.HIGH_INPUT:g}", high,
+                                       source_sweep.HIGH_INPUT)
+        progress(f"{high / 1e3:g}k: residue {high_residue:.4f} at {source_sweep.HIGH_INPUT:g} V")
+
         table = []
         for rsource in source_sweep.RESISTANCES:
-            table.append(measure(rsource))
+            table.append(self.measure(rsource))
 
             # keep every point measured so far
-            source_sweep.write_csv(TABLE, table)
+            source_sweep.write_csv(self.table, table)
 
         found = source_sweep.bounds(table, limits)
-        REPORT.write_text(source_sweep.markdown(table, found))
+        residues = {source_sweep.SWEEP_INPUT: source_sweep.source_point(table)["residue"],
+                    source_sweep.HIGH_INPUT: high_residue}
+        self.report.write_text(f"# Source sweep at {self.corner}\n\n" + source_sweep.markdown(table, found) + "\n"
+                               + source_sweep.input_markdown(self.corner, residues))
+
+        for item in found:
+            progress(f"bound from {source_sweep.TITLES[item.column]} ({item.limit.text()}): {item.text()}")
+        progress(f"smallest bound at {self.corner}: {source_sweep.smallest(found).text()}")
+        for level, residue in residues.items():
+            progress(f"residue at {high / 1e3:g} kOhm and {level:g} V: {residue:.4f}")
+        progress(f"wrote {self.table.relative_to(ROOT)} and {self.report.relative_to(ROOT)}")
+
+
+def main(arguments=None):
+    try:
+        options = parse(arguments)
+        Sweep(options.corner, options.dry_run).run()
     except (MeasurementError, OSError) as error:
         print(f"sweep_source: error: {error}", file=sys.stderr)
         return 1
-
-    for item in found:
-        progress(f"bound from {source_sweep.TITLES[item.column]} ({item.limit.text()}): {item.text()}")
-    progress(f"smallest bound: {source_sweep.smallest(found).text()}")
-    progress(f"wrote {TABLE.relative_to(ROOT)} and {REPORT.relative_to(ROOT)}")
     return 0
 
 

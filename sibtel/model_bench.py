@@ -13,6 +13,7 @@ import numpy as np
 
 from sibtel import model
 from sibtel.density import ones_density
+from sibtel.post import adc as adc_figures
 from sibtel.rejection import magnitude_at, rejection_db
 from sibtel.settling import settle_parameters, worst_settle
 from sibtel.spectrum import inband_power_dbfs, power_spectrum, sndr, worst_sndr
@@ -20,10 +21,10 @@ from sibtel.supply import clocked_rejection
 from sibtel.waveform import FIGURE, MeasurementError, check_record, crossings, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBRARY = ("ota", "switch_tg", "switch_n", "switch_vg", "switch_reset", "dac", "clockgen", "comparator")
+LIBRARY = ("ota", "integrator", "switch_tg", "switch_n", "switch_vg", "switch_reset", "dac", "clockgen", "comparator", "mux")
 
 # Longest first, so two workers finish together
-DECKS = ("modulator", "comparator_threshold", "supply_step", "settle", "ota_ac", "psrr")
+DECKS = ("adc", "modulator", "comparator_threshold", "supply_step", "settle", "ota_ac", "psrr")
 WORKERS = 2
 
 TONES = (31, 97, 199, 307, 401)
@@ -74,18 +75,22 @@ def simulate(name, folder, header, netlist):
     work.mkdir(parents=True, exist_ok=True)
     (work / "run.sp").write_text(prepare(name, header, netlist))
     progress(f"{name}: ngspice started")
+
+    # Reap ngspice with wait4, which gives the CPU time of this run alone while the other worker runs.
     with open(work / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     text = (work / "run.log").read_text(errors="replace")
     errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
-    if result.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit code {result.returncode}"
+    if process.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit code {process.returncode}"
         raise SimulationError(f"{name}: {detail} (see {work / 'run.log'})")
     figures = {}
     for line in text.splitlines():
         if found := FIGURE.match(line):
             figures[found[1]] = float(found[2])
-    progress(f"{name}: done")
+    progress(f"{name}: done in {usage.ru_utime + usage.ru_stime:.1f} s of CPU")
     return work, figures
 
 
@@ -146,6 +151,21 @@ def rejection_parameters(work):
     if abs(ratio - model.CS / model.CI) > 0.05 * model.CS / model.CI:
         raise MeasurementError(f"signal gain at {RATIO_HZ:g} Hz is {ratio:.4f}, more than 5% from Cs/CI")
     return {"rejection": 10 ** (rejection / 20), "ratio": ratio}, rejection
+
+
+def checked_residue(value, where):
+    """A residue that the model's loop can take, so inside -1 to 1."""
+    if not -1 < value < 1:
+        raise MeasurementError(f"{where} {value} lies outside -1 to 1")
+    return value
+
+
+def adc_residue(work, vdd):
+    """The phi1 residue e of the adc run, measured as the adc bench's post step does."""
+    figures = adc_figures(work, vdd)
+    if "residue" not in figures:
+        raise MeasurementError("the adc run gave no residue")
+    return checked_residue(figures["residue"], "the adc run's residue")
 
 
 def offset_parameters(work):
@@ -290,9 +310,18 @@ def source_residue(environment):
         value = float(text)
     except ValueError:
         raise MeasurementError(f"SIGNOFF_SOURCE_RESIDUE is not a number: {text!r}") from None
-    if not -1 < value < 1:
-        raise MeasurementError(f"SIGNOFF_SOURCE_RESIDUE {value} lies outside -1 to 1")
-    return value
+    return checked_residue(value, "SIGNOFF_SOURCE_RESIDUE")
+
+
+def adc_sndr(parameters, residue):
+    """Worst SNDR of the five tones, every term on, with the source term at the residue."""
+    loaded = replace(parameters, source_residue=residue)
+    results = {}
+    for tone_bin in TONES:
+        bits, _ = model.run(tone_input(tone_bin), loaded, model.Terms(), seed=1)
+        results[tone_bin] = bitstream_sndr(bits, tone_bin)
+        progress(f"tone at bin {tone_bin} through the multiplexer: {results[tone_bin]:.2f} dB")
+    return worst_sndr(results)
 
 
 def main():
@@ -322,6 +351,7 @@ def main():
 
     # take the parameters
     try:
+        residue_adc = adc_residue(runs["adc"][0], vdd)
         found, spectrum = ota_parameters(*runs["ota_ac"])
         settle_found, settle_time = settling_parameters(runs["settle"][0], vdd)
         found |= settle_found
@@ -353,6 +383,7 @@ def main():
         "param_offset_mv": parameters.offset * 1e3,
         "param_rejection_50k_db": rejection,
         "param_comparator_offset_mv": parameters.comparator_offset * 1e3,
+        "adc_residue": residue_adc,
     }
 
     # Give the source's residue to the SNDR figures alone, because the density and
@@ -384,6 +415,11 @@ def main():
         figures["sndr_words_db"], _ = worst_sndr({k: figures[f"sndr_words_bin{k}_db"] for k in TONES})
         figures["sndr_budget_tone_db"] = figures[f"sndr_bin{BUDGET_TONE}_db"]
         figures |= budget(parameters, ideal)
+
+        # the four-channel ADC, with the residue of the adc run whatever --at source_residue says
+        channel = runs["adc"][1].get("channel", math.nan)
+        progress(f"adc residue {residue_adc:.6g} from the adc run on channel {channel:g}, in sndr_adc_db")
+        figures["sndr_adc_db"], _ = adc_sndr(parameters, residue_adc)
 
         # density from reset with the random terms off, against the transistors
         bits, _ = model.run(np.full(DENSITY_BITS + 1, VIN_DENSITY), parameters, model.Terms.deterministic())

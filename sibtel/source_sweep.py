@@ -2,18 +2,26 @@
 
 import csv
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from sibtel.waveform import MeasurementError, read_figures
+from sibtel.waveform import MeasurementError, read_figures, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "sibtel.limits.toml"
 
 RESISTANCES = (10e3, 20e3, 30e3, 40e3, 50e3, 100e3)
+
+# The datasheet supports up to 10 kOhm, where the residue is also taken near the top of the range
+DATASHEET_SOURCE = 10e3
+SWEEP_INPUT = 0.8
+HIGH_INPUT = 1.05
+LEVEL_TOLERANCE = 1e-3
+
 COLUMNS = ("rsource", "density", "residue", "psrr_80k_db", "sndr_db")
 VALUE_HEADER = ("row", "where", "value")
 
@@ -80,6 +88,38 @@ def read_limits(path=LIMITS):
     return limits
 
 
+def read_corners(path=LIMITS):
+    """The names of the locked corners."""
+    try:
+        corners = [corner["name"] for corner in tomllib.loads(Path(path).read_text())["corner"]]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise MeasurementError(f"{path}: no corners read: {error}") from None
+    if not corners:
+        raise MeasurementError(f"{path}: no corners")
+    return corners
+
+
+def declared_parameters(path):
+    """The names that a deck declares with .param, in lower case."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file is missing")
+    names = set()
+    for line in path.read_text().splitlines():
+        card = re.match(r"^\s*\.param\s+(.*)", line, re.I)
+        if card:
+            # drop expressions first, so that channel==0 inside braces is no name
+            text = re.sub(r"\{[^}]*\}|'[^']*'", "", card[1])
+            names |= {name.lower() for name in re.findall(r"([A-Za-z_]\w*)\s*=", text)}
+    return names
+
+
+def undeclared(path, names):
+    """The names that --at would pass to a deck that does not declare them."""
+    declared = declared_parameters(path)
+    return [name for name in names if name.lower() not in declared]
+
+
 def read_row(path, row):
     """The one value of row in a run's values.csv."""
     path = Path(path)
@@ -95,13 +135,32 @@ def read_row(path, row):
     return number(found[0]["value"], f"{path}: row {row} at {found[0]['where']}")
 
 
-def read_figure(folder, name):
-    """A figure that the post step of a bench's one run folder printed."""
+def one_run(folder):
     folder = Path(folder)
     runs = [path for path in folder.iterdir() if path.is_dir()] if folder.is_dir() else []
     if len(runs) != 1:
         raise MeasurementError(f"{folder}: {len(runs)} run folders, where one is due")
-    return read_figures(runs[0] / "post.log", [name])[name]
+    return runs[0]
+
+
+def read_figure(folder, name):
+    """A figure that the post step of a bench's one run folder printed."""
+    return read_figures(one_run(folder) / "post.log", [name])[name]
+
+
+def read_input(folder, asked):
+    """The selected channel's source in the adc record of a bench's one run folder, checked against asked."""
+    path = one_run(folder) / "adc.txt"
+    vin = read_table(path, ["vin"])["vin"]
+    low, high = float(vin.min()), float(vin.max())
+    if high - low > LEVEL_TOLERANCE:
+        raise MeasurementError(f"{path}: the input moves from {low:.4f} V to {high:.4f} V, where it is DC")
+
+    # A parameter that the deck does not declare leaves the deck's own level, with no error from ngspice.
+    level = (low + high) / 2
+    if abs(level - asked) > LEVEL_TOLERANCE:
+        raise MeasurementError(f"{path}: the input is {level:.4f} V, where {asked:g} V was asked")
+    return level
 
 
 def number(text, where):
@@ -185,6 +244,21 @@ def read_csv(path):
         rows = [{column: number(line[column], f"{path}:{count}: {column}") for column in COLUMNS}
                 for count, line in enumerate(table, 2)]
     return checked(rows)
+
+
+def source_point(table, resistance=DATASHEET_SOURCE):
+    found = [row for row in checked(table) if row["rsource"] == resistance]
+    if len(found) != 1:
+        raise MeasurementError(f"{len(found)} points at {kilo(resistance)} kOhm, where one is due")
+    return found[0]
+
+
+def input_markdown(corner, residues, resistance=DATASHEET_SOURCE):
+    """The residue against the input level at one source."""
+    lines = [f"| Input at {kilo(resistance)} kOhm, {corner} | Residue |", "|---|---|"]
+    for level, residue in sorted(residues.items()):
+        lines.append(f"| {level:g} V | {number(residue, f'residue at {level:g} V'):.4f} |")
+    return "\n".join(lines) + "\n"
 
 
 def markdown(table, found):
