@@ -5,7 +5,8 @@ KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SPEC ?= build/signoff/sibtel/spec
-SWEEP ?= build/sweep_source/source_sweep.csv
+CORNER ?= tt
+SWEEP ?= build/sweep_source/$(CORNER)/source_sweep.csv
 
 .PHONY: all deps modulator test pytest layout layout-plot coupling plots signoff pending ron sweep-source source-plot gmid flow clean
 
@@ -62,9 +63,9 @@ pending:
 ron:
 	signoff sim signoff/sibtel.toml switch_ron --corner ss_cold
 
-# Sweep the selected channel's source resistance at tt into build/sweep_source (run outside CI)
+# Sweep the selected channel's source resistance at CORNER into build/sweep_source/CORNER (run outside CI)
 sweep-source: deps layout
-	$(PYTHON) scripts/sweep_source.py
+	$(PYTHON) scripts/sweep_source.py --corner $(CORNER)
 
 # Redraw the source resistance curve from the sweep's table, or from the table given as SWEEP
 source-plot: deps

@@ -5,6 +5,7 @@
 
 .param channel=0
 .param rsource=10000
+.param vin=0.8
 .param tclk=97.65625n
 .param trel={3.3*tclk}
 

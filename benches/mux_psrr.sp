@@ -8,6 +8,7 @@
 
 .param channel=0
 .param rsource=10000
+.param vin=0.8
 
 * supply with the AC disturbance, references and bias
 VDD vdd 0 dc {vdd} ac 1

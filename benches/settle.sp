@@ -19,8 +19,10 @@ RCLK clk_src clk 50
 VRST rst_src 0 pwl(0 0 225n 0 225.2n {vdd})
 RRST rst_src rst_n 50
 
-* held input, changed only while S1 is open
-VIN vin_src 0 pwl(0 0.3 545.94n 0.3 546.14n 1.1 895.94n 1.1 896.14n 0.3 1595.94n 0.3 1596.14n 1.1)
+* Held input, changed only while S1 is open. Each change is a 20 ns ramp,
+* because a 0.2 ns step kicked VO by 1 mV through S1's drawn off capacitance
+* 40 ns before the end of the long phi2, where the settling fit reads its tail.
+VIN vin_src 0 pwl(0 0.3 545.94n 0.3 546.14n 1.1 876.14n 1.1 896.14n 0.3 1576.14n 0.3 1596.14n 1.1)
 RIN vin_src vin 1k
 
 * DAC level, changed only in phi1

@@ -14,7 +14,7 @@ from primitives import DRAWING, GRID, M2_W, M3_W, TAP_H, Canvas, Row, mim, snap,
 OUTPUT = "build/layout/integrator.gds"
 
 # S4 as the schematic sizes it: narrow half on PHI2, boost half on PHI2X
-S4_NARROW_W = 800
+S4_NARROW_W = 900
 S4_BOOST_W = 6000
 
 # MIM units: Cs, then CI1 and CI2 on one bottom plate

@@ -27,10 +27,13 @@ TRACK_PITCH = 500
 DROP_PITCH = 800
 
 # Channel gates, 11/0.15 and 30/0.35 in fingers
-N_FINGERS, N_FINGER = 4, 2750
+# The nfet's fingers stay 5.5 um wide, because the kit's narrower lvt bins are weaker
+# and four 2.75 um fingers gave 1065 Ohm at ss_cold against 898 Ohm for one 11 um device.
+N_FINGERS, N_FINGER = 2, 5500
 P_FINGERS, P_FINGER, P_LENGTH = 10, 3000, 350
 P_OFFSET = 3500
-BAND_PITCH = TAP_H + GAP_HEAD + P_FINGER + GAP_HEAD
+BAND_HEIGHT = max(N_FINGER, P_FINGER)
+BAND_PITCH = TAP_H + GAP_HEAD + BAND_HEIGHT + GAP_HEAD
 
 
 class Logic:
@@ -187,7 +190,8 @@ def draw_channel(cv, channel, x, y, x_muxo):
     """One channel gate: the nfet and the pfet side by side, VIN across both from the
     left edge and MUXO on to its riser on the right. Returns the gate lines by net."""
     vin = f"VIN{channel}"
-    nfet = Row(cv, x, y, N_FINGER, 150, [(f"en{channel}", None, None)] * N_FINGERS,
+    y_nfet = y + P_FINGER - N_FINGER
+    nfet = Row(cv, x, y_nfet, N_FINGER, 150, [(f"en{channel}", None, None)] * N_FINGERS,
                [vin, MUXO] * (N_FINGERS // 2) + [vin], "n", lvt=True)
     pfet = Row(cv, x + P_OFFSET, y, P_FINGER, P_LENGTH, [(f"enb{channel}", None, None)] * P_FINGERS,
                [vin, MUXO] * (P_FINGERS // 2) + [vin], "p", lvt=True)
@@ -235,7 +239,7 @@ def draw(layout=None):
     x_pfet = x_vdd - 1000 - (P_FINGERS + 1) * SD - P_FINGERS * P_LENGTH
     x_nfet = x_pfet - P_OFFSET
     y_first = logic.bottom - 160 - 800 - GAP_HEAD - P_FINGER
-    lines, y_muxo, y_taps = {}, [], []
+    lines, y_muxo, y_taps, y_wells = {}, [], [], []
     for channel in CHANNELS:
         y = y_first - BAND_PITCH * channel
         channel_lines, y_out = draw_channel(cv, channel, x_nfet, y, x_muxo)
@@ -243,12 +247,14 @@ def draw(layout=None):
         y_muxo.append(y_out)
 
         # Tap the band from below, p-tap under the nfet and n-tap in the pfet well
-        y_tap = y - GAP_HEAD - TAP_H
+        y_tap = y + P_FINGER - N_FINGER - GAP_HEAD - TAP_H
+        y_well = y - GAP_HEAD - TAP_H
         tap_strip(cv, x_nfet - 800, x_nfet + 2500, y_tap, "p")
-        tap_strip(cv, x_pfet - 300, x_vdd + 300, y_tap, "n")
+        tap_strip(cv, x_pfet - 300, x_vdd + 300, y_well, "n")
         cv.rect("m1", 0, y_tap + 90, x_nfet - 500, y_tap + 320)
         y_taps.append(y_tap)
-    cv.rect("nwell", x_pfet - 480, y_taps[-1] - 180, x_vdd + 500, y_first + P_FINGER + GAP_HEAD)
+        y_wells.append(y_well)
+    cv.rect("nwell", x_pfet - 480, y_wells[-1] - 180, x_vdd + 500, y_first + P_FINGER + GAP_HEAD)
 
     # Run each enable from its track to its gate line
     print("routing the enables")
@@ -261,7 +267,7 @@ def draw(layout=None):
     # Join the supplies on the left and right edges of the channel gates
     cv.rect("m1", 0, y_taps[-1] + 90, 400, logic.y + 320)
     cv.pin("m1", VSS, 0, y_taps[1], 400, y_taps[0])
-    cv.rect("m1", x_vdd - 200, y_taps[-1] + 90, x_vdd + 200, logic.tap_n + 320)
+    cv.rect("m1", x_vdd - 200, y_wells[-1] + 90, x_vdd + 200, logic.tap_n + 320)
 
     # Join MUXO on metal3 with its pin on the right edge
     cv.rect("m3", x_muxo - 245, y_muxo[-1] - 245, x_muxo + 245, y_muxo[0] + 245)

@@ -33,13 +33,25 @@ XG3 VIN3 MUXO en3 enb3 VDD VSS mux_gate
 
 * Channel transmission gate
 .subckt mux_gate A B EN ENB VDD VSS
-* lvt on both sides as in S1, scaled down from S1's 16/44 to 898 Ohm at
+* lvt on both sides as in S1, scaled down from S1's 16/44 to about 920 Ohm at
 * ss_cold near 0.85 V, where both halves are weakest, to couple less VDD.
-* Held on, its gate puts 7.5 fF of VDD onto the channel.
-XMN A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
-* carries the top of the range alone, n-well on VDD, so its junctions and,
-* when off, its gate overlap put 12.8 fF of VDD onto MUXO
-XMP A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* Held on, its gate puts 7.5 fF of VDD onto the channel. The 11 um nfet is two
+* 5.5 um fingers, because the kit's narrower lvt bins are weaker: four 2.75 um
+* fingers gave 1065 Ohm.
+XMN1 A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
+XMN2 A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
+* 30 um pfet as ten 3 um fingers, carries the top of the range alone, n-well on
+* VDD, so its junctions and, when off, its gate overlap put 12.8 fF of VDD onto MUXO
+XMP1 A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMP2 A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMP3 A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMP4 A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMP5 A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMP6 A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMP7 A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMP8 A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMP9 A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMP10 A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends mux_gate
 
 * Inverter

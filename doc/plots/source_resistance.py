@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 from sibtel import source_sweep
 from sibtel.waveform import MeasurementError
 
-DEFAULT_TABLE = ROOT / "build" / "sweep_source" / "source_sweep.csv"
+DEFAULT_TABLE = ROOT / "build" / "sweep_source" / "tt" / "source_sweep.csv"
 PICTURE = HERE / "source_resistance.png"
 SIZE = (6, 3.5)
 DPI = 100

@@ -559,15 +559,15 @@ The quiet nets are shielded on every side that a neighbour could reach. VSS meta
 
 The nets that sit at VDD or VBP in the held phi2 were taken from the psrr bench's operating point. The bench writes every node of that point into psrr_nodes.raw. scripts/coupling.py maps each port of the extracted integrator to the bench's node through the modulator's XINT line, and each inner net to the integrator's own node. It then adds up the capacitors of build/extracted/integrator.spice between VG or tp and every net at or above 0.9 VDD or within 20 mV of VBP. A net with no voltage in the operating point would be counted, but none occurred. `make coupling` runs it on the schematic psrr run at ff_hot (`signoff sim signoff/sibtel.toml psrr --corner ff_hot --schematic --out build/coupling`), so the sum comes before any extracted psrr run.
 
-The run on the final layout, with S4 at 0.8 um and 6 um, gave 0.057 fF against the 0.3 fF budget:
+The first run, on the layout with S4 at 0.8 um and 6 um (commit c20b990), gave 0.0569 fF and was recorded before any psrr run on the extracted integrator. The run on the final layout, with S4 at 0.9 um and 6 um, gave 0.0564 fF against the 0.3 fF budget:
 
 | Quiet net | Net | Held phi2 | Coupling (fF) |
 |---|---|---|---|
-| tp | PHI2 | 1.98 V | 0.0237 |
+| tp | PHI2 | 1.98 V | 0.0228 |
 | VG | VDD (with every n-well) | 1.98 V | 0.0156 |
 | VG | xota_vbp | 1.617 V | 0.0095 |
-| VG | PHI2 | 1.98 V | 0.0080 |
-| | | sum | 0.0569 |
+| VG | PHI2 | 1.98 V | 0.0084 |
+| | | sum | 0.0564 |
 
 PHI2D, PHI1DB and the other clocks couple nothing onto either net. Three clock nets that are low in the held phi2 do couple: PHI2X (0.0762 fF onto tp, 0.0702 fF onto VG), PHI1R (0.0122 fF onto tp) and RSTI (0.0058 fF onto VG). Even with those counted, the sum is 0.221 fF. Most of the coupling lies in the switch row itself, between each switch's own gate and its source and drain contacts. A first version of the row had metal1 strips along the gate edges and gate contacts facing the strip ends, and gave 0.677 fF, 0.53 fF of it from PHI2X. The switches were then redrawn with li-only strips, metal1 pads past the gate ends, and gate bars 0.5 um from the diffusion, contacted at their ends.
 
