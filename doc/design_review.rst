@@ -7,10 +7,10 @@ cases S-1 and S-2. Case S-3 came from the first corner runs and changed S4 and
 the OTA bias, and those changes were reviewed again in the same way, with
 short simulations of scratch copies, which gave R-1 to R-3. A review of the
 first landing of the whole modulator gave L-1 to L-6. L-1 and L-2 belong to
-reset and to the drawn OTA, and L-3 to L-6 to the model. A review of the plan
-for the multiplexer and the drawn integrator, by one reviewer who worked
-cases through it by hand, gave M-1 to M-5. M-3 to M-5 belong to the
-multiplexer, and M-1 and M-2 to the drawn integrator, which is not built yet.
+reset and to the drawn OTA, and L-3 to L-6 to the model. The plan for the
+multiplexer and the drawn integrator was reviewed by working cases through it
+and recomputing its budgets, which gave M-1 to M-5. M-3 to M-5 belong to the
+multiplexer, and M-1 and M-2 to the drawn integrator.
 Each finding below has a failing case, the change that the design carries
 for it, and the bench, row or test that now shows it.
 
@@ -210,9 +210,16 @@ for it, and the bench, row or test that now shows it.
      - A slip that acts through slewing or settling, such as the tail source
        at an eighth of its width.
      - Planted fault ``ota_tail_eighth`` (2 of the tail's 16 fingers, in
-       both views), caught by ``spec:sndr``, with ota_ac, settle and the
-       modulator still printing their figures under it (design notes,
-       planted SNDR fault).
+       both views). It was caught by ``spec:sndr`` until the integrator was
+       drawn. On the drawn integrator the model bench under it gives 41.15,
+       27.60 and 34.38 dB at tt, ss_cold and ss_hot, but stops at ff_hot,
+       where the fault's offset walks the held integrator of supply_step out
+       of its window, and signoff counts a stopped bench as no catch. The
+       fault now names ``spec:integrator_settling_drawn`` (124 to 174 ns at
+       every corner). A tail at a quarter was tried for the SNDR row and
+       left it at 45.48 dB at worst, so no planted fault in CI now shows the
+       SNDR row itself catching a slewing OTA (design notes, the tail fault
+       on the drawn integrator).
    * - L-4
      - A term-alone SNDR run measures the noise seed as much as the term:
        130 uV rms of input noise moves the worst ideal tone by up to 0.9 dB.
@@ -254,9 +261,16 @@ for it, and the bench, row or test that now shows it.
        VG, INN and tp from every net at VDD or VBP in the held phi2, which
        gives 45.5 dB at ff_hot. 47 dB stays a target that only a circuit
        change to S4 or its gate drive can reach, run with settle at ss_hot.
-     - Not covered yet. The drawn integrator, its coupling sum and its
-       extracted rejection row are not built, and stand in signoff/pending
-       (``integrator_drawn``).
+     - Coupling sum of ``make coupling`` (scripts/coupling.py on the
+       extracted integrator and the psrr bench's operating point), 0.057 fF
+       against 0.3 fF, recorded before the first extracted psrr run, and
+       0.056 fF on the final layout (design notes, integrator and
+       multiplexer layout). Row ``supply_rejection_integrator_extracted`` of
+       signoff/integrator.toml at every corner (47.37 dB at ff_hot at worst
+       in the final CI run). S4 was narrowed to 0.9 um with a 6 um boost
+       half after the attempts recorded in the design notes, each run with
+       settle at ss_hot, supply_step at ss_cold and, on the extracted
+       integrator, the model bench at ss_hot.
    * - M-2
      - The list of VDD-level nets left out phi2d, which is high for all of
        phi2 and runs beside Cs, and each cell is extracted alone, so
@@ -267,8 +281,15 @@ for it, and the bench, row or test that now shows it.
      - The list of nets comes from the psrr bench's operating point, and
        the integrator cell shields VG, INN and tp with VSS or VCM metal
        beside and above them.
-     - Not covered yet, with M-1 (``integrator_drawn`` and ``mux_drawn`` in
-       signoff/pending).
+     - The coupling sum's list of nets is read from the operating point
+       that the psrr bench writes (psrr_nodes.raw), and counts every net at
+       VDD or VBP, phi2d and phi1db included. The integrator's VSS metal3,
+       metal4 and metal5 shields are in layout/integrator.py and
+       doc/plots/integrator_layout.png. No clock wire crosses VG or tp. The
+       multiplexer is drawn as a cell of its own (layout/mux.py), and row
+       ``mux_supply_rejection_extracted`` of signoff/mux.toml runs on its
+       extraction at every corner (60.62 dB at ss_hot at worst in the final
+       CI run).
    * - M-3
      - The phi1 time constant left out S1's own gate and junctions and S2's
        3.39 kOhm in series with Cs. With a 10 kOhm source at ss_cold it is

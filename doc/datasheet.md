@@ -1,6 +1,6 @@
 # Sibtel datasheet
 
-Sibtel is the housekeeping ADC of a power-management chip. It reads battery, rail and die-temperature voltages beside buck gate drivers. A first-order single-ended switched-capacitor delta-sigma modulator on SKY130 1.8 V devices samples the input at 10.24 MHz, and a sinc-squared decimator divides its bitstream by 64 into 13-bit words at 160 kHz over an 80 kHz band. The integrator's OTA is a two-stage Miller amplifier with a pfet_01v8_lvt input pair, biased from an NMOS wide-swing cascode mirror, and it is drawn and extracted. Four input channels share the modulator through a multiplexer of transmission gates with a break-before-make decoder. The other analog blocks are simulated on their schematics.
+Sibtel is the housekeeping ADC of a power-management chip. It reads battery, rail and die-temperature voltages beside buck gate drivers. A first-order single-ended switched-capacitor delta-sigma modulator on SKY130 1.8 V devices samples the input at 10.24 MHz, and a sinc-squared decimator divides its bitstream by 64 into 13-bit words at 160 kHz over an 80 kHz band. The integrator's OTA is a two-stage Miller amplifier with a pfet_01v8_lvt input pair, biased from an NMOS wide-swing cascode mirror. Four input channels share the modulator through a multiplexer of transmission gates with a break-before-make decoder. The OTA, the integrator around it and the multiplexer are drawn and extracted, and the DAC, clock generator and comparator are simulated on their schematics.
 
 Every figure below comes from the final `.ci/run` on commit ce82b66, run in a fresh clone with an empty HOME on 2026-12-25, which ran `signoff run signoff/ota.toml` and `signoff run signoff/sibtel.toml`. Both ended SIGNOFF PASS. Their tables are build/signoff/ota/spec/table.md and build/signoff/sibtel/spec/table.md, and the curves were drawn from that run's folder by `make plots SPEC=<clone>/build/signoff/sibtel/spec`.
 
@@ -46,25 +46,28 @@ After RST_N rises, the modulator starts from reset as for any reset. The integra
 
 ## Performance
 
-The view names what was simulated. Extracted means that the OTA is the netlist that Magic extracts from its layout, with the multiplexer, switches, DAC, clock generator and comparator on their schematics with junction areas and wire estimates. signoff's own table calls those runs "on the schematic", because most of their cells are schematics. Model means the Python model of the modulator with its parameters from block runs at the same corner, in the same run.
+The view names what was simulated. Extracted means that the OTA, the integrator around it and the multiplexer are the netlists that Magic extracts from their layouts, with the DAC, clock generator and comparator on their schematics with junction areas and wire estimates. signoff's own table calls those runs "on the schematic", because most of their cells are schematics. Model means the Python model of the modulator with its parameters from block runs at the same corner, in the same run.
 
 | Row | Limit | Typical (tt) | Worst | At | View | Status |
 |---|---|---|---|---|---|---|
 | OTA DC gain | at least 60 dB | 72.9 dB | 67.1 dB | ff_hot | extracted | met |
 | OTA DC gain on the drawn OTA alone (signoff/ota.toml) | at least 60 dB | 72.9 dB | 67.1 dB | ff_hot | extracted | met |
-| OTA unity-gain frequency | at least 45 MHz | 74.5 MHz | 59.0 MHz | ss_hot | extracted | met |
-| OTA phase margin | at least 60 deg | 71.2 deg | 63.0 deg | ff_hot | extracted | met |
-| 0.4 V integrator step to 1% | at most 40 ns | 21.0 ns | 33.4 ns | ss_hot | extracted | met |
-| Supply rejection at 80 kHz, input-referred | at least 45 dB | 49.0 dB | 46.5 dB | ff_hot | extracted | met |
-| Supply rejection at 5 MHz (stretch) | at least 15 dB | 40.1 dB | 34.8 dB | ff_hot | extracted | met |
+| OTA unity-gain frequency | at least 45 MHz | 74.2 MHz | 59.05 MHz | ss_hot | extracted | met |
+| OTA phase margin | at least 60 deg | 71.6 deg | 63.2 deg | ff_hot | extracted | met |
+| 0.4 V integrator step to 1% | at most 40 ns | 23.0 ns | 36.2 ns | ss_hot | extracted | met (project row integrator_settling_drawn, see below) |
+| Supply rejection at 80 kHz, input-referred | at least 45 dB | 50.0 dB | 47.4 dB | ff_hot | extracted | met (project row supply_rejection_drawn, see below) |
+| Supply rejection at 80 kHz on the drawn integrator alone (signoff/integrator.toml) | at least 45 dB | 50.0 dB | 47.4 dB | ff_hot | extracted | met |
+| Supply rejection at 5 MHz (stretch) | at least 15 dB | 40.7 dB | 35.2 dB | ff_hot | extracted | met |
 | OTA offset, one sigma of 30 samples | at most 3 mV | 2.41 mV | | tt only | extracted, with the kit's mismatch | met |
 | Power | at most 0.4 mW | 0.269 mW | | tt only | extracted | met |
 | Ones-density for 0.8 V, 128 clocks from reset | 0.595 to 0.655 | 0.633 | 0.633 | every corner | extracted | met |
 | The same, 5 mismatch samples | 0.595 to 0.655 | 0.625 to 0.633 | 0.625 | tt | extracted | met |
-| Supply rejection of the multiplexer at 80 kHz, input-referred, phi1 network, 10 kOhm source | at least 45 dB | 61.06 dB | 59.97 dB | ss_hot | extracted | met |
+| Supply rejection of the multiplexer at 80 kHz, input-referred, phi1 network, 10 kOhm source | at least 45 dB | 62.05 dB | 61.17 dB | ss_hot | extracted | met |
+| The same on the drawn multiplexer alone (signoff/mux.toml) | at least 45 dB | 61.64 dB | 60.62 dB | ss_hot | extracted multiplexer, other blocks on their schematics | met |
 | Ones-density for 0.8 V through the multiplexer, 10 kOhm source, 128 clocks from reset | 0.595 to 0.655 | 0.633 | 0.633 | every corner, channels 0 and 3 | extracted | met |
-| SNDR, -6 dBFS, 80 kHz, on the bitstream | at least 44 dB | 47.1 dB | 47.1 dB | tt | model | met |
-| SNDR (stretch) | at least 48 dB | 47.1 dB | 47.1 dB | tt | model | unmet |
+| SNDR, -6 dBFS, 80 kHz, on the bitstream | at least 44 dB | 46.5 dB | 46.5 dB | tt | model | met |
+| SNDR (stretch) | at least 48 dB | 46.5 dB | 46.5 dB | tt | model | unmet |
+| SNDR of the four-channel ADC through the multiplexer from 10 kOhm (project row sndr_adc) | at least 44 dB | 47.2 dB | 47.2 dB | tt | model with the adc deck's residue | met |
 | Model against transistors, ones-density | at most 0.015 | 0 | 0 | every corner | model and extracted | met |
 | Decimator words against the model's filter | no mismatch in 178 words | 0 | | no corner | RTL in Icarus | met |
 | Unknown decimator outputs after reset | none | 0 | | no corner | RTL in Icarus | met |
@@ -72,28 +75,32 @@ The view names what was simulated. Extracted means that the OTA is the netlist t
 | Decimator setup slack, slow and fast corners, 5% derate | at least 0 ns | | 23.75 ns | slow | OpenROAD, sky130hd | met |
 | Decimator hold slack, slow and fast corners, 5% derate | at least 0 ns | | 0.164 ns | fast | OpenROAD, sky130hd | met |
 
-The offset and power rows are set at tt only by the specification. The 5 MHz rejection row is a stretch row and is met. The SNDR stretch row is unmet at every corner (47.1 to 47.8 dB against 48 dB), as the design's SNDR budget expected. The ideal loop gives 46.3 dB at its worst tone, and the model's noise terms lift that tone to 47.1 dB at tt. No circuit change, such as dither, was tried.
+The offset and power rows are set at tt only by the specification. The 5 MHz rejection row is a stretch row and is met. The SNDR stretch row is unmet at every corner (46.5 to 47.6 dB against 48 dB), as the design's SNDR budget expected. The ideal loop gives 46.3 dB at its worst tone, and the model's noise terms lift that tone to 46.5 dB at tt. No circuit change, such as dither, was tried.
 
-The project's own rows on the blocks are met at every corner in the same run. The worst figures are a clock gap of 1.50 ns at ff_hot (at least 1 ns), a shortest phase of 45.17 ns at ss_cold (at least 44 ns), a comparator decision for 1 mV of 2.26 ns at ss_cold (at most 5 ns), a clocked supply rejection of 51.4 dB at ss_cold (at least 45 dB), a reset residue of 0.60 mV at tt (at most 4 mV, for VIN at 0.3 V and 1.1 V), a model tracking error of 7.17 mV at ss_hot (at most 10 mV, below), a multiplexer gate resistance of 898 Ohm at ss_cold (at most 1 kOhm from 0.3 V to 1.1 V), and a multiplexer leakage error of 0.0069 mV at ff_hot (at most 0.5 mV). Every code selects its own channel, and no two channels are on at once at any corner.
+The specification's settling and 80 kHz rejection rows name the OTA, and signoff counts only the cells that a bench's deck instantiates. The drawn integrator's extraction holds the drawn OTA's devices, but no OTA instance, so signoff reads those two rows as not measured. They stand open in signoff/pending with that reason, and the project rows integrator_settling_drawn and supply_rejection_drawn judge the same figures at the same limits on the extracted integrator, beside the locked row of signoff/integrator.toml.
+
+The project's own rows on the blocks are met at every corner in the same run. The worst figures are a clock gap of 1.50 ns at ff_hot (at least 1 ns), a shortest phase of 45.17 ns at ss_cold (at least 44 ns), a comparator decision for 1 mV of 2.26 ns at ss_cold (at most 5 ns), a clocked supply rejection of 51.4 dB at ss_cold (at least 45 dB), a reset residue of 0.57 mV at tt (at most 4 mV, for VIN at 0.3 V and 1.1 V), a model tracking error of 9.51 mV at ss_hot (at most 10 mV, below), a multiplexer gate resistance of 918 Ohm at ss_cold (at most 1 kOhm from 0.3 V to 1.1 V), and a multiplexer leakage error of 0.0047 mV at ss_hot (at most 0.5 mV). Every code selects its own channel, and no two channels are on at once at any corner.
+
+The four-channel ADC's SNDR through the multiplexer from a 10 kOhm source (sndr_adc) is 47.16, 47.37, 47.92 and 47.84 dB at tt, ss_cold, ss_hot and ff_hot, against the modulator's own 46.51, 47.53, 47.54 and 47.59 dB at the same corners. The model bench runs the adc deck at each corner and feeds the model its phi1 residue, 0.67%, 1.58%, 1.89% and 0.46% of each step. A residue this small moves the worst tone by -0.16 to +0.65 dB, within the spread that the first-order loop's idle tones give from tone to tone (46.3 to 52.0 dB on the ideal loop).
 
 ## Input multiplexer
 
-Each channel is a transmission gate of an 11/0.15 nfet_01v8_lvt and a 30/0.35 pfet_01v8_lvt with its n-well on VDD. In phi1 the selected source charges Cs through its gate, MUXO and S1, while S2 holds the top plate at VCM. The sampled voltage is the bottom plate less the top plate of Cs when S2 opens. The table gives the multiplexer's figures at each corner with a 10 kOhm source, the selected channel at 0.8 V and the other channels at 0.3 V and 1.1 V. Channels 0 and 3 gave the same figures within 0.0005 of residue and 2 uW.
+Each channel is a transmission gate of an 11/0.15 nfet_01v8_lvt (two 5.5 um fingers) and a 30/0.35 pfet_01v8_lvt (ten 3 um fingers) with its n-well on VDD. In phi1 the selected source charges Cs through its gate, MUXO and S1, while S2 holds the top plate at VCM. The sampled voltage is the bottom plate less the top plate of Cs when S2 opens. The table gives the multiplexer's figures at each corner with a 10 kOhm source, the selected channel at 0.8 V and the other channels at 0.3 V and 1.1 V. Channels 0 and 3 gave the same figures within 0.00002 of residue and 2 uW. The multiplexer and the integrator are extracted from their layouts.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Gate resistance, worst from 0.3 V to 1.1 V | 260 Ohm | 898 Ohm | 427 Ohm | 146 Ohm |
-| Supply rejection at 80 kHz, phi1 network | 61.06 dB | 61.09 dB | 59.97 dB | 61.33 dB |
-| Supply rejection at 5 MHz, phi1 network | 25.15 dB | 25.18 dB | 24.06 dB | 25.42 dB |
-| Residue of the step at the end of phi1 | 0.57% | 1.34% | 1.71% | 0.39% |
-| Equivalent phi1 time constant | 8.89 ns | 10.34 ns | 10.95 ns | 8.38 ns |
-| MUXO less the selected source at DC | 0.00008 mV | 0.00007 mV | 0.0063 mV | 0.0069 mV |
+| Gate resistance, worst from 0.3 V to 1.1 V | 282 Ohm | 918 Ohm | 464 Ohm | 148 Ohm |
+| Supply rejection at 80 kHz, phi1 network | 62.05 dB | 62.23 dB | 61.17 dB | 62.26 dB |
+| Supply rejection at 5 MHz, phi1 network | 26.14 dB | 26.32 dB | 25.25 dB | 26.35 dB |
+| Residue of the step at the end of phi1 | 0.67% | 1.58% | 1.89% | 0.46% |
+| Equivalent phi1 time constant | 9.19 ns | 10.73 ns | 11.26 ns | 8.64 ns |
+| MUXO less the selected source at DC | 0.0008 mV | 0.0007 mV | 0.0047 mV | 0.0045 mV |
 | Ones-density for 0.8 V, channels 0 and 3 | 0.633 | 0.633 | 0.633 | 0.633 |
 | Power of the whole ADC from VDD | 0.269 mW | 0.236 mW | 0.236 mW | 0.360 mW |
 
 The residue is the part of the step from the last reference, VDAC[n-1] - VIN, that is still on Cs when S2 opens, fitted over the 128 counted clocks so that a DC error goes into its own term. The time constant is the one that would leave that residue over the phi1 window, and not a single pole, since charge sharing with MUXO moves 20% to 35% of the step within 2 ns of S1 closing. A linear residue leaves the density unchanged, because the loop makes the mean of VDAC equal VIN, but it changes the loop's noise transfer, which sets the largest source resistance below.
 
-![The sampled voltage's error through four phi1 phases at ss_cold, channel 0, with the instant where S2 opens, schematic multiplexer and extracted OTA](plots/adc_phi1.png)
+![The sampled voltage's error through four phi1 phases at ss_cold, channel 0, with the instant where S2 opens, extracted multiplexer and integrator](plots/adc_phi1.png)
 
 ## Source resistance
 
@@ -125,14 +132,14 @@ sndr_db is the modulator's figure: the worst of five coherent -6 dBFS tones at b
 
 | Tone | tt bitstream | tt DATA | ss_cold bitstream | ss_cold DATA | ss_hot bitstream | ss_hot DATA | ff_hot bitstream | ff_hot DATA | Ideal loop |
 |---|---|---|---|---|---|---|---|---|---|
-| 4.8 kHz (bin 31) | 47.88 | 49.82 | 47.14 | 49.46 | 47.92 | 50.57 | 48.17 | 50.13 | 46.33 |
-| 15.2 kHz (bin 97) | 47.06 | 49.59 | 48.50 | 50.48 | 47.86 | 50.09 | 48.33 | 50.25 | 46.93 |
-| 31.1 kHz (bin 199) | 48.70 | 49.41 | 48.58 | 49.36 | 48.72 | 49.30 | 48.23 | 49.59 | 46.28 |
-| 48.0 kHz (bin 307) | 47.99 | 48.67 | 49.23 | 47.93 | 47.75 | 47.97 | 48.23 | 47.75 | 48.07 |
-| 62.7 kHz (bin 401) | 50.01 | 46.33 | 48.32 | 46.44 | 49.21 | 47.09 | 47.49 | 45.53 | 52.02 |
-| Worst | 47.06 | 46.33 | 47.14 | 46.44 | 47.75 | 47.09 | 47.49 | 45.53 | 46.28 |
+| 4.8 kHz (bin 31) | 48.12 | 50.27 | 47.53 | 50.33 | 48.64 | 50.41 | 48.68 | 50.88 | 46.33 |
+| 15.2 kHz (bin 97) | 46.51 | 48.78 | 48.34 | 50.31 | 48.29 | 50.12 | 48.41 | 50.03 | 46.93 |
+| 31.1 kHz (bin 199) | 48.33 | 49.40 | 47.88 | 49.45 | 48.65 | 48.98 | 48.98 | 49.50 | 46.28 |
+| 48.0 kHz (bin 307) | 48.17 | 48.24 | 49.54 | 48.38 | 47.54 | 47.82 | 48.14 | 47.60 | 48.07 |
+| 62.7 kHz (bin 401) | 50.23 | 46.10 | 48.53 | 46.90 | 48.95 | 46.53 | 47.59 | 45.82 | 52.02 |
+| Worst | 46.51 | 46.10 | 47.53 | 46.90 | 47.54 | 46.53 | 47.59 | 45.82 | 46.28 |
 
-All figures are in dB, on the model. At the three lower tones DATA reads better than the bitstream, because the filter takes away the shaped noise near 80 kHz that the bitstream's brick-wall sum counts. At 62.7 kHz the filter's droop of 4.6 dB takes the tone down, and DATA's worst figure is 45.5 dB at ff_hot, 2.0 dB under the bitstream's there. Both meet the 44 dB of the SNDR row, which the specification sets on the bitstream.
+All figures are in dB, on the model. At the three lower tones DATA reads better than the bitstream, because the filter takes away the shaped noise near 80 kHz that the bitstream's brick-wall sum counts. At 62.7 kHz the filter's droop of 4.6 dB takes the tone down, and DATA's worst figure is 45.8 dB at ff_hot, 1.8 dB under the bitstream's there. Both meet the 44 dB of the SNDR row, which the specification sets on the bitstream.
 
 ![Bitstream spectrum of the worst tone at the worst corner, model](plots/spectrum.png)
 
@@ -150,20 +157,20 @@ The budget is taken at tt, the corner with the lowest sndr_db, at bin 199 (31.1 
 |---|---|---|
 | Quantization, the ideal loop alone | difference equation | 46.28 dB SNDR |
 | kT/C of Cs, both phases, 2kT/Cs | temperature | -84.8 dBFS |
-| OTA noise, an estimate from .noise | ota_ac bench, 152 uV rms per clock | -79.3 dBFS |
-| Supply coupling, 20 mV at 50 kHz on VDD | psrr bench, 49.2 dB at 50 kHz | -75.2 dBFS |
-| Held integrator's offset | supply_step bench, 1.01 mV | DC, none on SNDR |
+| OTA noise, an estimate from .noise | ota_ac bench, 148 uV rms per clock | -79.4 dBFS |
+| Supply coupling, 20 mV at 50 kHz on VDD | psrr bench, 50.1 dB at 50 kHz | -76.1 dBFS |
+| Held integrator's offset | supply_step bench, 1.09 mV | DC, none on SNDR |
 | Comparator offset | comparator threshold run, 0 +/- 0.25 mV | none in a first-order loop |
-| Leak and gain error from finite gain | ota_ac bench, 72.9 dB | -0.03 dB (spread 0.13 dB) |
-| Settling and slew | settle bench, tau 4.94 ns, 81.5 V/us | 0 dB |
-| Power sum of the terms | | 46.22 dB SNDR |
-| Model with every term on | | 48.70 dB SNDR at bin 199, 47.06 dB worst of five |
+| Leak and gain error from finite gain | ota_ac bench, 72.9 dB | 0.01 dB (spread 0.53 dB) |
+| Settling and slew | settle bench, tau 5.26 ns, 71.2 V/us | 0 dB |
+| Power sum of the terms | | 46.26 dB SNDR |
+| Model with every term on | | 48.33 dB SNDR at bin 199, 46.51 dB worst of five |
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the OTA noise is an estimate: the white floor of the OTA's input-referred .noise spectrum over the closed-loop bandwidth 1/(4 tau), with the excess over that floor below it added as a shaped sequence. The ideal loop's noise at bin 199 is -52.3 dBFS, and every in-band term lies 20 dB or more under it, so the power sum stays near the ideal loop's figure. The loop with every term on reads 2.5 dB better than the power sum at bin 199, because the ideal loop's error at that tone is tonal and the small kT/C and OTA noise break its pattern up. Over the four corners kT/C lies between -83.6 and -85.9 dBFS, the OTA noise between -77.4 and -80.7 dBFS and the supply term between -73.0 and -76.4 dBFS, the leak changes the SNDR by 0.08 dB or less and settling by under 0.002 dB, and the power sum lies between 46.22 and 46.30 dB.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the OTA noise is an estimate: the white floor of the OTA's input-referred .noise spectrum over the closed-loop bandwidth 1/(4 tau), with the excess over that floor below it added as a shaped sequence. The ideal loop's noise at bin 199 is -52.3 dBFS, and every in-band term lies 20 dB or more under it, so the power sum stays near the ideal loop's figure. The loop with every term on reads 2.1 dB better than the power sum at bin 199, because the ideal loop's error at that tone is tonal and the small kT/C and OTA noise break its pattern up. Over the four corners kT/C lies between -83.6 and -85.9 dBFS, the OTA noise between -77.3 and -80.9 dBFS and the supply term between -74.0 and -77.3 dBFS, the leak changes the SNDR by 0.11 dB or less and settling by 0.05 dB or less, and the power sum lies between 46.15 and 46.31 dB.
 
 ## Model agreement
 
-The model's density from reset, with its random terms off, is 81 ones in 128 (0.633) at every corner, the same as the transistors' density in the model bench's own 128-clock run. The ideal difference equation gives 80 ones. The project row model_tracks_integrator drives the model's integrator with the transistors' own bits of that run and compares its VO at each phi2 end with the transistors' VO. The worst errors are 2.09, 3.45, 7.17 and 2.92 mV at tt, ss_cold, ss_hot and ff_hot, against 10 mV. The same runs give 31 to 121 mV with the offset term left out and 59 to 239 mV with it reversed.
+The model's density from reset, with its random terms off, is 81 ones in 128 (0.633) at every corner, the same as the transistors' density in the model bench's own 128-clock run. The ideal difference equation gives 80 ones. The project row model_tracks_integrator drives the model's integrator with the transistors' own bits of that run and compares its VO at each phi2 end with the transistors' VO. The worst errors are 1.51, 5.52, 9.51 and 2.96 mV at tt, ss_cold, ss_hot and ff_hot, against 10 mV. The same runs give 37 to 131 mV with the offset term left out and 69 to 259 mV with it reversed. The model has one settling time constant, and S4's narrow half finishes the transfer after the boost pulse with a slower one, which sets the error at ss_hot.
 
 ![Ones-density against VIN from reset, model, with the transistors at 0.8 V](plots/density.png)
 
@@ -171,11 +178,15 @@ The model's density from reset, with its random terms off, is 81 ones in 128 (0.
 
 ![OTA open-loop gain and phase in the phi2 network at tt and ff_hot, extracted](plots/ota_bode.png)
 
-![Input-referred supply rejection against frequency at every corner, extracted OTA](plots/rejection.png)
+![Input-referred supply rejection against frequency at every corner, extracted integrator](plots/rejection.png)
 
-The drawn OTA is 121.88 um by 134.54 um (16,397 um^2).
+The drawn OTA is 121.88 um by 134.54 um (16,397 um^2), the drawn integrator around it 183.96 um by 134.55 um (24,750 um^2), and the drawn multiplexer 34.92 um by 41.38 um (1,445 um^2). In the integrator, VG and tp run under VSS metal on the layer above and inside VSS metal on their own layer, and no clock wire crosses them. The coupling onto them from the nets at VDD or VBP in the held phi2 is 0.056 fF.
 
 ![OTA layout](plots/ota_layout.png)
+
+![Integrator layout, the OTA at the right](plots/integrator_layout.png)
+
+![Multiplexer layout, MUXO on the right edge](plots/mux_layout.png)
 
 ## Decimator
 
@@ -185,5 +196,5 @@ The decimator holds two integrators at 10.24 MHz and a two-stage comb at 160 kHz
 
 | Item | Reason |
 |---|---|
-| SNDR stretch row, 48 dB | unmet, 47.1 dB at tt at worst, listed in signoff/pending. The ideal loop gives 46.3 dB at its worst tone and the noise terms lift it to 47.1 dB. No circuit change was tried |
-| Drawn integrator and drawn multiplexer, with their own configurations | not built yet, listed in signoff/pending |
+| SNDR stretch row, 48 dB | unmet, 46.5 dB at tt at worst, listed in signoff/pending. The ideal loop gives 46.3 dB at its worst tone and the noise terms lift it to 46.5 dB. No circuit change was tried |
+| Locked settling and 80 kHz rejection rows, which name the OTA | open with a reason that starts with 'tool:', listed in signoff/pending. signoff reads them as not measured on the drawn integrator, and project rows judge the same figures at the same limits there |

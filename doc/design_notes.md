@@ -385,7 +385,7 @@ The violations are counted twice, in 5_route_drc.rpt and in the metric detailedr
 
 ## Planted SNDR fault
 
-The planted fault tests/faults/ota_tail_eighth.patch leaves the OTA's tail source MP5 with 2 of its 16 fingers, in both views. In layout/ota.py only the first tail pair of the lower MPD/MP5 row reaches the tail bus, and the drain strips of the other 14 tail fingers are drawn on VDD, so those fingers carry no current. A row without a tail strip gets no tail bus, and the tail riser ends at the highest bus that is drawn. In spice/ota.spice MP5 becomes 56/8, and the 14 idle fingers are one 392/8 device with drain, source and body on VDD and its gate on vbp, so that netgen matches. An operating point of the ota_ac deck at tt, run in ngspice on each extracted netlist, gave 1.52 uA in one 28 um tail finger with and without the fault, so the tail carries about 3.0 uA under the fault against 24.2 uA without it. A gain slip costs no SNDR in a first-order loop, so this fault acts through slewing. Its entry ota_tail_eighth in signoff/sibtel.toml expects the row sndr to catch it, and the model's figures under it are given at the end of this section.
+The planted fault tests/faults/ota_tail_eighth.patch leaves the OTA's tail source MP5 with 2 of its 16 fingers, in both views. In layout/ota.py only the first tail pair of the lower MPD/MP5 row reaches the tail bus, and the drain strips of the other 14 tail fingers are drawn on VDD, so those fingers carry no current. A row without a tail strip gets no tail bus, and the tail riser ends at the highest bus that is drawn. In spice/ota.spice MP5 becomes 56/8, and the 14 idle fingers are one 392/8 device with drain, source and body on VDD and its gate on vbp, so that netgen matches. An operating point of the ota_ac deck at tt, run in ngspice on each extracted netlist, gave 1.52 uA in one 28 um tail finger with and without the fault, so the tail carries about 3.0 uA under the fault against 24.2 uA without it. A gain slip costs no SNDR in a first-order loop, so this fault acts through slewing. Its entry ota_tail_eighth in signoff/sibtel.toml expected the row sndr to catch it, and the model's figures under it are given at the end of this section. Since the integrator was drawn it names the integrator's settling row instead (integrator and multiplexer layout, the tail fault on the drawn integrator).
 
 The patch was applied by `git apply` to a fresh clone of commit 1c3541d, and every patched figure below was run there. The clean figures come from the same commit without the patch. Under the patch, `make layout` and `signoff run signoff/ota.toml -j 2` passed DRC in the KLayout deck and in Magic's full rules, LVS (18 devices and 6 ports match) and extraction, and the planted dropped via was still caught. The DC gain row on the drawn OTA missed at ff_hot with 57.8 dB, and gave 69.9, 70.3 and 68.3 dB at tt, ss_cold and ss_hot. The table gives `signoff sim signoff/sibtel.toml ota_ac --corner C` and `signoff sim signoff/sibtel.toml settle --corner C` at each corner, with the patch and on the clean tree. Every run printed all its figures, and the operating point of ota_ac stayed within 20 mV of VCM at every corner, so no gentler slip was needed.
 
@@ -570,6 +570,74 @@ The first run, on the layout with S4 at 0.8 um and 6 um (commit c20b990), gave 0
 | | | sum | 0.0564 |
 
 PHI2D, PHI1DB and the other clocks couple nothing onto either net. Three clock nets that are low in the held phi2 do couple: PHI2X (0.0762 fF onto tp, 0.0702 fF onto VG), PHI1R (0.0122 fF onto tp) and RSTI (0.0058 fF onto VG). Even with those counted, the sum is 0.221 fF. Most of the coupling lies in the switch row itself, between each switch's own gate and its source and drain contacts. A first version of the row had metal1 strips along the gate edges and gate contacts facing the strip ends, and gave 0.677 fF, 0.53 fF of it from PHI2X. The switches were then redrawn with li-only strips, metal1 pads past the gate ends, and gate bars 0.5 um from the diffusion, contacted at their ends.
+
+### Multiplexer floor plan
+
+The sixteen logic gates of the decoder stand in one row along the top, over a channel of metal1 tracks, one for each net, and every gate pin drops to its track on metal2. The four channel gates are stacked below the right end of the decoder, apart from the logic, channel 0 on top. Each has its nfet (two 5.5 um fingers) beside its pfet (ten 3 um fingers of 0.35 um), the pfets in one n-well tapped to VDD. The enables come down on metal3 from gaps left in the logic row. VIN0 to VIN3 enter on metal2 at the left edge, MUXO leaves on a metal3 pin on the right edge, which faces the integrator's S1, and SEL1 and SEL0 enter at the top. The cell is 34.92 um by 41.38 um, 1,445 um^2.
+
+### Failures met on the way
+
+| Check | Seen | Cause | Fix |
+|---|---|---|---|
+| KLayout npc.2 | one spacing of 0.09 um at the S1 and S3 nfets | the npc of two gate bars stood apart | one npc bridge over both |
+| KLayout ct.4 | 18 mcons outside li | the Row primitive's mcon column overruns its li for some finger widths (3.53 to 3.685 um and other ranges), and S1 had 4 um fingers | two 8 um fingers for each transmission gate's nfet |
+| Coupling sum | 0.677 fF from the listed nets, 0.53 fF of it PHI2X | metal1 strips beside the switch gates and gate contacts facing the strip ends | switches with li-only strips, metal1 pads past the gate ends and gate bars 0.5 um away (the Switch class of layout/integrator.py) |
+| Magic extraction, a trial outside signoff | the switch gates came out as floating nets | the poly tie to the gate bar had the wrong sign of offset | fixed before any signoff run |
+| mux_on_resistance | 1064.6 Ohm at ss_cold on the extracted multiplexer, against 897.7 Ohm on the schematic and a limit of 1000 Ohm | the nfet was drawn as four 2.75 um fingers, and the kit's lvt models are binned by finger width, where the narrow bins are weaker. On the schematic with its devices split the same way, `signoff sim signoff/sibtel.toml switch_ron --corner ss_cold --schematic` gave the same 1064.6 Ohm, and 918.1 Ohm with two 5.5 um nfet fingers | two 5.5 um fingers, and the schematics of the channel gate and of S1 and S3 now list the fingers that are drawn (S1 and S3 go from 610.0 to 622.8 Ohm at ss_cold) |
+| LVS of the multiplexer | VIN0, VIN1 and MUXO shorted | the taller nfet fingers reached the pfet's gate line where it runs left to its enable | the nfet is aligned with the top of the pfet and grows downwards, with its own substrate tap below it |
+
+Both DRC decks, LVS and the extraction of the multiplexer passed on its first drawing. No tool fault was met in DRC, LVS or extraction.
+
+### Settling fit and the drawn input switch
+
+On the first model run with the extracted integrator, the model bench read a settling time constant of 87.5 ns at tt where the other steps gave 5.0 to 5.3 ns, and model_tracks_integrator failed with 149.9 mV. The settle bench steps VIN by 0.8 V in 0.2 ns 40 ns before the end of a long phi2, while S1 is open. The drawn S1 passes that step through its off capacitance as a kick of 1.04 mV on VO, and the fit, which reads the last exits of 16, 4 and 1 mV, took the kick as the end of the tail. The bench now ramps VIN over 20 ns. The fit then gave 5.13 ns for that step, and the settling figures at tt and ss_hot (22.91 ns and 37.30 ns with S4 at 0.8 um) were unchanged.
+
+### S4 and the margin at ff_hot
+
+The design review's target is 47 dB of 80 kHz supply rejection at every corner (M-1). The largest VDD path into the virtual ground is the gate of S4's narrow half, which is held at VDD through all of phi2. Each attempt changed the two halves of S4 and was run with the psrr bench at ff_hot, settle at ss_hot and supply_step at ss_cold in the same step (`signoff sim signoff/sibtel.toml BENCH --corner C` on a scratch copy). The first set ran with the integrator on its schematic and the OTA extracted:
+
+| Narrow half | Boost half | psrr at ff_hot | settle at ss_hot | Clocked rejection at ss_cold |
+|---|---|---|---|---|
+| 1 um | 8 um | 46.45 dB | 32.86 ns | 51.44 dB |
+| 0.8 um | 8 um | 47.68 dB | 34.09 ns | 47.29 dB |
+| 0.8 um | 6 um | 47.68 dB | 34.72 ns | 49.21 dB |
+| 0.7 um | 8 um | 48.36 dB | 35.12 ns | 44.84 dB |
+| 0.7 um | 6 um | 48.36 dB | 35.84 ns | 47.09 dB |
+| 0.7 um | 4 um | 48.36 dB | 37.09 ns | 49.90 dB |
+| 0.6 um | 8 um | 49.07 dB | 36.64 ns | 41.44 dB |
+| 0.6 um | 6 um | 49.08 dB | 37.47 ns | 43.55 dB |
+| 0.6 um | 4 um | 49.08 dB | 39.00 ns | 46.39 dB |
+| 0.6 um | 12 um | 49.07 dB | 35.60 ns | 38.62 dB |
+| 0.5 um | 8 um | 49.84 dB | 39.20 ns | |
+| 0.42 um | 8 um | 50.49 dB | 42.78 ns | |
+
+The rejection follows the narrow half alone, about 0.7 dB for each 0.1 um. The clocked supply rejection at ss_cold falls as the narrow half narrows and as the boost half widens. The boost half's gate charge returns at its turn-off only while the narrow half joins the plates, and at ss_cold a narrow half under 0.8 um no longer finishes that within phi2, so the part of that charge that depends on VDD stays on CI. Settling at ss_hot slows as the narrow half narrows, because it finishes the transfer after the boost pulse. 0.5 um and under miss the settling row, and 0.7 um with 8 um misses the clocked rejection row.
+
+The second set ran on the extracted integrator, with the model bench at ss_hot added:
+
+| Narrow half | Boost half | psrr at ff_hot | settle at ss_hot | Clocked rejection at ss_cold | model_tracks_integrator at ss_hot |
+|---|---|---|---|---|---|
+| 1 um | 8 um | 46.77 dB | 34.81 ns | 51.04 dB | 8.04 mV |
+| 0.9 um | 8 um | 47.37 dB | 35.46 ns | 49.62 dB | 9.54 mV |
+| 0.9 um | 6 um | 47.37 dB | 36.25 ns | 51.45 dB | 9.51 mV |
+| 0.8 um | 6 um | 48.00 dB | 37.30 ns | 48.96 dB | 11.66 mV |
+
+At 0.8 um the model's integrator no longer tracks the transistors within 10 mV at ss_hot, because the model has one settling time constant and the narrow half's slow finish after the boost pulse is a second one. S4 is now 0.9 um with a 6 um boost half. It gives 47.37 dB at ff_hot on the extracted integrator, against 46.77 dB for the old sizes, and it keeps every row, but the model's tracking at ss_hot is left with 0.49 mV of its 10 mV.
+
+### Passives crossed with the transistors
+
+psrr and mux_psrr were run once outside CI on the extracted integrator and multiplexer of commit af80f66, with ss devices and low resistors and capacitors at -40 C and 125 C (1.62 V), and with ff devices and high resistors and capacitors at 125 C (1.98 V). The run used a scratch configuration in build/cross with the same cells, layouts, benches and rows as signoff/sibtel.toml and those corners (`signoff sim build/cross/cross.toml psrr mux_psrr`). Both rows held:
+
+| Bench | tt | ss, -40 C, low R and C | ss, 125 C, low R and C | ff, 125 C, high R and C |
+|---|---|---|---|---|
+| psrr at 80 kHz | 49.96 dB | 49.02 dB | 48.79 dB | 49.60 dB |
+| mux_psrr at 80 kHz | 62.05 dB | 62.23 dB | 61.17 dB | 62.26 dB |
+
+### The tail fault on the drawn integrator
+
+The planted fault ota_tail_eighth was aimed at the row sndr. In the first `signoff run signoff/sibtel.toml` on the drawn integrator (commit af80f66, `make signoff JOBS=6`), the model bench under the fault gave 41.15, 27.60 and 34.38 dB at tt, ss_cold and ss_hot, under the 44 dB limit, but at ff_hot it stopped with "VO leaves VCM +/- 0.4 V, so the integrator is not held". In the supply_step deck, which the model bench runs for the OTA's offset, VO rose from 0.701 V to 1.100 V in 7.5 us under the fault, against 0.701 V to 0.774 V on the clean tree. With VIN held at VREFN each phi2 moves Cs times VG - VCM onto CI, so the larger offset of the faulted OTA walks VO out of the window in which the bench can read the offset. signoff counts a bench that stops as no catch, so the fault was not caught.
+
+The fault now names the project row integrator_settling_drawn, the settling of the extracted integrator, which the slewing tail fails directly, and which is a bench of 20 s a corner against the model's several minutes. On a scratch copy of the tree with the patch applied and the layouts redrawn, `signoff sim signoff/sibtel.toml settle` gave 139.6, 170.9, 173.8 and 124.2 ns at tt, ss_cold, ss_hot and ff_hot, against 40 ns. The SNDR figures above are the record of the SNDR row under the fault at the three corners where the model bench could run. A gentler fault for the SNDR row, the tail at a quarter of its width (4 of 16 fingers, in both views), was run once with the model bench at every corner on a scratch copy (`signoff sim signoff/sibtel.toml model`). It ran at every corner but left sndr at 45.48 dB at worst (ss_cold), over the limit, while model_tracks_integrator failed with 123 to 549 mV. Neither size both stops short of the bench's window and fails the SNDR row, so no planted fault in CI now shows the SNDR row itself catching a slewing OTA.
 
 ## Run times
 
