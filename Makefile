@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SPEC ?= build/signoff/sibtel/spec
 CORNER ?= tt
-SWEEP ?= build/sweep_source/$(CORNER)/source_sweep.csv
+SWEEPS ?= tt=build/sweep_source/tt/source_sweep.csv ss_hot=build/sweep_source/ss_hot/source_sweep.csv
 
 .PHONY: all deps modulator test pytest layout layout-plot coupling plots signoff pending ron sweep-source source-plot gmid flow clean
 
@@ -67,9 +67,9 @@ ron:
 sweep-source: deps layout
 	$(PYTHON) scripts/sweep_source.py --corner $(CORNER)
 
-# Redraw the source resistance curve from the sweep's table, or from the table given as SWEEP
+# Redraw the source resistance curve from the sweep's tables at tt and ss_hot, or from the CORNER=TABLE pairs given as SWEEPS
 source-plot: deps
-	$(PYTHON) doc/plots/source_resistance.py $(SWEEP)
+	$(PYTHON) doc/plots/source_resistance.py $(SWEEPS)
 
 # Redraw the gm/ID curves that sized the OTA
 gmid: deps

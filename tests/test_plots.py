@@ -70,15 +70,23 @@ def test_source_curve_is_drawn(tmp_path):
     table = [{"rsource": r, "density": 0.625, "residue": e, "psrr_80k_db": p, "sndr_db": s}
              for r, e, p, s in ((10e3, 0.03, 58.0, 47.0), (20e3, 0.1, 52.0, 44.5),
                                 (50e3, 0.4, 46.0, 38.0), (100e3, 0.6, 40.0, 30.0))]
-    found = source_sweep.bounds(table, source_sweep.read_limits())
+    slow = [dict(row, residue=2 * row["residue"], sndr_db=row["sndr_db"] - 3) for row in table]
+    limits = source_sweep.read_limits()
+    sweeps = [(corner, rows, source_sweep.bounds(rows, limits)) for corner, rows in (("tt", table), ("ss_hot", slow))]
     picture = tmp_path / "source_resistance.png"
-    source_resistance.draw(table, found, picture, "synthetic")
+    source_resistance.draw(sweeps, picture, "synthetic")
     assert picture.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
 def test_source_curve_refuses_a_garbled_table(tmp_path):
     table = tmp_path / "source_sweep.csv"
     table.write_text("rsource,density,residue,psrr_80k_db,sndr_db\n10000,0.625,0.03,oops,47\n")
+    assert source_resistance.main([f"tt={table}"]) == 1
+
+
+def test_source_curve_refuses_a_table_without_its_corner(tmp_path):
+    table = tmp_path / "source_sweep.csv"
+    table.write_text("rsource,density,residue,psrr_80k_db,sndr_db\n10000,0.625,0.03,58,47\n")
     assert source_resistance.main([str(table)]) == 1
 
 

@@ -8,7 +8,6 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-import numpy as np
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
@@ -17,62 +16,90 @@ sys.path.insert(0, str(ROOT))
 from sibtel import source_sweep
 from sibtel.waveform import MeasurementError
 
-DEFAULT_TABLE = ROOT / "build" / "sweep_source" / "tt" / "source_sweep.csv"
+# The sweep's tables at tt and at ss_hot, the corner with the largest residue
+DEFAULT_TABLES = tuple((corner, ROOT / "build" / "sweep_source" / corner / "source_sweep.csv")
+                       for corner in ("tt", "ss_hot"))
 PICTURE = HERE / "source_resistance.png"
 SIZE = (6, 3.5)
 DPI = 100
 CURVES = (("sndr_db", "model SNDR", "tab:blue"), ("psrr_80k_db", "mux rejection at 80 kHz", "tab:orange"))
+STYLES = (("o", "-"), ("s", "--"), ("^", "-."), ("v", ":"))
 
 
 def progress(message):
     print(f"source_resistance: {message}", flush=True)
 
 
-def draw(table, found, path, source):
-    resistance = np.array([row["rsource"] for row in table]) / 1e3
-    bounds = {item.column: item for item in found}
+def draw(sweeps, path, source):
+    """sweeps: (corner, table, bounds) for each corner, drawn in its own marker and line."""
     figure, axis = plt.subplots(figsize=SIZE)
-    for column, title, colour in CURVES:
-        values = [row[column] for row in table]
-        limit = bounds[column].limit.least
-        axis.semilogx(resistance, values, "o-", color=colour, markersize=4, label=title)
-        axis.axhline(limit, color=colour, linestyle="--", linewidth=0.8, label=f"limit {limit:g} dB")
+    ticks = sorted({row["rsource"] / 1e3 for _, table, _ in sweeps for row in table})
+    for number, (column, title, colour) in enumerate(CURVES):
+        limit = None
+        for (corner, table, found), (marker, line) in zip(sweeps, STYLES):
+            resistance = [row["rsource"] / 1e3 for row in table]
+            values = [row[column] for row in table]
+            bound = {item.column: item for item in found}[column]
+            limit = bound.limit.least
+            axis.semilogx(resistance, values, marker=marker, linestyle=line, color=colour, markersize=4,
+                          label=f"{title}, {corner}")
 
-        # mark a bound that lies inside the sweep
-        at = bounds[column].resistance
-        if 0 < at < math.inf:
-            axis.axvline(at / 1e3, color=colour, linestyle=":", linewidth=0.8)
+            # mark a bound that lies inside the sweep
+            if 0 < bound.resistance < math.inf:
+                axis.axvline(bound.resistance / 1e3, color=colour, linestyle=":", linewidth=0.8)
+        axis.axhline(limit, color=colour, linestyle=(0, (1, 3)) if number else (0, (4, 2)), linewidth=0.8,
+                     label=f"limit {limit:g} dB")
 
+    smallest = ", ".join(f"{corner} {source_sweep.smallest(found).text()}" for corner, _, found in sweeps)
     axis.set_xlabel("Source resistance (kOhm)")
     axis.set_ylabel("dB")
-    axis.set_xticks(resistance, [f"{value:g}" for value in resistance])
-    axis.set_title(f"SNDR and rejection against the source at tt, "
-                   f"smallest bound {source_sweep.smallest(found).text()}", fontsize=10)
+    axis.set_xticks(ticks, [f"{value:g}" for value in ticks])
+    axis.set_title(f"SNDR and rejection against the source; largest source {smallest}", fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=7)
+    axis.legend(fontsize=6, ncol=2)
     figure.tight_layout()
     figure.savefig(path, dpi=DPI, pil_kwargs={"optimize": True},
                    metadata={"Software": "doc/plots/source_resistance.py", "Source": source})
     plt.close(figure)
 
 
+def parse(arguments):
+    """CORNER=TABLE pairs, or the default tables at tt and ss_hot."""
+    if not arguments:
+        return list(DEFAULT_TABLES)
+    pairs = []
+    for argument in arguments:
+        corner, sign, path = argument.partition("=")
+        if not sign or not corner or not path:
+            raise MeasurementError(f"argument {argument!r} is not CORNER=TABLE")
+        pairs.append((corner, Path(path)))
+    if len(pairs) > len(STYLES):
+        raise MeasurementError(f"{len(pairs)} tables, where at most {len(STYLES)} can be drawn")
+    return pairs
+
+
+def shown(path):
+    return str(path.resolve().relative_to(ROOT) if path.resolve().is_relative_to(ROOT) else path)
+
+
 def main(arguments):
-    if len(arguments) > 1:
-        print("usage: python3 doc/plots/source_resistance.py [TABLE]", file=sys.stderr)
-        return 2
-    path = Path(arguments[0]) if arguments else DEFAULT_TABLE
-    progress(f"reading {path}")
     try:
-        table = source_sweep.read_csv(path)
-        found = source_sweep.bounds(table, source_sweep.read_limits())
+        pairs = parse(arguments)
+        limits = source_sweep.read_limits()
+        sweeps = []
+        for corner, path in pairs:
+            progress(f"reading {path} for {corner}")
+            table = source_sweep.read_csv(path)
+            sweeps.append((corner, table, source_sweep.bounds(table, limits)))
     except MeasurementError as error:
         print(f"source_resistance: error: {error}", file=sys.stderr)
+        print("usage: python3 doc/plots/source_resistance.py [CORNER=TABLE ...]", file=sys.stderr)
         return 1
-    for item in found:
-        progress(f"{source_sweep.TITLES[item.column]}: {item.text()}")
+    for corner, _, found in sweeps:
+        for item in found:
+            progress(f"{corner}: {source_sweep.TITLES[item.column]}: {item.text()}")
 
-    source = str(path.resolve().relative_to(ROOT) if path.resolve().is_relative_to(ROOT) else path)
-    draw(table, found, PICTURE, source)
+    draw(sweeps, PICTURE, " ".join(f"{corner}={shown(path)}" for corner, path in pairs))
     progress(f"wrote {PICTURE.relative_to(ROOT)} ({PICTURE.stat().st_size / 1024:.0f} kB)")
     return 0
 
