@@ -316,8 +316,10 @@ for it, and the bench, row or test that now shows it.
        leaves the loop unchanged, e = 0.3 raises the in-band noise by
        20 log10(1/(1 - e)), a reversed or doubled e caught), the sweep
        ``make sweep-source`` with tests ``test_source_sweep``, and the
-       datasheet's table of its run on commit d34388a, where the SNDR bound
-       of 31.6 kOhm at tt comes before the rejection bound of 64 kOhm.
+       datasheet's tables of its runs at tt and at ss_hot on commit 485f74e
+       with the extracted integrator and multiplexer, where the SNDR bounds
+       of 27.6 kOhm at tt and 23.1 kOhm at ss_hot come before the rejection
+       bounds of 71.8 kOhm and 66.1 kOhm.
    * - M-5
      - At ff_hot the density window of +/-0.03 is +/-24 mV of input, about
        2 uA through 11.6 kOhm, some fifty times the leakage the plan

@@ -50,11 +50,11 @@ def draw(sweeps, path, source):
         axis.axhline(limit, color=colour, linestyle=(0, (1, 3)) if number else (0, (4, 2)), linewidth=0.8,
                      label=f"limit {limit:g} dB")
 
-    smallest = ", ".join(f"{corner} {source_sweep.smallest(found).text()}" for corner, _, found in sweeps)
+    smallest = ", ".join(f"{source_sweep.smallest(found).text()} at {corner}" for corner, _, found in sweeps)
     axis.set_xlabel("Source resistance (kOhm)")
     axis.set_ylabel("dB")
     axis.set_xticks(ticks, [f"{value:g}" for value in ticks])
-    axis.set_title(f"SNDR and rejection against the source; largest source {smallest}", fontsize=9)
+    axis.set_title(f"SNDR and rejection against the source\nlargest source {smallest}", fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=6, ncol=2)
     figure.tight_layout()

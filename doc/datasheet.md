@@ -104,27 +104,36 @@ The residue is the part of the step from the last reference, VDAC[n-1] - VIN, th
 
 ## Source resistance
 
-Every row of the multiplexer holds with a 10 kOhm source at every corner, and that is the source resistance that this datasheet supports. A larger source leaves more of each step on Cs. The density stays right, but the loop's noise transfer changes, so the largest source is set by the model's SNDR with the residue that the transistors leave, besides the density and the rejection. `make sweep-source` measures all three at tt: the adc bench gives the density and the residue e for channel 0, mux_psrr the rejection at 80 kHz, and the model bench the SNDR of the five -6 dBFS tones with the sampled input taken as VIN + e (VDAC[n-1] - VIN). The table is from its run on commit d34388a, whose benches differ from those of the final CI run only in a shared include of the channel sources.
+Every row of the multiplexer holds with a 10 kOhm source at every corner, and that is the source resistance that this datasheet supports. A larger source leaves more of each step on Cs. The density stays right, but the loop's noise transfer changes, so the largest source is set by the model's SNDR with the residue that the transistors leave, besides the density and the rejection. `make sweep-source CORNER=C` measures all three at one corner: the adc bench gives the density and the residue e for channel 0, mux_psrr the rejection at 80 kHz, and the model bench the SNDR of the five -6 dBFS tones with the sampled input taken as VIN + e (VDAC[n-1] - VIN). It was run at tt and at ss_hot, the corner with the largest residue, on commit 485f74e, whose benches, blocks and layouts are those of the final CI run, each in a clone of its own on one core (42 minutes each). The multiplexer and the integrator are extracted from their layouts. The 10 kOhm points give the same residue, rejection and SNDR as that corner's rows in the final CI run.
 
-| Source (kOhm) | Density for 0.8 V | Residue e | Rejection at 80 kHz | Model SNDR, worst tone |
-|---|---|---|---|---|
-| 10 | 0.633 | 0.57% | 61.06 dB | 47.36 dB |
-| 20 | 0.633 | 5.43% | 55.08 dB | 46.49 dB |
-| 30 | 0.633 | 11.9% | 51.57 dB | 44.52 dB |
-| 40 | 0.633 | 17.8% | 49.08 dB | 41.63 dB |
-| 50 | 0.641 | 22.8% | 47.15 dB | 39.21 dB |
-| 100 | 0.633 | 37.7% | 41.14 dB | 33.63 dB |
+| Source (kOhm) | tt density for 0.8 V | tt residue e | tt rejection at 80 kHz | tt model SNDR | ss_hot density for 0.8 V | ss_hot residue e | ss_hot rejection at 80 kHz | ss_hot model SNDR |
+|---|---|---|---|---|---|---|---|---|
+| 10 | 0.633 | 0.67% | 62.05 dB | 47.16 dB | 0.633 | 1.89% | 61.17 dB | 47.92 dB |
+| 20 | 0.633 | 6.00% | 56.07 dB | 46.88 dB | 0.633 | 9.53% | 55.29 dB | 45.29 dB |
+| 30 | 0.633 | 12.9% | 52.56 dB | 43.27 dB | 0.633 | 17.5% | 51.81 dB | 41.64 dB |
+| 40 | 0.633 | 19.1% | 50.07 dB | 40.54 dB | 0.625 | 24.1% | 49.34 dB | 39.22 dB |
+| 50 | 0.633 | 24.3% | 48.14 dB | 38.78 dB | 0.625 | 29.3% | 47.41 dB | 36.64 dB |
+| 100 | 0.633 | 39.5% | 42.12 dB | 32.66 dB | 0.617 | 43.7% | 41.42 dB | 31.79 dB |
 
-| Bound | Limit | Largest source at tt |
+| Bound | Limit | Largest source at tt | Largest source at ss_hot |
+|---|---|---|---|
+| Density | 0.595 to 0.655 | above 100 kOhm | above 100 kOhm |
+| Rejection at 80 kHz | at least 45 dB | 71.8 kOhm | 66.1 kOhm |
+| Model SNDR | at least 44 dB | 27.6 kOhm | 23.1 kOhm |
+| Smallest of the three | | 27.6 kOhm | 23.1 kOhm |
+
+Each bound is interpolated on a log axis of the source resistance between the last point that meets its limit and the first that misses it. A channel can therefore take up to 27.6 kOhm at tt and up to 23.1 kOhm at ss_hot, both set by the SNDR, so the supported 10 kOhm leaves a factor of 2.3 at the worst of the two corners. ss_cold and ff_hot were not swept: their residues at 10 kOhm in the final CI run (1.58% and 0.46%) lie between those of tt and ss_hot or below tt's. The SNDR of a first-order loop is tonal, and a residue moves its idle tones as well as its noise floor, so the SNDR falls faster than the linear estimate of 20 log10(1/(1 - e)), and not evenly: at 10 kOhm the ss_hot point is 0.76 dB above tt's.
+
+The residue is measured with the selected channel at 0.8 V. The same sweep ran the adc bench once more at 10 kOhm with the channel at 1.05 V, whose step from the references is larger on one side:
+
+| Input at 10 kOhm | Residue at tt | Residue at ss_hot |
 |---|---|---|
-| Density | 0.595 to 0.655 | above 100 kOhm |
-| Rejection at 80 kHz | at least 45 dB | 64 kOhm |
-| Model SNDR | at least 44 dB | 31.6 kOhm |
-| Smallest of the three | | 31.6 kOhm |
+| 0.8 V | 0.67% | 1.89% |
+| 1.05 V | 0.81% | 2.14% |
 
-Each bound is interpolated on a log axis of the source resistance between the last point that meets its limit and the first that misses it. At tt a channel can therefore take up to 31.6 kOhm, set by the SNDR. The SNDR of a first-order loop is tonal, and a residue moves its idle tones as well as its noise floor, so the SNDR falls faster than the linear estimate of 20 log10(1/(1 - e)). The sweep was run at tt only. The residue at 10 kOhm is three times larger at ss_hot (1.71%) than at tt (0.57%), so the bound at the slow corners is lower than 31.6 kOhm, and it was not measured.
+At 1.05 V the residue is 1.2 times that at 0.8 V at tt and 1.13 times at ss_hot. The density row of that run, whose window is for 0.8 V, reads 0.945 at tt and 0.938 at ss_hot, the right density for 1.05 V, so signoff exits non-zero for it, and only its residue is used.
 
-![Model SNDR and the multiplexer's rejection at 80 kHz against the source resistance at tt, with their limits](plots/source_resistance.png)
+![Model SNDR and the multiplexer's rejection at 80 kHz against the source resistance at tt and at ss_hot, with their limits](plots/source_resistance.png)
 
 ## SNDR on the bitstream and on DATA
 

@@ -689,7 +689,7 @@ tests/test_model.py checks the term against answers worked by hand. Three clocks
 
 Each run goes to build/sweep_source/BENCH-Rk, with signoff's output beside it in BENCH-Rk.log. The rows are read from the run's spec/values.csv, which holds one line a row (row, where, value, unit, netlist), with the corner and the `at` settings in where (for example `tt source_residue=0.3`). A figure without a row, such as residue, does not appear there, so it is read from the post step's log of the bench's one run folder (post.log), with the reader of printed figures that the datasheet curves use too. A run that measures nothing leaves no line in values.csv and stops the sweep. A missed row still leaves its value, and signoff then exits non-zero, so the sweep goes on. The table is written to build/sweep_source/source_sweep.csv after each resistance, and with the bounds to source_sweep.md at the end.
 
-Each bound is the largest R below which every point of the sweep meets the row's limit in signoff/sibtel.limits.toml. It is interpolated on a log axis of R between the last point that meets the limit and the first that misses it. A figure that never misses gives "above 100 kOhm", and one that misses at 10 kOhm gives "below 10 kOhm". The limits are the density window of 0.595 to 0.655, 45 dB of rejection at 80 kHz, and 44 dB of model SNDR, and the smallest of the three bounds is the largest source resistance. `make source-plot` draws doc/plots/source_resistance.png (SNDR and rejection against R with their limits) from the table, or from the table given as SWEEP.
+Each bound is the largest R below which every point of the sweep meets the row's limit in signoff/sibtel.limits.toml. It is interpolated on a log axis of R between the last point that meets the limit and the first that misses it. A figure that never misses gives "above 100 kOhm", and one that misses at 10 kOhm gives "below 10 kOhm". The limits are the density window of 0.595 to 0.655, 45 dB of rejection at 80 kHz, and 44 dB of model SNDR, and the smallest of the three bounds is the largest source resistance. `make source-plot` draws doc/plots/source_resistance.png (SNDR and rejection against R with their limits) from the tables at tt and ss_hot, each corner in its own marker and line, or from the CORNER=TABLE pairs given as SWEEPS.
 
 Before the adc and mux_psrr benches existed, `make sweep-source` stopped at its first run with signoff's "there is no bench adc" and exit code 1, and wrote no table.
 
@@ -706,7 +706,22 @@ The first whole run, at 10, 20, 50 and 100 kOhm, was started on commit d22bc28, 
 | 50 | 0.6406 | 0.2282 | 47.15 | 39.21 |
 | 100 | 0.6328 | 0.3770 | 41.14 | 33.63 |
 
-The points at 10, 20, 50 and 100 kOhm gave the same figures as in the first run. The bounds are above 100 kOhm from the density, 64 kOhm from the rejection and 31.6 kOhm from the model's SNDR, so a channel can take up to 31.6 kOhm at tt. signoff exited with 1 for the model runs at 40, 50 and 100 kOhm and for mux_psrr at 100 kOhm, because the sndr and mux_supply_rejection rows miss there, which is what the sweep looks for. The density at 50 kOhm counts one more one (82 of 128). `make source-plot` drew doc/plots/source_resistance.png from this table. The sweep was not run at any other corner. At 10 kOhm the residue at ss_hot is three times that at tt, so the bound there is lower, by an amount that was not measured.
+The points at 10, 20, 50 and 100 kOhm gave the same figures as in the first run. The bounds are above 100 kOhm from the density, 64 kOhm from the rejection and 31.6 kOhm from the model's SNDR, so a channel can take up to 31.6 kOhm at tt. signoff exited with 1 for the model runs at 40, 50 and 100 kOhm and for mux_psrr at 100 kOhm, because the sndr and mux_supply_rejection rows miss there, which is what the sweep looks for. The density at 50 kOhm counts one more one (82 of 128). `make source-plot` drew the curve of that time from this table. The sweep was not run at any other corner then; the runs below, on the drawn blocks, add ss_hot.
+
+### Sweeps on the drawn integrator and multiplexer
+
+The run above used the schematic integrator and multiplexer with wire estimates. With both drawn and extracted, and S4 at 0.9 um and 6 um, the sweep was run again at tt and, for the first time, at ss_hot, where the residue at 10 kOhm is the largest of the four corners. Each ran with `make sweep-source CORNER=C` on commit 485f74e in a worktree of its own, side by side on one core each, from 01:52 to 02:34 (42 minutes each, wall time). An earlier ss_hot run on commit af80f66, whose benches and layouts are the same, had given the same residue, rejection and SNDR at every point; its tt twin was cut off when the machine was shut down.
+
+| Source (kOhm) | tt density | tt residue | tt rejection (dB) | tt model SNDR (dB) | ss_hot density | ss_hot residue | ss_hot rejection (dB) | ss_hot model SNDR (dB) |
+|---|---|---|---|---|---|---|---|---|
+| 10 | 0.6328 | 0.0067 | 62.05 | 47.16 | 0.6328 | 0.0189 | 61.17 | 47.92 |
+| 20 | 0.6328 | 0.0600 | 56.07 | 46.88 | 0.6328 | 0.0953 | 55.29 | 45.29 |
+| 30 | 0.6328 | 0.1289 | 52.56 | 43.27 | 0.6328 | 0.1748 | 51.81 | 41.64 |
+| 40 | 0.6328 | 0.1913 | 50.07 | 40.54 | 0.6250 | 0.2405 | 49.34 | 39.22 |
+| 50 | 0.6328 | 0.2429 | 48.14 | 38.78 | 0.6250 | 0.2928 | 47.41 | 36.64 |
+| 100 | 0.6328 | 0.3952 | 42.12 | 32.66 | 0.6172 | 0.4370 | 41.42 | 31.79 |
+
+The bounds at tt are above 100 kOhm from the density, 71.8 kOhm from the rejection and 27.6 kOhm from the SNDR, and at ss_hot above 100 kOhm, 66.1 kOhm and 23.1 kOhm. The tt bound fell from 31.6 kOhm on the schematic blocks to 27.6 kOhm. With the drawn blocks the residue at 10 kOhm rose from 0.57% to 0.67% and at 30 kOhm from 11.9% to 12.9%, where the SNDR fell from 44.52 dB to 43.27 dB. The rejection rose by about 1 dB at every point. Which parts of the drawn blocks move the residue and the rejection was not separated. At each corner the sweep also ran the adc bench at 10 kOhm with the channel at 1.05 V: its residue was 0.0081 at tt and 0.0214 at ss_hot, 1.2 and 1.13 times the 0.8 V figures. The smaller ratio at ss_hot than the 1.6 seen once at ss_cold on another channel before the layout was not followed up. signoff exited with 1 for the 1.05 V runs, whose density row is for 0.8 V (0.9453 at tt and 0.9375 at ss_hot, the right density for 1.05 V), for the model at 30, 40, 50 and 100 kOhm and for mux_psrr at 100 kOhm, which is what the sweep looks for. ss_cold and ff_hot were not swept. `make source-plot` drew doc/plots/source_resistance.png from the two tables.
 
 ### Failures met on the way
 
