@@ -9,7 +9,7 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import ota
-from primitives import DRAWING, GRID, M2_W, M3_W, TAP_H, Canvas, Row, mim, snap, tap_strip, via, via4
+from primitives import DRAWING, M2_W, M3_W, TAP_H, Canvas, Row, mim, snap, tap_strip, via, via4
 
 OUTPUT = "build/layout/integrator.gds"
 
@@ -390,18 +390,12 @@ def draw(layout=None):
 
     draw_shields(cv, tgs["vss_stack"])
 
-    box = cv.cell.bbox()
-    cv.rect("boundary", snap(box.left), snap(box.bottom), box.right + GRID - box.right % GRID,
-            box.top + GRID - box.top % GRID)
+    cv.bound()
     return cv
 
 
 def main():
-    cv = draw()
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    cv.layout.write(OUTPUT)
-    box = cv.cell.dbbox()
-    print(f"wrote {OUTPUT}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um^2")
+    draw().write(OUTPUT)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,10 @@
 # Sibtel input multiplexer layout
 
-import os
 import sys
 
 import klayout.db as db
 
-from primitives import GAP_HEAD, GAP_SD, GRID, LICON, MCON, SD, TAP_H, Canvas, Row, tap_strip, via
+from primitives import GAP_HEAD, GAP_SD, LICON, MCON, SD, TAP_H, Canvas, Row, tap_strip, via
 
 OUTPUT = "build/layout/mux.gds"
 
@@ -276,17 +275,12 @@ def draw(layout=None):
     # Move the origin to the lower left corner and draw the boundary
     box = cv.cell.bbox()
     cv.cell.transform(db.Trans(db.Vector(-box.left, -box.bottom)))
-    box = cv.cell.bbox()
-    cv.rect("boundary", 0, 0, box.right + GRID - box.right % GRID, box.top + GRID - box.top % GRID)
+    cv.bound()
     return cv
 
 
 def main():
-    cv = draw()
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    cv.layout.write(OUTPUT)
-    box = cv.cell.dbbox()
-    print(f"wrote {OUTPUT}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um^2")
+    draw().write(OUTPUT)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,9 @@
 # Sibtel OTA layout
 
-import os
 import sys
 
-from primitives import (GAP_HEAD, GAP_SD, GRID, LICON, M2_W, M3_W, MCON, SD, TAP_H, Canvas, Row, head_contact,
-                        mim, resistor, snap, tap_strip, via)
+from primitives import (GAP_HEAD, GAP_SD, LICON, M2_W, M3_W, MCON, SD, TAP_H, Canvas, Row, head_contact, mim,
+                        resistor, tap_strip, via)
 
 OUTPUT = "build/layout/ota.gds"
 
@@ -339,17 +338,12 @@ def draw(layout=None):
                               ("m2", "d1", X_D1, nmos["load_d1"])):
         cv.label(metal, name, x, y)
 
-    box = cv.cell.bbox()
-    cv.rect("boundary", snap(box.left), snap(box.bottom), box.right + GRID - box.right % GRID, box.top + GRID - box.top % GRID)
+    cv.bound()
     return cv
 
 
 def main():
-    cv = draw()
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    cv.layout.write(OUTPUT)
-    box = cv.cell.dbbox()
-    print(f"wrote {OUTPUT}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um^2")
+    draw().write(OUTPUT)
 
 
 if __name__ == "__main__":

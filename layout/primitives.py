@@ -1,5 +1,7 @@
 # Layout primitives for the drawn cells
 
+import os
+
 import klayout.db as db
 
 # Coordinates are integer nanometres, every one a multiple of the 5 nm grid.
@@ -70,6 +72,19 @@ class Canvas:
 
     def label(self, metal, name, x, y):
         self.cell.shapes(self.layer(LABEL[metal])).insert(db.Text(name, db.Trans(db.Vector(x, y))))
+
+    def bound(self):
+        """The boundary around everything drawn, its lower left corner on the grid and its upper right one grid step past the last shape."""
+        box = self.cell.bbox()
+        self.rect("boundary", snap(box.left), snap(box.bottom), box.right + GRID - box.right % GRID,
+                  box.top + GRID - box.top % GRID)
+
+    def write(self, path):
+        """Write the layout to path and print the cell's size."""
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        self.layout.write(path)
+        box = self.cell.dbbox()
+        print(f"wrote {path}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um^2")
 
     def cuts(self, layer, x1, y1, x2, y2, size, space):
         """Fill a box with as many square cuts as fit, centred on the grid."""
