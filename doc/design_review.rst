@@ -249,7 +249,7 @@ for it, and the bench, row or test that now shows it.
        own bits, against VO of the same run.
      - Project row ``model_tracks_integrator`` (at most 10 mV at every
        corner). The same runs print the error without the offset term and
-       with it reversed, 31 to 239 mV in the final CI run, which the row
+       with it reversed, 37 to 259 mV in the final CI run, which the row
        fails (design notes, model).
    * - M-1
      - At ff_hot the phi2 network gives 46.5 dB of supply rejection at
@@ -299,8 +299,9 @@ for it, and the bench, row or test that now shows it.
      - The budget was recomputed, and the adc bench prints the residue of
        the sampled voltage at the end of phi1 as a fraction of its step.
      - adc bench figures ``residue``, ``residue_up`` and ``residue_down`` at
-       every corner with channels 0 and 3 (1.34% at ss_cold and 1.71% at
-       ss_hot, the worst, in the final CI run), the rows
+       every corner with channels 0 and 3 (1.58% at ss_cold and 1.89% at
+       ss_hot, the worst, in the final CI run on the extracted integrator
+       and multiplexer), the rows
        ``density_mux``, and tests ``test_residue`` (a known residue in both
        step directions, a wrong sign and a wrong sampling edge caught).
    * - M-4
@@ -328,5 +329,6 @@ for it, and the bench, row or test that now shows it.
      - Leakage that no row could see
      - mux_select prints MUXO less the selected source at DC with the other
        channels at the ends of full scale.
-     - Project row ``mux_leakage`` (at most 0.5 mV at every corner, 0.0069 mV
-       at worst, at ff_hot, in the final CI run).
+     - Project row ``mux_leakage`` (at most 0.5 mV at every corner, 0.0047 mV
+       at worst, at ss_hot, in the final CI run on the extracted
+       multiplexer).

@@ -376,7 +376,7 @@ def draw_rejection(runs):
     axis.axvline(BAND_HZ, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("Input-referred rejection (dB)")
-    axis.set_title("Supply rejection of the integrator, extracted layout of the OTA", fontsize=10)
+    axis.set_title("Supply rejection of the extracted integrator", fontsize=10)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7)
     save(figure, "rejection.png", runs["source"])
@@ -522,7 +522,7 @@ def draw_mux_select(runs, folder=HERE):
     for axis in np.ravel(axes):
         axis.tick_params(labelsize=6)
         axis.grid(True, linewidth=0.3)
-    figure.suptitle("Multiplexer decoder across the skewed 01 to 10 change, schematic", fontsize=9)
+    figure.suptitle("Extracted multiplexer decoder across the skewed 01 to 10 change", fontsize=9)
     save(figure, "mux_select.png", runs["source"], folder)
 
 

@@ -2,7 +2,7 @@
 
 Sibtel is the housekeeping ADC of a power-management chip. It reads battery, rail and die-temperature voltages beside buck gate drivers. A first-order single-ended switched-capacitor delta-sigma modulator on SKY130 1.8 V devices samples the input at 10.24 MHz, and a sinc-squared decimator divides its bitstream by 64 into 13-bit words at 160 kHz over an 80 kHz band. The integrator's OTA is a two-stage Miller amplifier with a pfet_01v8_lvt input pair, biased from an NMOS wide-swing cascode mirror. Four input channels share the modulator through a multiplexer of transmission gates with a break-before-make decoder. The OTA, the integrator around it and the multiplexer are drawn and extracted, and the DAC, clock generator and comparator are simulated on their schematics.
 
-Every figure below comes from the final `.ci/run` on commit ce82b66, run in a fresh clone with an empty HOME on 2026-12-25, which ran `signoff run signoff/ota.toml` and `signoff run signoff/sibtel.toml`. Both ended SIGNOFF PASS. Their tables are build/signoff/ota/spec/table.md and build/signoff/sibtel/spec/table.md, and the curves were drawn from that run's folder by `make plots SPEC=<clone>/build/signoff/sibtel/spec`.
+Every figure below comes from the final `.ci/run` on commit 872d3dc, run in a fresh clone with an empty HOME on 2026-12-26, which ran `signoff run` on signoff/integrator.toml, signoff/mux.toml, signoff/ota.toml and signoff/sibtel.toml, except the source resistance tables, which name their own runs. The first three ended SIGNOFF PASS. signoff/sibtel.toml ended SIGNOFF OPEN, with 38 of its 40 specification items passed and two locked rows open for a fault of the tool (below), whose figures the project rows give on the extracted integrator. Their tables are build/signoff/NAME/spec/table.md, and the curves were drawn from that run's folder by `make plots SPEC=<clone>/build/signoff/sibtel/spec`.
 
 ## Pins
 
@@ -42,7 +42,7 @@ SEL1 and SEL0 choose the channel: 00 selects VIN0, 01 VIN1, 10 VIN2 and 11 VIN3.
 
 After RST_N rises, the modulator starts from reset as for any reset. The integrator has been cleared, the release is synchronised to a falling edge of CLK, and BIT is held at 0 until the first phi2. The first word with VALID is the second word after the release, at the 128th rising edge of CLK after the release, about 12.5 us after RST_N rises at 10.24 MHz. Its window holds the two clocks of the synchroniser, in which BIT is still 0, and on the model it reads 2559 for 0.8 V where the settled word is 2560. Every later word is a whole window of the new channel.
 
-![The decoder across the two skewed changes from 01 to 10, each channel on while its nfet gate is above VDD/2 or its pfet gate below it, schematic](plots/mux_select.png)
+![The decoder across the two skewed changes from 01 to 10, each channel on while its nfet gate is above VDD/2 or its pfet gate below it, extracted multiplexer](plots/mux_select.png)
 
 ## Performance
 

@@ -779,6 +779,17 @@ tests/test_plots.py reads a synthetic mux_select record from tests/cases/mux_sel
 
 Before the final CI run, the two curves were checked by calling the script's load, derive and draw functions on a scratch spec folder that held the three runs above, and those pictures were not kept. `signoff run` names the adc bench's run folders after the row's channel values as ss_cold_channel_0 and so on, which the script accepts. The committed curves were drawn by `make plots SPEC=<clone>/build/signoff/sibtel/spec` from the `.ci/run` of commit d34388a, and again from those of 614c1a1 and ce82b66 with the same bytes, and gave the same instants and residues as the tables above. The other curves drawn by the same command came out unchanged, byte for byte.
 
+With the multiplexer and the integrator drawn, `make plots SPEC=<clone>/build/signoff/sibtel/spec` redrew every curve from the final `.ci/run`, of commit 872d3dc, and the titles of the decoder and rejection curves now name the extracted blocks. The tables above are of the schematic blocks. On the extracted ones the decoder's instants are:
+
+| Change | Corner | Old channel off | Next channel on | Then off | Last channel on |
+|---|---|---|---|---|---|
+| 800 ns, SEL1 leads | ss_cold | 1 at 801.33 ns | 3 at 801.89 ns | 3 at 806.78 ns | 2 at 807.32 ns |
+| 800 ns, SEL1 leads | ff_hot | 1 at 800.74 ns | 3 at 800.97 ns | 3 at 806.00 ns | 2 at 806.21 ns |
+| 1 us, SEL1 trails | ss_cold | 1 at 1001.71 ns | 0 at 1002.31 ns | 0 at 1006.30 ns | 2 at 1006.85 ns |
+| 1 us, SEL1 trails | ff_hot | 1 at 1000.90 ns | 0 at 1001.13 ns | 0 at 1005.71 ns | 2 at 1005.93 ns |
+
+Every channel is off 0.54 ns to 0.60 ns before the next one turns on at ss_cold, and 0.21 ns to 0.23 ns at ff_hot, a little more than on the schematic; what makes the difference was not separated. The phi1 residue curve at ss_cold, channel 0, gives a residue of 1.58% (1.49% up, 1.72% down), an offset of 0.45 mV and 81 ones, with -7.69 mV after a 513 mV up step and +5.56 mV after a 324 mV down step.
+
 ## Run times
 
 | Bench | Corner | Wall time, one core |
@@ -806,8 +817,15 @@ Before the final CI run, the two curves were checked by calling the script's loa
 | whole `.ci/run` with the multiplexer and the adc level, 8 cores, fresh clone of commit d34388a, empty HOME | all | 17 min 55 s |
 | whole `.ci/run`, 8 cores, fresh clone of commit 614c1a1, empty HOME | all | 18 min 4 s |
 | whole `.ci/run`, 8 cores, fresh clone of commit ce82b66, empty HOME | all | 17 min 29 s |
+| whole `.ci/run` with the drawn integrator and multiplexer and the configurations integrator and mux, 8 cores, fresh clone of commit 872d3dc, empty HOME | all | 19 min 46 s wall, 141 min 30 s CPU |
+| model, now with the adc deck, in that run beside the other benches | each corner | 8 min 20 s to 9 min 0 s |
+| adc, extracted multiplexer and integrator, in that run | each corner and channel | 3 min 9 s to 5 min 36 s |
+| spec of signoff/sibtel.toml in that run | all | 17 min 20 s |
+| faults of signoff/sibtel.toml in that run | all | 1 min 42 s |
 | clockgen, 610 ns | tt | 13 s |
 | comparator, 1 us, 10 ps step | tt | about 107 s |
 | decimator, six streams, 11,776 clocks in Icarus | tt | 1 s |
 
 The whole `.ci/run` of commit d34388a, which added the multiplexer, the adc level and their benches, took 17 min 55 s on 8 cores in a fresh clone with ../shared beside it and an empty HOME, against a target of 30 minutes. Both configurations ended SIGNOFF PASS, with 37 of 37 items of the sibtel specification passed and all five planted faults caught. The worst figure of every row that was there before is the same as in the run of d1ce0b9, to the digits that the README gives. The run of d1ce0b9 had taken 15 min 46 s. The `.ci/run` of commit 614c1a1, where the adc and mux_psrr decks share their channel sources, also ended SIGNOFF PASS on both configurations, in 18 min 4 s. So did the final one, of commit ce82b66, where one reader of printed figures serves the model bench, the curves and the source sweep, in 17 min 29 s, with the same worst figures and fault figures. The worst figure of every row, the adc bench's residue and power and mux_psrr's two rejections at every corner, and the five faults' figures were the same as in the run of d34388a. The model bench took 4 min 42 s to 5 min 0 s a corner beside the other benches, within the plan's 5 minutes for it. Three earlier `.ci/run`s, of commits 69c77d3, fb68c71 and e638332, made before the shared table reader, the comparator's shared rig and the single description of the model's step, gave the same values.csv in 16 min 42 s, 17 min 9 s and 16 min 23 s. Its longest decks, the modulator and the comparator's threshold staircase, run on its two workers side by side.
+
+The final `.ci/run` of issue 15, of commit 872d3dc, with the integrator and the multiplexer drawn and extracted into every bench and their configurations signoff/integrator.toml and signoff/mux.toml added, took 19 min 46 s on 8 cores in a fresh clone with ../shared beside it and an empty HOME, and `time` gave 140 min 21 s of user and 1 min 9 s of system CPU time, 141 min 30 s in all, against 107 CPU-minutes for the run of ce82b66 and a ceiling of about 150 that keeps CI within 120 minutes on a machine of 2 cores. It was not run on 2 cores. signoff/integrator.toml, signoff/mux.toml and signoff/ota.toml ended SIGNOFF PASS, and signoff/sibtel.toml SIGNOFF OPEN with 38 of 40 specification items passed, the two open ones being the 'tool:' rows of signoff/pending, and all four of its faults caught. The figures recorded from the precheck `make signoff JOBS=6` of commit af80f66 with the tail fault's retarget (both rejection rows of the integrator and the multiplexer at every corner, the settling, clocked rejection and tracking rows, every SNDR and sndr_adc figure, the residues, the multiplexer's gate resistance and the four faults' figures) came out the same, to the digits recorded. The model bench, which now runs the adc deck at its corner for sndr_adc, took 8 min 20 s to 9 min 0 s a corner beside the other benches, within its 15 minutes but above the plan's 5 minutes for it. The rise in CPU time has two known parts, which were not timed apart: the adc deck now runs twelve times a run (eight for the rows and four inside the model bench), and every bench that holds the integrator or the multiplexer simulates their extracted netlists.
