@@ -17,7 +17,8 @@ CHANNEL = 0
 BENCHES = ROOT / "benches"
 OUT = ROOT / "build" / "sweep_source"
 
-# The --at settings that each deck must declare, the model being a command bench
+# The --at settings that each deck must declare. The model bench passes channel, rsource and vin
+# on to its own run of the adc deck.
 DECK_SETTINGS = {"adc": ("channel", "rsource", "vin"), "mux_psrr": ("rsource",)}
 
 
@@ -61,34 +62,32 @@ class Sweep:
             progress(f"{name}: signoff exited with {result.returncode} (see {log.relative_to(ROOT)})")
         return self.folder / name / "spec"
 
-    def residue(self, name, rsource, vin=None):
-        """Density row and residue of the adc bench on the channel, at the deck's own input or at vin."""
-        settings = {"channel": CHANNEL, "rsource": f"{rsource:g}"}
-        if vin is not None:
-            settings["vin"] = f"{vin:g}"
-        spec = self.simulate("adc", name, **settings)
-        source_sweep.read_input(spec / "adc", source_sweep.SWEEP_INPUT if vin is None else vin)
-        residue = source_sweep.read_figure(spec / "adc", "residue")
-        return spec, residue
+    def high_input_residue(self):
+        """Residue of the adc bench at the datasheet's source with the channel at the high input."""
+        high, vin = source_sweep.DATASHEET_SOURCE, source_sweep.HIGH_INPUT
+        spec = self.simulate("adc", f"adc-{high / 1e3:g}k-vin{vin:g}", channel=CHANNEL, rsource=f"{high:g}",
+                             vin=f"{vin:g}")
+        source_sweep.read_input(source_sweep.one_run(spec / "adc") / "adc.txt", vin)
+        return source_sweep.read_figure(spec / "adc", "residue")
 
     def measure(self, rsource):
         name = f"{rsource / 1e3:g}k"
         ohms = f"{rsource:g}"
-
-        # take density and residue from the adc bench
-        spec, residue = self.residue(f"adc-{name}", rsource)
-        density = source_sweep.read_row(spec / "values.csv", "density_mux")
-        progress(f"{name}: density {density:.4f}, residue {residue:.4f}")
 
         # take the mux's rejection at 80 kHz
         spec = self.simulate("mux_psrr", f"mux_psrr-{name}", rsource=ohms)
         rejection = source_sweep.read_row(spec / "values.csv", "mux_supply_rejection")
         progress(f"{name}: rejection {rejection:.2f} dB at 80 kHz")
 
-        # run the model with that residue
-        spec = self.simulate("model", f"model-{name}", source_residue=f"{residue:.6g}")
-        sndr = source_sweep.read_row(spec / "values.csv", "sndr")
-        progress(f"{name}: model SNDR {sndr:.2f} dB")
+        # The model bench runs the adc deck at this source and gives its density and residue,
+        # and the ADC's SNDR with that residue.
+        spec = self.simulate("model", f"model-{name}", channel=CHANNEL, rsource=ohms)
+        run = source_sweep.one_run(spec / "model")
+        source_sweep.read_input(run / "adc" / "adc.txt", source_sweep.SWEEP_INPUT)
+        density = source_sweep.read_figure(spec / "model", "adc_density", "command.log")
+        residue = source_sweep.read_figure(spec / "model", "adc_residue", "command.log")
+        sndr = source_sweep.read_row(spec / "values.csv", "sndr_adc")
+        progress(f"{name}: density {density:.4f}, residue {residue:.4f}, model SNDR {sndr:.2f} dB")
         return {"rsource": rsource, "density": density, "residue": residue, "psrr_80k_db": rejection, "sndr_db": sndr}
 
     def check_decks(self):
@@ -104,9 +103,8 @@ class Sweep:
                                  {"channel": CHANNEL, "rsource": f"{high:g}", "vin": f"{source_sweep.HIGH_INPUT:g}"})]
         for rsource in source_sweep.RESISTANCES:
             name = f"{rsource / 1e3:g}k"
-            commands.append(self.command("adc", f"adc-{name}", {"channel": CHANNEL, "rsource": f"{rsource:g}"}))
             commands.append(self.command("mux_psrr", f"mux_psrr-{name}", {"rsource": f"{rsource:g}"}))
-            commands.append(self.command("model", f"model-{name}", {"source_residue": f"<residue of adc-{name}>"}))
+            commands.append(self.command("model", f"model-{name}", {"channel": CHANNEL, "rsource": f"{rsource:g}"}))
         return commands
 
     def run(self):
@@ -121,8 +119,7 @@ class Sweep:
         # Take the residue near the top of the range first, so that a deck that ignores vin stops the sweep early.
         self.folder.mkdir(parents=True, exist_ok=True)
         high = source_sweep.DATASHEET_SOURCE
-        _, high_residue = self.residue(f"adc-{high / 1e3:g}k-vin{source_sweep.HIGH_INPUT:g}", high,
-                                       source_sweep.HIGH_INPUT)
+        high_residue = self.high_input_residue()
         progress(f"{high / 1e3:g}k: residue {high_residue:.4f} at {source_sweep.HIGH_INPUT:g} V")
 
         table = []

@@ -27,6 +27,9 @@ LIBRARY = ("ota", "integrator", "switch_tg", "switch_n", "switch_vg", "switch_re
 DECKS = ("adc", "modulator", "comparator_threshold", "supply_step", "settle", "ota_ac", "psrr")
 WORKERS = 2
 
+# The --at settings that reach the adc deck, so that the source sweep takes its run at each source
+ADC_SETTINGS = ("channel", "rsource", "vin")
+
 TONES = (31, 97, 199, 307, 401)
 RECORD = 65536
 DISCARD = 1024
@@ -55,9 +58,30 @@ def progress(message):
 
 # Simulate the block decks
 
-def prepare(name, header, netlist):
-    """The bench deck with the corner's header and netlist, for one ngspice thread."""
+def set_parameters(lines, settings):
+    """The deck's lines with each setting in place of the value that its .param lines give the name,
+    and the names of the settings that no .param line declares."""
+    missing = {name.lower() for name in settings}
+    changed = []
+    for line in lines:
+        if re.match(r"^\s*\.param\s", line, re.I):
+            for name, value in settings.items():
+                # name=value, not name==value inside another parameter's expression
+                assignment = re.compile(rf"(?<![\w.]){re.escape(name)}\s*=(?!=)\s*(\{{[^}}]*\}}|'[^']*'|[^\s{{}}']+)", re.I)
+                line, count = assignment.subn(lambda _, name=name, value=value: f"{name}={value:g}", line)
+                if count:
+                    missing.discard(name.lower())
+        changed.append(line)
+    return changed, sorted(missing)
+
+
+def prepare(name, header, netlist, settings=None):
+    """The bench deck with the corner's header and netlist, for one ngspice thread, and the
+    settings in place of the deck's own parameter values."""
     lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    lines, missing = set_parameters(lines, settings or {})
+    if missing:
+        raise SimulationError(f"{name}: benches/{name}.sp declares no .param {', '.join(missing)}")
     cells = {f"$ROOT/spice/{cell}.spice" for cell in LIBRARY}
     body = []
     for line in lines[1:]:
@@ -70,10 +94,10 @@ def prepare(name, header, netlist):
     return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body, ""])
 
 
-def simulate(name, folder, header, netlist):
+def simulate(name, folder, header, netlist, settings=None):
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
-    (work / "run.sp").write_text(prepare(name, header, netlist))
+    (work / "run.sp").write_text(prepare(name, header, netlist, settings))
     progress(f"{name}: ngspice started")
 
     # Reap ngspice with wait4, which gives the CPU time of this run alone while the other worker runs.
@@ -160,12 +184,13 @@ def checked_residue(value, where):
     return value
 
 
-def adc_residue(work, vdd):
-    """The phi1 residue e of the adc run, measured as the adc bench's post step does."""
+def adc_run(work, vdd):
+    """The phi1 residue e and the density of the adc run, measured as the adc bench's post step does."""
     figures = adc_figures(work, vdd)
-    if "residue" not in figures:
-        raise MeasurementError("the adc run gave no residue")
-    return checked_residue(figures["residue"], "the adc run's residue")
+    for name in ("residue", "density"):
+        if name not in figures:
+            raise MeasurementError(f"the adc run gave no {name}")
+    return checked_residue(figures["residue"], "the adc run's residue"), figures["density"]
 
 
 def offset_parameters(work):
@@ -301,16 +326,21 @@ def tracking_error(parameters, run):
     return float(np.max(np.abs(vo - run["vo_ends"]))) * 1e3
 
 
-def source_residue(environment):
-    """The residue that --at source_residue sets, or None where it is not set."""
-    text = environment.get("SIGNOFF_SOURCE_RESIDUE", "").strip()
-    if not text:
-        return None
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasurementError(f"SIGNOFF_SOURCE_RESIDUE is not a number: {text!r}") from None
-    return checked_residue(value, "SIGNOFF_SOURCE_RESIDUE")
+def adc_settings(environment):
+    """The adc deck's settings that --at gives, as SIGNOFF_CHANNEL, SIGNOFF_RSOURCE and SIGNOFF_VIN."""
+    settings = {}
+    for name in ADC_SETTINGS:
+        text = environment.get(f"SIGNOFF_{name.upper()}", "").strip()
+        if not text:
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasurementError(f"SIGNOFF_{name.upper()} is not a number: {text!r}") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"SIGNOFF_{name.upper()} is not a finite number: {text!r}")
+        settings[name] = value
+    return settings
 
 
 def adc_sndr(parameters, residue):
@@ -334,7 +364,7 @@ def main():
     vdd, temperature = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     try:
-        residue = source_residue(os.environ)
+        settings = adc_settings(os.environ)
     except MeasurementError as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
@@ -342,7 +372,8 @@ def main():
     # run the block decks and the transistor modulator
     progress(f"corner {corner}: {len(DECKS)} decks on {WORKERS} workers")
     with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = {name: pool.submit(simulate, name, folder, header, netlist) for name in DECKS}
+        jobs = {name: pool.submit(simulate, name, folder, header, netlist, settings if name == "adc" else None)
+                for name in DECKS}
         try:
             runs = {name: job.result() for name, job in jobs.items()}
         except SimulationError as error:
@@ -351,7 +382,7 @@ def main():
 
     # take the parameters
     try:
-        residue_adc = adc_residue(runs["adc"][0], vdd)
+        residue_adc, density_adc = adc_run(runs["adc"][0], vdd)
         found, spectrum = ota_parameters(*runs["ota_ac"])
         settle_found, settle_time = settling_parameters(runs["settle"][0], vdd)
         found |= settle_found
@@ -384,15 +415,9 @@ def main():
         "param_rejection_50k_db": rejection,
         "param_comparator_offset_mv": parameters.comparator_offset * 1e3,
         "adc_residue": residue_adc,
+        "adc_density": density_adc,
     }
 
-    # Give the source's residue to the SNDR figures alone, because the density and
-    # tracking figures compare with a modulator run that has no multiplexer.
-    loaded = parameters
-    if residue is not None:
-        loaded = replace(parameters, source_residue=residue)
-        figures["param_source_residue"] = residue
-        progress(f"source residue {residue:g} of the step from the last reference, in the SNDR figures")
     progress("parameters: gain and Cp from ota_ac, tau, SR, dead time and phase from settle, "
              "OTA noise (an estimate) from the .noise run of ota_ac, offset from supply_step, "
              "rejection at 50 kHz from psrr, comparator offset from comparator_threshold")
@@ -402,7 +427,7 @@ def main():
         ideal = {}
         for tone_bin in TONES:
             vin = tone_input(tone_bin)
-            bits, _ = model.run(vin, loaded, model.Terms(), seed=1)
+            bits, _ = model.run(vin, parameters, model.Terms(), seed=1)
             figures[f"sndr_bin{tone_bin}_db"] = bitstream_sndr(bits, tone_bin)
             figures[f"sndr_words_bin{tone_bin}_db"] = word_sndr(bits, tone_bin)
             ideal_bits, _ = model.run(vin, model.Parameters(), model.Terms.none())
@@ -416,7 +441,7 @@ def main():
         figures["sndr_budget_tone_db"] = figures[f"sndr_bin{BUDGET_TONE}_db"]
         figures |= budget(parameters, ideal)
 
-        # the four-channel ADC, with the residue of the adc run whatever --at source_residue says
+        # the four-channel ADC, with the residue of the adc run, at the source and input that --at gives it
         channel = runs["adc"][1].get("channel", math.nan)
         progress(f"adc residue {residue_adc:.6g} from the adc run on channel {channel:g}, in sndr_adc_db")
         figures["sndr_adc_db"], _ = adc_sndr(parameters, residue_adc)

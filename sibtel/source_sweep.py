@@ -2,13 +2,13 @@
 
 import csv
 import math
-import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from sibtel.model_bench import set_parameters
 from sibtel.waveform import MeasurementError, read_figures, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,6 +26,8 @@ COLUMNS = ("rsource", "density", "residue", "psrr_80k_db", "sndr_db")
 VALUE_HEADER = ("row", "where", "value")
 
 # Each bound is the row whose limits a column is held to
+# The locked rows whose limits bound each column. The SNDR column is the model bench's sndr_adc,
+# whose project row holds the locked sndr row's 44 dB.
 BOUND_ROWS = {"density": "density_mux", "psrr_80k_db": "mux_supply_rejection", "sndr_db": "sndr"}
 TITLES = {"density": "density", "psrr_80k_db": "rejection at 80 kHz", "sndr_db": "model SNDR"}
 
@@ -99,25 +101,12 @@ def read_corners(path=LIMITS):
     return corners
 
 
-def declared_parameters(path):
-    """The names that a deck declares with .param, in lower case."""
+def undeclared(path, names):
+    """The names that --at would pass to a deck that declares them with no .param line."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: file is missing")
-    names = set()
-    for line in path.read_text().splitlines():
-        card = re.match(r"^\s*\.param\s+(.*)", line, re.I)
-        if card:
-            # drop expressions first, so that channel==0 inside braces is no name
-            text = re.sub(r"\{[^}]*\}|'[^']*'", "", card[1])
-            names |= {name.lower() for name in re.findall(r"([A-Za-z_]\w*)\s*=", text)}
-    return names
-
-
-def undeclared(path, names):
-    """The names that --at would pass to a deck that does not declare them."""
-    declared = declared_parameters(path)
-    return [name for name in names if name.lower() not in declared]
+    return set_parameters(path.read_text().splitlines(), {name: 0 for name in names})[1]
 
 
 def read_row(path, row):
@@ -143,14 +132,13 @@ def one_run(folder):
     return runs[0]
 
 
-def read_figure(folder, name):
-    """A figure that the post step of a bench's one run folder printed."""
-    return read_figures(one_run(folder) / "post.log", [name])[name]
+def read_figure(folder, name, log="post.log"):
+    """A figure that a bench's one run folder printed into log: post.log of a post step, command.log of a command."""
+    return read_figures(one_run(folder) / log, [name])[name]
 
 
-def read_input(folder, asked):
-    """The selected channel's source in the adc record of a bench's one run folder, checked against asked."""
-    path = one_run(folder) / "adc.txt"
+def read_input(path, asked):
+    """The selected channel's source in an adc record, checked against asked."""
     vin = read_table(path, ["vin"])["vin"]
     low, high = float(vin.min()), float(vin.max())
     if high - low > LEVEL_TOLERANCE:

@@ -333,16 +333,3 @@ def test_signal_gain_far_from_the_ratio_fails(tmp_path):
     psrr_tables(tmp_path, 0.45)
     with pytest.raises(MeasurementError):
         model_bench.rejection_parameters(tmp_path)
-
-
-
-@pytest.mark.parametrize("text, expected", [("", None), (" ", None), ("0.026", 0.026), ("-0.01", -0.01)])
-def test_source_residue_from_the_environment(text, expected):
-    assert model_bench.source_residue({"SIGNOFF_SOURCE_RESIDUE": text}) == expected
-    assert model_bench.source_residue({}) is None
-
-
-@pytest.mark.parametrize("text", ["abc", "0.3.1", "nan", "inf", "1", "-1.5"])
-def test_garbled_source_residue_fails(text):
-    with pytest.raises(MeasurementError, match="SIGNOFF_SOURCE_RESIDUE"):
-        model_bench.source_residue({"SIGNOFF_SOURCE_RESIDUE": text})

@@ -22,29 +22,32 @@ GOOD_RESIDUE = (0.5 * 0.03 + 0.3 * 0.02) / 0.8
 # Residue of the adc run
 
 def test_residue_from_the_recorded_adc_run():
-    assert model_bench.adc_residue(CASES / "adc_good", 1.8) == pytest.approx(GOOD_RESIDUE, abs=1e-6)
+    residue, density = model_bench.adc_run(CASES / "adc_good", 1.8)
+    assert residue == pytest.approx(GOOD_RESIDUE, abs=1e-6)
+    assert 0 < density < 1
 
 
 def test_garbled_adc_record_fails():
     with pytest.raises(MeasurementError, match="non-numeric"):
-        model_bench.adc_residue(CASES / "adc_garbled", 1.8)
+        model_bench.adc_run(CASES / "adc_garbled", 1.8)
 
 
 def test_missing_adc_record_fails(tmp_path):
     with pytest.raises(MeasurementError, match="missing"):
-        model_bench.adc_residue(tmp_path, 1.8)
+        model_bench.adc_run(tmp_path, 1.8)
 
 
 @pytest.mark.parametrize("figures, message", [
-    ({"residue": 1.0}, "outside -1 to 1"),
-    ({"residue": -1.2}, "outside -1 to 1"),
-    ({"residue": math.nan}, "outside -1 to 1"),
+    ({"residue": 1.0, "density": 0.625}, "outside -1 to 1"),
+    ({"residue": -1.2, "density": 0.625}, "outside -1 to 1"),
+    ({"residue": math.nan, "density": 0.625}, "outside -1 to 1"),
     ({"density": 0.625}, "no residue"),
+    ({"residue": 0.01}, "no density"),
 ])
 def test_residue_out_of_range_or_absent_fails(monkeypatch, figures, message):
     monkeypatch.setattr(model_bench, "adc_figures", lambda work, vdd: figures)
     with pytest.raises(MeasurementError, match=message):
-        model_bench.adc_residue(Path("unused"), 1.8)
+        model_bench.adc_run(Path("unused"), 1.8)
 
 
 # SNDR with the source term
@@ -98,6 +101,42 @@ def test_adc_deck_keeps_its_own_channel_and_source():
     assert "$ROOT" not in text
 
 
+def test_adc_deck_takes_the_settings_of_at():
+    text = model_bench.prepare("adc", "header.spice", "cells.spice", {"channel": 3, "rsource": 20000, "vin": 1.05})
+    lines = text.splitlines()
+    assert ".param channel=3" in lines
+    assert ".param rsource=20000" in lines
+    assert ".param vin=1.05" in lines
+    assert ".param rsource=10000" not in lines
+
+
+def test_setting_without_a_param_line_fails():
+    with pytest.raises(model_bench.SimulationError, match="declares no .param trim"):
+        model_bench.prepare("adc", "header.spice", "cells.spice", {"trim": 1})
+
+
+def test_settings_replace_assignments_only():
+    lines = [".param a=1 vin=0.8 b={vin==0.8 ? 2 : 3}", "* .param vin=1 is a comment", "VIN x 0 dc {vin}"]
+    changed, missing = model_bench.set_parameters(lines, {"vin": 1.05, "rsource": 2e4})
+    assert changed == [".param a=1 vin=1.05 b={vin==0.8 ? 2 : 3}", *lines[1:]]
+    assert missing == ["rsource"]
+
+
+@pytest.mark.parametrize("environment, settings", [
+    ({}, {}),
+    ({"SIGNOFF_RSOURCE": "20000", "SIGNOFF_CHANNEL": "0"}, {"rsource": 20000.0, "channel": 0.0}),
+    ({"SIGNOFF_VIN": " 1.05 ", "SIGNOFF_VDD": "1.8"}, {"vin": 1.05}),
+])
+def test_adc_settings_from_the_environment(environment, settings):
+    assert model_bench.adc_settings(environment) == settings
+
+
+@pytest.mark.parametrize("text", ["abc", "1k", "nan", "inf"])
+def test_garbled_adc_setting_fails(text):
+    with pytest.raises(MeasurementError, match="SIGNOFF_RSOURCE"):
+        model_bench.adc_settings({"SIGNOFF_RSOURCE": text})
+
+
 def test_simulation_reports_its_cpu_time(tmp_path, monkeypatch, capsys):
     bin_folder = tmp_path / "bin"
     bin_folder.mkdir()
@@ -116,14 +155,15 @@ def bench_environment(monkeypatch, tmp_path, adc_case):
     for name, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "header.spice",
                         "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}.items():
         monkeypatch.setenv(name, value)
-    monkeypatch.delenv("SIGNOFF_SOURCE_RESIDUE", raising=False)
+    for name in model_bench.ADC_SETTINGS:
+        monkeypatch.delenv(f"SIGNOFF_{name.upper()}", raising=False)
     adc = tmp_path / "adc"
     if adc_case:
         shutil.copytree(CASES / adc_case, adc)
     else:
         adc.mkdir()
 
-    def fake_simulate(name, folder, header, netlist):
+    def fake_simulate(name, folder, header, netlist, settings=None):
         work = folder / name
         work.mkdir(exist_ok=True)
         return work, {}
@@ -143,7 +183,7 @@ def test_bench_prints_no_figure_on_a_bad_adc_record(monkeypatch, tmp_path, capsy
 
 def test_bench_prints_no_figure_on_a_residue_out_of_range(monkeypatch, tmp_path, capsys):
     bench_environment(monkeypatch, tmp_path, "adc_good")
-    monkeypatch.setattr(model_bench, "adc_figures", lambda work, vdd: {"residue": 1.5})
+    monkeypatch.setattr(model_bench, "adc_figures", lambda work, vdd: {"residue": 1.5, "density": 0.625})
     assert model_bench.main() == 1
     output = capsys.readouterr()
     assert output.out == ""

@@ -84,7 +84,7 @@ def test_dry_run_checks_the_decks_and_runs_nothing(script, tmp_path, monkeypatch
     lines = capsys.readouterr().out.splitlines()
     print("\n".join(lines))
     runs = [line for line in lines if "would run" in line]
-    assert len(runs) == 1 + 3 * len(source_sweep.RESISTANCES)
+    assert len(runs) == 1 + 2 * len(source_sweep.RESISTANCES)
     assert all("--corner ss_hot" in line for line in runs)
     assert runs[0].endswith("--out build/sweep_source/ss_hot/adc-10k-vin1.05 -j 1 "
                             "--at channel=0 --at rsource=10000 --at vin=1.05")
@@ -105,7 +105,8 @@ def test_deck_without_the_vin_parameter_stops_the_sweep(script, tmp_path, monkey
 def test_declared_parameters(tmp_path, text, declared):
     path = tmp_path / "deck.sp"
     path.write_text(text)
-    assert source_sweep.declared_parameters(path) == declared
+    names = ["channel", "rsource", "a", "b", "c", "vin"]
+    assert set(names) - set(source_sweep.undeclared(path, names)) == declared
 
 
 def test_missing_deck_fails(tmp_path):
@@ -118,6 +119,8 @@ def test_missing_deck_fails(tmp_path):
 def adc_run(tmp_path, case="adc_good", level=None):
     run = tmp_path / "adc" / "ss_hot_channel_0_rsource_10000_vin_1.05"
     run.mkdir(parents=True)
+    if case is None:
+        return run / "adc.txt"
     text = (CASES / case / "adc.txt").read_text()
     if level is not None:
         lines = text.splitlines()
@@ -127,7 +130,7 @@ def adc_run(tmp_path, case="adc_good", level=None):
             row[index] = f"{level(float(row[0])):.8e}"
         text = "\n".join([lines[0]] + [" " + "  ".join(row) for row in rows]) + "\n"
     (run / "adc.txt").write_text(text)
-    return tmp_path / "adc"
+    return run / "adc.txt"
 
 
 def test_input_level_of_the_run(tmp_path):
@@ -144,11 +147,10 @@ def test_moving_input_fails(tmp_path):
         source_sweep.read_input(adc_run(tmp_path, level=lambda time: 0.8 + 1e3 * time), 0.8)
 
 
-@pytest.mark.parametrize("case, message", [("adc_garbled", "non-numeric"), (None, "0 run folders")])
+@pytest.mark.parametrize("case, message", [("adc_garbled", "non-numeric"), (None, "file is missing")])
 def test_bad_adc_run_fails(tmp_path, case, message):
-    folder = adc_run(tmp_path, case) if case else tmp_path / "adc"
     with pytest.raises(MeasurementError, match=message):
-        source_sweep.read_input(folder, 0.8)
+        source_sweep.read_input(adc_run(tmp_path, case), 0.8)
 
 
 # Report
@@ -180,28 +182,31 @@ def recorded_runs(script, tmp_path, monkeypatch, honour_vin=True):
     monkeypatch.setattr(script, "BENCHES", decks(tmp_path / "benches"))
     asked = []
 
-    # each run leaves what signoff leaves: values.csv, and the adc run's record and post.log
+    def adc_record(folder, vin):
+        folder.mkdir(parents=True)
+        text = (CASES / "adc_good" / "adc.txt").read_text().replace("8.00000000e-01", f"{vin:.8e}")
+        (folder / "adc.txt").write_text(text)
+
+    # each run leaves what signoff leaves: values.csv, and the adc record with the printed figures
     def fake_simulate(self, bench, name, **settings):
         asked.append((bench, settings))
         spec = self.folder / name / "spec"
         rsource = float(settings.get("rsource", 10e3))
+        vin = float(settings.get("vin", 0.8)) if honour_vin else 0.8
+        residue = 0.0243 if vin == 1.05 else RESIDUES[rsource]
         if bench == "adc":
             run = spec / "adc" / f"{self.corner}_run"
-            run.mkdir(parents=True)
-            vin = float(settings.get("vin", 0.8)) if honour_vin else 0.8
-            shutil.copy(CASES / "adc_good" / "adc.txt", run / "adc.txt")
-            text = (run / "adc.txt").read_text().replace("8.00000000e-01", f"{vin:.8e}")
-            (run / "adc.txt").write_text(text)
-            residue = 0.0243 if vin == 1.05 else RESIDUES[rsource]
+            adc_record(run, vin)
             (run / "post.log").write_text(f"density = 0.6328\nresidue = {residue}\n")
             row, value = "density_mux", 0.6328
         elif bench == "mux_psrr":
             spec.mkdir(parents=True)
             row, value = "mux_supply_rejection", 61.0 - 10 * (rsource / 100e3)
         else:
-            spec.mkdir(parents=True)
-            residue = float(settings["source_residue"])
-            row, value = "sndr", SNDR[next(r for r, e in RESIDUES.items() if e == residue)]
+            run = spec / "model" / f"{self.corner}_run"
+            adc_record(run / "adc", vin)
+            (run / "command.log").write_text(f"adc_residue = {residue}\nadc_density = 0.6328\n")
+            row, value = "sndr_adc", SNDR[rsource]
         (spec / "values.csv").write_text(f"row,where,value,unit,netlist\n{row},{self.corner},{value},,schematic\n")
         return spec
 
@@ -215,7 +220,8 @@ def test_whole_sweep_on_recorded_runs(script, tmp_path, monkeypatch, capsys):
     output = capsys.readouterr().out
     print(output)
     assert asked[0] == ("adc", {"channel": 0, "rsource": "10000", "vin": "1.05"})
-    assert ("model", {"source_residue": "0.0171"}) in asked
+    assert ("model", {"channel": 0, "rsource": "10000"}) in asked
+    assert not [settings for bench, settings in asked if bench == "adc" and "vin" not in settings]
 
     report = (tmp_path / "build" / "sweep_source" / "ss_hot" / "source_sweep.md").read_text().splitlines()
     assert report[0] == "# Source sweep at ss_hot"

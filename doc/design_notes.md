@@ -304,7 +304,7 @@ The decimator (rtl/decimator.sv) is a second-order CIC filter that divides the b
 
 A new word is loaded on every 64th rising edge after the release. The window of the first word reaches back before the release, so VALID stays low for it and first strobes with the second word, on the 128th edge, then on every 64th edge after that.
 
-The bench is the `decimator` bench of signoff/sibtel.toml, `python3 -m sibtel.decimator_bench`, which compiles benches/decimator_tb.sv and the RTL with `iverilog -g2012` and runs six bitstreams in vvp. Four come from the ideal loop of sibtel/model.py (`Terms.none()`): a -6 dBFS tone at bin 97 of 65536 over 4096 clocks, and 0.8 V, 0.3 V and 1.1 V over 1024 clocks each. At 0.3 V and 1.1 V the loop gives all zeros and all ones after the forced first bit. The other two are random bits from a fixed seed, 4096 and 512 long. The 512-bit run is the reset test. Its registers are first clocked with X on bit_in, reset is asserted a quarter period after a rising edge with bit_in still X, and it is released a quarter period after a later edge, with the first valid bit driven an eighth of a period after that. After every edge from the release on, the bench reads VALID and DATA. A mismatch is counted for each whole-window word of the model's `decimate()` whose strobe is missing or whose DATA differs in any bit, and for each strobe on any other clock. Each X or Z bit of DATA and VALID in all six runs counts as an unknown output. A missing tool, a failed compile or simulation, or a missing or garbled output file ends the bench with an error and no figures. To run it by hand, give it a folder, as in `python3 -m sibtel.decimator_bench build/decimator`.
+The bench is the `decimator` bench of signoff/sibtel.toml, `python3 -m sibtel.decimator_bench`, which compiles benches/decimator_tb.sv and the RTL with `iverilog -g2012` and runs six bitstreams in vvp. Four come from the ideal loop of sibtel/model.py (`Terms.none()`): a -6 dBFS tone at bin 97 of 65536 over 4096 clocks, and 0.8 V, 0.3 V and 1.1 V over 1024 clocks each. At 0.3 V and 1.1 V the loop gives all zeros and all ones after the forced first bit. The other two are random bits from a fixed seed, 4096 and 512 long. The 512-bit run is the reset test. Its registers are first clocked with X on bit_in, reset is asserted a quarter period after a rising edge with bit_in still X, and it is released a quarter period after a later edge, with the first valid bit driven an eighth of a period after that. After every edge from the release on, the bench reads VALID and DATA. A mismatch is counted for each whole-window word of the model's `decimate()` whose strobe is missing or whose DATA differs in any bit, and for each strobe on any other clock. Each X or Z bit of DATA and VALID in all six runs counts as an unknown output. A missing tool, a failed compile or simulation, or a missing or garbled output file ends the bench with an error and no figures. Outside signoff it runs in the folder given as its argument, as in `python3 -m sibtel.decimator_bench build/decimator`.
 
 `signoff sim signoff/sibtel.toml decimator --corner tt` printed mismatches = 0, words = 178 and unknown_outputs = 0, which meet the rows decimator_bench and decimator_reset. The RTL met the bench as it was first written and is unchanged. Yosys 0.69 read it with `read_slang` with no errors or warnings, and `synth -top decimator` ran to the end without errors. The known-answer tests of the model's filter and of the bench's comparison are in tests/test_decimator.py.
 
@@ -312,7 +312,7 @@ The planted fault tests/faults/decimator_narrow.patch sets the filter's width to
 
 ## Decimator flow
 
-flow/run.sh takes rtl/decimator.sv through the kit's stock OpenROAD flow (ORFS under `$FLOW_HOME`) on sky130hd, from synthesis in Yosys with its built-in read_slang front end through floorplan, placement, clock tree, global and detailed routing and the final report. It then times 6_final.odb at the slow and fast corners in an OpenROAD session of its own and prints the figures that the rows decimator_route, decimator_setup_slack and decimator_hold_slack read. You run it as the bench `flow` of signoff/sibtel.toml, which works in `$SIGNOFF_DIR`, or by hand with `make flow`, which works in build/flow. Every stage's log and the timing reports (setup_slow.rpt, hold_fast.rpt and so on) are left in that folder, and ORFS's own tree is in its orfs/ subfolder.
+flow/run.sh takes rtl/decimator.sv through the kit's stock OpenROAD flow (ORFS under `$FLOW_HOME`) on sky130hd, from synthesis in Yosys with its built-in read_slang front end through floorplan, placement, clock tree, global and detailed routing and the final report. It then times 6_final.odb at the slow and fast corners in an OpenROAD session of its own and prints the figures that the rows decimator_route, decimator_setup_slack and decimator_hold_slack read. It runs as the bench `flow` of signoff/sibtel.toml, which works in `$SIGNOFF_DIR`, or with `make flow`, which works in build/flow. Every stage's log and the timing reports (setup_slow.rpt, hold_fast.rpt and so on) are left in that folder, and ORFS's own tree is in its orfs/ subfolder.
 
 | File | Contents |
 |---|---|
@@ -659,9 +659,9 @@ With the term the loop becomes VO[n+1] = VO[n] + a ((1 - e) VIN[n] + e VDAC[n-1]
 
 ### Model bench
 
-You set e on the model bench with `--at source_residue=E`, which signoff passes to the command as SIGNOFF_SOURCE_RESIDUE. The bench then prints param_source_residue and applies e to the SNDR of the five tones, on the bitstream and on the words. The density, tracking, budget and curve figures keep e at 0, because they are compared with the modulator bench, whose VIN has no multiplexer. A value that does not parse, or that lies outside -1 to 1, stops the bench with an error. When the variable is not set the bench prints what it printed before.
+The model bench runs the adc deck at its corner, prints that run's residue and density as adc_residue and adc_density, and gives sndr_adc_db, the worst of the five tones with e at that residue. Every other figure keeps e at 0: the sndr row is the modulator's, and the density, tracking, budget and curve figures are compared with the modulator bench, whose VIN has no multiplexer. `--at channel=C`, `--at rsource=R` and `--at vin=V`, which signoff passes to the command as SIGNOFF_CHANNEL, SIGNOFF_RSOURCE and SIGNOFF_VIN, replace the values that the adc deck's own .param lines give in the bench's copy of the deck, so one model run gives the residue, the density and the SNDR at one source. A setting that does not parse or is not finite, or one that the deck declares no .param for, stops the bench with an error.
 
-`signoff sim signoff/sibtel.toml model --corner tt --at source_residue=0.3 -j 2` took 3 min 8 s. It printed param_source_residue = 0.3, so the variable reaches the bench. The figures below come from that run. The density error (0) and the tracking error (2.09 mV) are the same as in the final CI run of d1ce0b9.
+At first the bench took e from `--at source_residue=E` (SIGNOFF_SOURCE_RESIDUE) and printed param_source_residue, and the sweep ran the adc bench at each source and then the model with that residue. Once the model bench ran the adc deck itself for sndr_adc, that ran the deck twice at each source, the second time at the deck's own 10 kOhm, whose figures the sweep did not use. The setting was therefore dropped for the adc deck's own settings. The run below was made with it: `signoff sim signoff/sibtel.toml model --corner tt --at source_residue=0.3 -j 2` took 3 min 8 s. It printed param_source_residue = 0.3, so the variable reaches the bench. The figures below come from that run. The density error (0) and the tracking error (2.09 mV) are the same as in the final CI run of d1ce0b9.
 
 | Tone bin | sndr_ideal (dB) | SNDR with e = 0.3 (dB) |
 |---|---|---|
@@ -675,19 +675,19 @@ The worst tone lost 10.5 dB against the 47.06 dB of the final CI run, which is f
 
 ### Tests
 
-tests/test_model.py checks the term against answers worked by hand. Three clocks at 0.8 V with e = 0.5 give VO - VCM of 0.25, -0.025 and 0.3 V. e = 0 with every other term on gives the same bits and VO as the loop with the term switched off. The density from reset stays within one count of the ideal loop from 0.3 V to 1.1 V with e = 0.3. The noise test dithers the loop with 40 mV rms of OTA noise, which breaks up its tones, and compares the noise in band at bin 31 over three seeds. It read +3.09 dB for e = 0.3 (3.10 dB due) and a signal change of -0.002 dB, and it allows 0.5 dB either way. A term with e reversed (-2.3 dB) or doubled (+8.0 dB) fails it. A term that takes the current reference in place of the previous one fails the hand-worked test, and a term that scales VIN by (1 - e) fails three tests.
+tests/test_model.py checks the term against values worked out from the loop's equation above. Three clocks at 0.8 V with e = 0.5 give VO - VCM of 0.25, -0.025 and 0.3 V. e = 0 with every other term on gives the same bits and VO as the loop with the term switched off. The density from reset stays within one count of the ideal loop from 0.3 V to 1.1 V with e = 0.3. The noise test dithers the loop with 40 mV rms of OTA noise, which breaks up its tones, and compares the noise in band at bin 31 over three seeds. It read +3.09 dB for e = 0.3 (3.10 dB due) and a signal change of -0.002 dB, and it allows 0.5 dB either way. A term with e reversed (-2.3 dB) or doubled (+8.0 dB) fails it. A term that takes the current reference in place of the previous one fails the test of the worked values, and a term that scales VIN by (1 - e) fails three tests.
 
 ### Sweep
 
-`make sweep-source` runs scripts/sweep_source.py, which runs three benches at tt for each source resistance of 10, 20, 30, 40, 50 and 100 kOhm, one after another:
+`make sweep-source` runs scripts/sweep_source.py at tt, or at the corner given as CORNER. It first runs the adc bench once at 10 kOhm with the channel at 1.05 V for the residue at the top of the range, and then two benches for each source resistance of 10, 20, 30, 40, 50 and 100 kOhm, one after another:
 
 | Bench | Settings | Figure taken |
 |---|---|---|
-| adc | `--at channel=0 --at rsource=R` | the density_mux row, and residue from the run's post.log |
+| adc, once | `--at channel=0 --at rsource=10000 --at vin=1.05` | residue from the run's post.log |
 | mux_psrr | `--at rsource=R` | the mux_supply_rejection row (psrr_80k_db) |
-| model | `--at source_residue=E`, with E from the adc run | the sndr row (sndr_db) |
+| model | `--at channel=0 --at rsource=R` | the sndr_adc row (sndr_db), and adc_density and adc_residue from the run's command.log |
 
-Each run goes to build/sweep_source/BENCH-Rk, with signoff's output beside it in BENCH-Rk.log. The rows are read from the run's spec/values.csv, which holds one line a row (row, where, value, unit, netlist), with the corner and the `at` settings in where (for example `tt source_residue=0.3`). A figure without a row, such as residue, does not appear there, so it is read from the post step's log of the bench's one run folder (post.log), with the reader of printed figures that the datasheet curves use too. A run that measures nothing leaves no line in values.csv and stops the sweep. A missed row still leaves its value, and signoff then exits non-zero, so the sweep goes on. The table is written to build/sweep_source/source_sweep.csv after each resistance, and with the bounds to source_sweep.md at the end.
+Each run goes to build/sweep_source/CORNER/BENCH-Rk, with signoff's output beside it in BENCH-Rk.log. The rows are read from the run's spec/values.csv, which holds one line a row (row, where, value, unit, netlist), with the corner and the `at` settings in where (for example `tt channel=0 rsource=20000`). A figure without a row, such as the residue, does not appear there, so it is read from the log of the bench's one run folder (post.log of the adc bench's post step, command.log of the model bench), with the reader of printed figures that the datasheet curves use too. Before any run the sweep checks that the adc and mux_psrr decks declare every setting that it passes, with the model bench's own reader of .param lines, and after each adc run that the record's input is the level asked for. A run that measures nothing leaves no line in values.csv and stops the sweep. A missed row still leaves its value, and signoff then exits non-zero, so the sweep goes on. The table is written to build/sweep_source/CORNER/source_sweep.csv after each resistance, and with the bounds and the residues at 0.8 V and 1.05 V to source_sweep.md at the end.
 
 Each bound is the largest R below which every point of the sweep meets the row's limit in signoff/sibtel.limits.toml. It is interpolated on a log axis of R between the last point that meets the limit and the first that misses it. A figure that never misses gives "above 100 kOhm", and one that misses at 10 kOhm gives "below 10 kOhm". The limits are the density window of 0.595 to 0.655, 45 dB of rejection at 80 kHz, and 44 dB of model SNDR, and the smallest of the three bounds is the largest source resistance. `make source-plot` draws doc/plots/source_resistance.png (SNDR and rejection against R with their limits) from the tables at tt and ss_hot, each corner in its own marker and line, or from the CORNER=TABLE pairs given as SWEEPS.
 
@@ -829,4 +829,4 @@ Every channel is off 0.54 ns to 0.60 ns before the next one turns on at ss_cold,
 
 The whole `.ci/run` of commit d34388a, which added the multiplexer, the adc level and their benches, took 17 min 55 s on 8 cores in a fresh clone with ../shared beside it and an empty HOME, against a target of 30 minutes. Both configurations ended SIGNOFF PASS, with 37 of 37 items of the sibtel specification passed and all five planted faults caught. The worst figure of every row that was there before is the same as in the run of d1ce0b9, to the digits that the README gives. The run of d1ce0b9 had taken 15 min 46 s. The `.ci/run` of commit 614c1a1, where the adc and mux_psrr decks share their channel sources, also ended SIGNOFF PASS on both configurations, in 18 min 4 s. So did the final one, of commit ce82b66, where one reader of printed figures serves the model bench, the curves and the source sweep, in 17 min 29 s, with the same worst figures and fault figures. The worst figure of every row, the adc bench's residue and power and mux_psrr's two rejections at every corner, and the five faults' figures were the same as in the run of d34388a. The model bench took 4 min 42 s to 5 min 0 s a corner beside the other benches, within the plan's 5 minutes for it. Three earlier `.ci/run`s, of commits 69c77d3, fb68c71 and e638332, made before the shared table reader, the comparator's shared rig and the single description of the model's step, gave the same values.csv in 16 min 42 s, 17 min 9 s and 16 min 23 s. Its longest decks, the modulator and the comparator's threshold staircase, run on its two workers side by side.
 
-The final `.ci/run` of issue 15, of commit 872d3dc, with the integrator and the multiplexer drawn and extracted into every bench and their configurations signoff/integrator.toml and signoff/mux.toml added, took 19 min 46 s on 8 cores in a fresh clone with ../shared beside it and an empty HOME, and `time` gave 140 min 21 s of user and 1 min 9 s of system CPU time, 141 min 30 s in all, against 107 CPU-minutes for the run of ce82b66 and a ceiling of about 150 that keeps CI within 120 minutes on a machine of 2 cores. It was not run on 2 cores. signoff/integrator.toml, signoff/mux.toml and signoff/ota.toml ended SIGNOFF PASS, and signoff/sibtel.toml SIGNOFF OPEN with 38 of 40 specification items passed, the two open ones being the 'tool:' rows of signoff/pending, and all four of its faults caught. The figures recorded from the precheck `make signoff JOBS=6` of commit af80f66 with the tail fault's retarget (both rejection rows of the integrator and the multiplexer at every corner, the settling, clocked rejection and tracking rows, every SNDR and sndr_adc figure, the residues, the multiplexer's gate resistance and the four faults' figures) came out the same, to the digits recorded. The model bench, which now runs the adc deck at its corner for sndr_adc, took 8 min 20 s to 9 min 0 s a corner beside the other benches, within its 15 minutes but above the plan's 5 minutes for it. The rise in CPU time has two known parts, which were not timed apart: the adc deck now runs twelve times a run (eight for the rows and four inside the model bench), and every bench that holds the integrator or the multiplexer simulates their extracted netlists. Run alone on two cores (`taskset -c 0,1`), the model bench at ss_cold took 4 min 35 s of wall time and 8 min 40 s of CPU time and gave the same sndr_adc of 47.37 dB, On a machine of 2 cores signoff runs two benches at once, so the model bench would share its cores with one more bench; shared evenly, that is about 6.5 minutes a corner against its 15, an estimate, since the whole `.ci/run` was not run on 2 cores.
+The final `.ci/run` of issue 15, of commit 872d3dc, with the integrator and the multiplexer drawn and extracted into every bench and their configurations signoff/integrator.toml and signoff/mux.toml added, took 19 min 46 s on 8 cores in a fresh clone with ../shared beside it and an empty HOME, and `time` gave 140 min 21 s of user and 1 min 9 s of system CPU time, 141 min 30 s in all, against 107 CPU-minutes for the run of ce82b66 and a ceiling of about 150 that keeps CI within 120 minutes on a machine of 2 cores. It was not run on 2 cores. signoff/integrator.toml, signoff/mux.toml and signoff/ota.toml ended SIGNOFF PASS, and signoff/sibtel.toml SIGNOFF OPEN with 38 of 40 specification items passed, the two open ones being the 'tool:' rows of signoff/pending, and all four of its faults caught. The figures recorded from the precheck `make signoff JOBS=6` of commit af80f66 with the tail fault's retarget (both rejection rows of the integrator and the multiplexer at every corner, the settling, clocked rejection and tracking rows, every SNDR and sndr_adc figure, the residues, the multiplexer's gate resistance and the four faults' figures) came out the same, to the digits recorded. The model bench, which now runs the adc deck at its corner for sndr_adc, took 8 min 20 s to 9 min 0 s a corner beside the other benches, within its 15 minutes but above the plan's 5 minutes for it. The rise in CPU time has two known parts, which were not timed apart: the adc deck now runs twelve times a run (eight for the rows and four inside the model bench), and every bench that holds the integrator or the multiplexer simulates their extracted netlists. Run alone on two cores (`taskset -c 0,1`), the model bench at ss_cold took 4 min 35 s of wall time and 8 min 40 s of CPU time and gave the same sndr_adc of 47.37 dB. On a machine of 2 cores signoff runs two benches at once, so the model bench would share its cores with one more bench; shared evenly, that is about 6.5 minutes a corner against its 15, an estimate, since the whole `.ci/run` was not run on 2 cores.
