@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn up, by reading and by hand
+The plan was reviewed before any circuit was drawn up, by reading and by
 calculation from the kit's model files, and a second reading of the plan added
 cases S-1 and S-2. Case S-3 came from the first corner runs and changed S4 and
 the OTA bias, and those changes were reviewed again in the same way, with
