@@ -311,7 +311,7 @@ for it, and the bench, row or test that now shows it.
        and the loop's noise transfer has changed.
      - The datasheet's largest source resistance would be unchecked
      - The model takes the sampled input as VIN + e (VDAC[n-1] - VIN), with
-       e from the adc bench, and the sweep requires 44 dB of model SNDR
+       e from the adc deck, and the sweep requires 44 dB of model SNDR
        besides the density and rejection bounds.
      - Model term ``source_sampled`` with tests in ``test_model`` (e = 0
        leaves the loop unchanged, e = 0.3 raises the in-band noise by

@@ -144,9 +144,10 @@ class Row:
 
         # source and drain contacts
         for left, _, _ in self.regions:
+            # The licon and mcon columns have different pitches, so the li covers both (ct.4).
             _, bottom, _, top = cv.cuts("licon", left + 60, self.y0 + 60, left + 230, self.y1 - 60, LICON, 170)
-            cv.rect("li", left + 60, bottom - 80, left + 230, top + 80)
-            cv.cuts("mcon", left + 60, self.y0 + 60, left + 230, self.y1 - 60, MCON, 190)
+            _, m_bottom, _, m_top = cv.cuts("mcon", left + 60, self.y0 + 60, left + 230, self.y1 - 60, MCON, 190)
+            cv.rect("li", left + 60, min(bottom - 80, m_bottom), left + 230, max(top + 80, m_top))
             cv.rect("m1", left + 15, self.y0, left + 275, self.y1)
 
         # gates with their contact heads

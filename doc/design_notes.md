@@ -580,11 +580,14 @@ The sixteen logic gates of the decoder stand in one row along the top, over a ch
 | Check | Seen | Cause | Fix |
 |---|---|---|---|
 | KLayout npc.2 | one spacing of 0.09 um at the S1 and S3 nfets | the npc of two gate bars stood apart | one npc bridge over both |
-| KLayout ct.4 | 18 mcons outside li | the Row primitive's mcon column overruns its li for some finger widths (3.53 to 3.685 um and other ranges), and S1 had 4 um fingers | two 8 um fingers for each transmission gate's nfet |
+| KLayout ct.4 | 18 mcons outside li | the Row primitive's mcon column, at a pitch of 0.36 um against the licon column's 0.34 um, overran its li for some finger widths (3.53 to 3.685 um, 4 um and other ranges), and S1 had 4 um fingers | at first, two 8 um fingers for each transmission gate's nfet. In the design review of the change the primitive itself was fixed: its li now covers both columns, tests/test_primitives.py checks widths in those ranges (four of its seven cases failed on the old primitive), and the three GDS came out identical, since no drawn row has such a width |
 | Coupling sum | 0.677 fF from the listed nets, 0.53 fF of it PHI2X | metal1 strips beside the switch gates and gate contacts facing the strip ends | switches with li-only strips, metal1 pads past the gate ends and gate bars 0.5 um away (the Switch class of layout/integrator.py) |
 | Magic extraction, a trial outside signoff | the switch gates came out as floating nets | the poly tie to the gate bar had the wrong sign of offset | fixed before any signoff run |
 | mux_on_resistance | 1064.6 Ohm at ss_cold on the extracted multiplexer, against 897.7 Ohm on the schematic and a limit of 1000 Ohm | the nfet was drawn as four 2.75 um fingers, and the kit's lvt models are binned by finger width, where the narrow bins are weaker. On the schematic with its devices split the same way, `signoff sim signoff/sibtel.toml switch_ron --corner ss_cold --schematic` gave the same 1064.6 Ohm, and 918.1 Ohm with two 5.5 um nfet fingers | two 5.5 um fingers, and the schematics of the channel gate and of S1 and S3 now list the fingers that are drawn (S1 and S3 go from 610.0 to 622.8 Ohm at ss_cold) |
 | LVS of the multiplexer | VIN0, VIN1 and MUXO shorted | the taller nfet fingers reached the pfet's gate line where it runs left to its enable | the nfet is aligned with the top of the pfet and grows downwards, with its own substrate tap below it |
+| Datasheet curves | after the final CI run the decoder curve was titled "schematic" and the rejection curve "extracted layout of the OTA", while both runs held the extracted multiplexer and integrator | the titles were fixed strings in doc/plots/datasheet.py, written when only the OTA was drawn | the titles name the extracted blocks, and the curves were redrawn from that run |
+| Source sweep | the adc deck ran twice at each source: in the adc bench at R, and inside the model bench at the deck's own 10 kOhm, whose figures the sweep did not use | the model bench took to running the adc deck for sndr_adc, while the sweep still handed it the adc bench's residue through `--at source_residue` | the model bench passes the sweep's channel, rsource and vin to its adc deck, and the sweep takes the density, residue and SNDR from that one run (Largest source resistance, below) |
+| Source sweep at tt | the first tt sweep on the drawn blocks stopped part way | the machine was shut down under it | run again (Sweeps on the drawn integrator and multiplexer, below) |
 
 Both DRC decks, LVS and the extraction of the multiplexer passed on its first drawing. No tool fault was met in DRC, LVS or extraction.
 
@@ -594,7 +597,7 @@ On the first model run with the extracted integrator, the model bench read a set
 
 ### S4 and the margin at ff_hot
 
-The design review's target is 47 dB of 80 kHz supply rejection at every corner (M-1). The largest VDD path into the virtual ground is the gate of S4's narrow half, which is held at VDD through all of phi2. Each attempt changed the two halves of S4 and was run with the psrr bench at ff_hot, settle at ss_hot and supply_step at ss_cold in the same step (`signoff sim signoff/sibtel.toml BENCH --corner C` on a scratch copy). The first set ran with the integrator on its schematic and the OTA extracted:
+The design review's target is 47 dB of 80 kHz supply rejection at every corner (M-1). The largest VDD path into the virtual ground is the gate of S4's narrow half, which is held at VDD through all of phi2. Each attempt changed the two halves of S4 and was run with the psrr bench at ff_hot, settle at ss_hot and supply_step at ss_cold in the same step (`signoff sim signoff/sibtel.toml BENCH --corner C` on scratch copies of the tree taken between commits bd3c51a and af80f66; the commit of each copy was not recorded with its runs). The first set ran with the integrator on its schematic and the OTA extracted:
 
 | Narrow half | Boost half | psrr at ff_hot | settle at ss_hot | Clocked rejection at ss_cold |
 |---|---|---|---|---|
