@@ -317,7 +317,7 @@ for it, and the bench, row or test that now shows it.
        leaves the loop unchanged, e = 0.3 raises the in-band noise by
        20 log10(1/(1 - e)), a reversed or doubled e caught), the sweep
        ``make sweep-source`` with tests ``test_source_sweep``, and the
-       datasheet's tables of its runs at tt and at ss_hot on commit 485f74e
+       datasheet's tables of its runs at tt and at ss_hot on commit 3fdd605
        with the extracted integrator and multiplexer, where the SNDR bounds
        of 27.6 kOhm at tt and 23.1 kOhm at ss_hot come before the rejection
        bounds of 71.8 kOhm and 66.1 kOhm.

@@ -107,7 +107,7 @@ The SNDR stretch row is unmet at every corner (46.5 to 47.6 dB), as the design's
 
 The project adds rows of its own, each met at every corner in the same run. On the extracted integrator: bias start-up from a supply ramp, the clocked supply rejection of the held integrator (51.4 dB at ss_cold, at least 45 dB), the reset residue (|VO - VCM| where RSTI falls, 0.57 mV at worst, at tt, against at most 4 mV, for VIN at 0.3 V and 1.1 V), no overlap of the DAC selects, the first bit after reset at 0, and the model's integrator driven by the transistors' own bits tracking their VO (9.51 mV at worst, at ss_hot, against at most 10 mV). On blocks on their schematics: clock gap (1.50 ns at ff_hot, at least 1 ns), shortest phase (45.17 ns at ss_cold, at least 44 ns), reset release with the phases held through reset and blanking, the S4 boost pulse inside PHI2, comparator decision for 1 mV (2.26 ns at ss_cold, at most 5 ns) with no wrong decision at the corners' own supplies or at 1.62 V. On the extracted multiplexer: the on-resistance of one gate from 0.3 V to 1.1 V (918 Ohm at ss_cold, at most 1 kOhm), every code selecting its own channel, no moment with two channels on over every code and the change from 01 to 10 with SEL1 and SEL0 5 ns apart both ways, and MUXO within 0.5 mV of the selected source at DC with the other channels at the other end of full scale (0.0047 mV at worst, at ss_hot).
 
-The multiplexer's rows hold with a 10 kOhm source, as the benches drive it. A larger source leaves more of each step on Cs, which changes the loop's noise transfer, so `make sweep-source CORNER=C` bounds it at one corner by the density, the rejection and the model's SNDR with the residue that the adc bench measures. Its runs at tt and at ss_hot, the corner with the largest residue, on commit 485f74e with the extracted integrator and multiplexer, give 27.6 kOhm at tt and 23.1 kOhm at ss_hot, both set by the SNDR (doc/datasheet.md, source resistance). The residue at 10 kOhm is 0.67% at 0.8 V and 0.81% at 1.05 V at tt, and 1.89% and 2.14% at ss_hot. ss_cold and ff_hot were not swept.
+The multiplexer's rows hold with a 10 kOhm source, as the benches drive it. A larger source leaves more of each step on Cs, which changes the loop's noise transfer, so `make sweep-source CORNER=C` bounds it at one corner by the density, the rejection and the model's SNDR with the residue that the adc deck leaves at each source. Its runs at tt and at ss_hot, the corner with the largest residue, on commit 3fdd605 with the extracted integrator and multiplexer, give 27.6 kOhm at tt and 23.1 kOhm at ss_hot, both set by the SNDR (doc/datasheet.md, source resistance). The residue at 10 kOhm is 0.67% at 0.8 V and 0.81% at 1.05 V at tt, and 1.89% and 2.14% at ss_hot. ss_cold and ff_hot were not swept.
 
 All five planted faults were caught in the same run: the dropped via in the drawn OTA by LVS, Cc wired without Rz by the phase margin row (34.8 degrees at ff_hot), the tail source at an eighth of its width by the settling row of the extracted integrator (174 ns at ss_hot, every corner over 40 ns), the narrow decimator filter by the decimator bench (89 mismatched words), and the multiplexer's decoder without its break-before-make interlock, redrawn without it, by the overlap row (11 to 12 overlaps at every corner).
 

@@ -104,7 +104,7 @@ The residue is the part of the step from the last reference, VDAC[n-1] - VIN, th
 
 ## Source resistance
 
-Every row of the multiplexer holds with a 10 kOhm source at every corner, and that is the source resistance that this datasheet supports. A larger source leaves more of each step on Cs. The density stays right, but the loop's noise transfer changes, so the largest source is set by the model's SNDR with the residue that the transistors leave, besides the density and the rejection. `make sweep-source CORNER=C` measures all three at one corner: at each source the model bench runs the adc deck on channel 0 for the density and the residue e, and gives the SNDR of the five -6 dBFS tones with the sampled input taken as VIN + e (VDAC[n-1] - VIN), and mux_psrr gives the rejection at 80 kHz. It was run at tt and at ss_hot, the corner with the largest residue, on commit 485f74e, whose benches, blocks and layouts are those of the final CI run, each in a clone of its own on one core (42 minutes each). The multiplexer and the integrator are extracted from their layouts. The 10 kOhm points give the same residue, rejection and SNDR as that corner's rows in the final CI run.
+Every row of the multiplexer holds with a 10 kOhm source at every corner, and that is the source resistance that this datasheet supports. A larger source leaves more of each step on Cs. The density stays right, but the loop's noise transfer changes, so the largest source is set by the model's SNDR with the residue that the transistors leave, besides the density and the rejection. `make sweep-source CORNER=C` measures all three at one corner: at each source the model bench runs the adc deck on channel 0 for the density and the residue e, and gives the SNDR of the five -6 dBFS tones with the sampled input taken as VIN + e (VDAC[n-1] - VIN), and mux_psrr gives the rejection at 80 kHz. It was run at tt and at ss_hot, the corner with the largest residue, on commit 3fdd605, whose benches, blocks and layouts are those of the final CI run, each in a worktree of its own beside the other (32 minutes each). The multiplexer and the integrator are extracted from their layouts. The 10 kOhm points give the same residue, rejection and SNDR as that corner's rows in the final CI run.
 
 | Source (kOhm) | tt density for 0.8 V | tt residue e | tt rejection at 80 kHz | tt model SNDR | ss_hot density for 0.8 V | ss_hot residue e | ss_hot rejection at 80 kHz | ss_hot model SNDR |
 |---|---|---|---|---|---|---|---|---|

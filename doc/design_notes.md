@@ -713,7 +713,7 @@ The points at 10, 20, 50 and 100 kOhm gave the same figures as in the first run.
 
 ### Sweeps on the drawn integrator and multiplexer
 
-The run above used the schematic integrator and multiplexer with wire estimates. With both drawn and extracted, and S4 at 0.9 um and 6 um, the sweep was run again at tt and, for the first time, at ss_hot, where the residue at 10 kOhm is the largest of the four corners. Each ran with `make sweep-source CORNER=C` on commit 485f74e in a worktree of its own, side by side on one core each, from 01:52 to 02:34 (42 minutes each, wall time). An earlier ss_hot run on commit af80f66, whose benches and layouts are the same, had given the same residue, rejection and SNDR at every point; its tt twin was cut off when the machine was shut down.
+The run above used the schematic integrator and multiplexer with wire estimates. With both drawn and extracted, and S4 at 0.9 um and 6 um, the sweep was run again at tt and, for the first time, at ss_hot, where the residue at 10 kOhm is the largest of the four corners. Each ran with `make sweep-source CORNER=C` on commit 485f74e in a worktree of its own, side by side on one core each, from 01:52 to 02:34 (42 minutes each, wall time). An earlier ss_hot run on commit af80f66, whose benches and layouts are the same, had given the same residue, rejection and SNDR at every point; its tt twin was cut off when the machine was shut down. Both were run again on commit 3fdd605, where the sweep takes the density, residue and SNDR from the model bench's own adc run at each source rather than from an adc bench run before it. Every figure of both tables and both residues at 1.05 V came out the same, and the runs, side by side again, took 31 min 53 s and 32 min 4 s of wall time (58 min 41 s and 57 min 58 s of CPU time from `time`). The tables below and the datasheet's are from these runs.
 
 | Source (kOhm) | tt density | tt residue | tt rejection (dB) | tt model SNDR (dB) | ss_hot density | ss_hot residue | ss_hot rejection (dB) | ss_hot model SNDR (dB) |
 |---|---|---|---|---|---|---|---|---|
