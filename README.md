@@ -72,7 +72,7 @@ The level adc has the modulator's pins less VIN, and these:
 
 ## Results
 
-The figures below come from the final `.ci/run` on commit 872d3dc, in a fresh clone with an empty HOME on 2026-12-26, whose `make test` ran `signoff run` on signoff/integrator.toml, signoff/mux.toml, signoff/ota.toml and signoff/sibtel.toml (their tables are build/signoff/NAME/spec/table.md). The first three ended SIGNOFF PASS, and signoff/sibtel.toml ended SIGNOFF OPEN, because two locked rows stand open for a fault of the tool (below). signoff/pending also lists the unmet SNDR stretch row. The run took 19 min 46 s on 8 cores and 141 min 30 s of CPU time (140 min 21 s user and 1 min 9 s system, from `time`), against about 150 CPU-minutes that keep it within 120 minutes on a machine of 2 cores; it was not run on 2 cores. The OTA, the integrator and the multiplexer are simulated as extracted from their layouts, and the DAC, clock generator and comparator on their schematics with junction areas and wire estimates. The model's rows use the Python model with its parameters from block runs at the same corner in the same run. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). doc/datasheet.md gives the typical figures, the curves and the error budget.
+The figures below come from the final `.ci/run` on commit 3f683e6, in a fresh clone with an empty HOME on 2026-12-26, whose `make test` ran `signoff run` on signoff/integrator.toml, signoff/mux.toml, signoff/ota.toml and signoff/sibtel.toml (their tables are build/signoff/NAME/spec/table.md). The first three ended SIGNOFF PASS, and signoff/sibtel.toml ended SIGNOFF OPEN, because two locked rows stand open for a fault of the tool (below). signoff/pending also lists the unmet SNDR stretch row and the 5 MHz stretch row that signoff cannot judge on the drawn integrator. The run took 27 min 57 s on 8 cores and 205 min 36 s of CPU time (204 min 22 s user and 1 min 14 s system, from `time`). The same work took 19 min 46 s and 141 min 30 s in the run of 872d3dc a few hours earlier, so the CPU time moves by half between runs on this machine, and the ceiling of about 150 CPU-minutes that keeps CI within 120 minutes on a machine of 2 cores was met once and missed once. CI was not run on 2 cores (doc/design_notes.md, run times). The OTA, the integrator and the multiplexer are simulated as extracted from their layouts, and the DAC, clock generator and comparator on their schematics with junction areas and wire estimates. The model's rows use the Python model with its parameters from block runs at the same corner in the same run. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). doc/datasheet.md gives the typical figures, the curves and the error budget.
 
 | Row | Limit | Worst | At | View | Status |
 |---|---|---|---|---|---|

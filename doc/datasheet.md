@@ -2,7 +2,7 @@
 
 Sibtel is the housekeeping ADC of a power-management chip. It reads battery, rail and die-temperature voltages beside buck gate drivers. A first-order single-ended switched-capacitor delta-sigma modulator on SKY130 1.8 V devices samples the input at 10.24 MHz, and a sinc-squared decimator divides its bitstream by 64 into 13-bit words at 160 kHz over an 80 kHz band. The integrator's OTA is a two-stage Miller amplifier with a pfet_01v8_lvt input pair, biased from an NMOS wide-swing cascode mirror. Four input channels share the modulator through a multiplexer of transmission gates with a break-before-make decoder. The OTA, the integrator around it and the multiplexer are drawn and extracted, and the DAC, clock generator and comparator are simulated on their schematics.
 
-Every figure below comes from the final `.ci/run` on commit 872d3dc, run in a fresh clone with an empty HOME on 2026-12-26, which ran `signoff run` on signoff/integrator.toml, signoff/mux.toml, signoff/ota.toml and signoff/sibtel.toml, except the source resistance tables, which name their own runs. The first three ended SIGNOFF PASS. signoff/sibtel.toml ended SIGNOFF OPEN, with 38 of its 40 specification items passed and two locked rows open for a fault of the tool (below), whose figures the project rows give on the extracted integrator. Their tables are build/signoff/NAME/spec/table.md, and the curves were drawn from that run's folder by `make plots SPEC=<clone>/build/signoff/sibtel/spec`.
+Every figure below comes from the final `.ci/run` on commit 3f683e6, run in a fresh clone with an empty HOME on 2026-12-26, which ran `signoff run` on signoff/integrator.toml, signoff/mux.toml, signoff/ota.toml and signoff/sibtel.toml, except the source resistance tables, which name their own runs. The first three ended SIGNOFF PASS. signoff/sibtel.toml ended SIGNOFF OPEN, with 38 of its 40 specification items passed and two locked rows open for a fault of the tool (below), whose figures the project rows give on the extracted integrator. Their tables are build/signoff/NAME/spec/table.md, and the curves were drawn from that run's folder by `make plots SPEC=<clone>/build/signoff/sibtel/spec`.
 
 ## Pins
 

@@ -782,7 +782,7 @@ tests/test_plots.py reads a synthetic mux_select record from tests/cases/mux_sel
 
 Before the final CI run, the two curves were checked by calling the script's load, derive and draw functions on a scratch spec folder that held the three runs above, and those pictures were not kept. `signoff run` names the adc bench's run folders after the row's channel values as ss_cold_channel_0 and so on, which the script accepts. The committed curves were drawn by `make plots SPEC=<clone>/build/signoff/sibtel/spec` from the `.ci/run` of commit d34388a, and again from those of 614c1a1 and ce82b66 with the same bytes, and gave the same instants and residues as the tables above. The other curves drawn by the same command came out unchanged, byte for byte.
 
-With the multiplexer and the integrator drawn, `make plots SPEC=<clone>/build/signoff/sibtel/spec` redrew every curve from the final `.ci/run`, of commit 872d3dc, and the titles of the decoder and rejection curves now name the extracted blocks. The tables above are of the schematic blocks. On the extracted ones the decoder's instants are:
+With the multiplexer and the integrator drawn, `make plots SPEC=<clone>/build/signoff/sibtel/spec` redrew every curve from the `.ci/run` of commit 872d3dc, and again from the final one, of commit 3f683e6, with the same bytes, and the titles of the decoder and rejection curves now name the extracted blocks. The tables above are of the schematic blocks. On the extracted ones the decoder's instants are:
 
 | Change | Corner | Old channel off | Next channel on | Then off | Last channel on |
 |---|---|---|---|---|---|
@@ -823,6 +823,7 @@ Every channel is off 0.54 ns to 0.60 ns before the next one turns on at ss_cold,
 | whole `.ci/run` with the drawn integrator and multiplexer and the configurations integrator and mux, 8 cores, fresh clone of commit 872d3dc, empty HOME | all | 19 min 46 s wall, 141 min 30 s CPU |
 | the same, fresh clone of commit 0b5587f, on a slower machine state | all | 29 min 48 s wall, 214 min 18 s CPU |
 | model alone on two cores at ss_cold, an hour after the run above, commit 0b5587f | ss_cold | 6 min 43 s wall, 12 min 50 s CPU |
+| whole `.ci/run`, fresh clone of commit 3f683e6, empty HOME, the final run | all | 27 min 57 s wall, 205 min 36 s CPU |
 | model, now with the adc deck, in that run beside the other benches | each corner | 8 min 20 s to 9 min 0 s |
 | model alone, pinned to two cores with `taskset -c 0,1 signoff sim signoff/sibtel.toml model --corner ss_cold -j 1`, commit a6f396d | ss_cold | 4 min 35 s wall, 8 min 40 s CPU |
 | adc, extracted multiplexer and integrator, in that run | each corner and channel | 3 min 9 s to 5 min 36 s |
@@ -834,6 +835,6 @@ Every channel is off 0.54 ns to 0.60 ns before the next one turns on at ss_cold,
 
 The whole `.ci/run` of commit d34388a, which added the multiplexer, the adc level and their benches, took 17 min 55 s on 8 cores in a fresh clone with ../shared beside it and an empty HOME, against a target of 30 minutes. Both configurations ended SIGNOFF PASS, with 37 of 37 items of the sibtel specification passed and all five planted faults caught. The worst figure of every row that was there before is the same as in the run of d1ce0b9, to the digits that the README gives. The run of d1ce0b9 had taken 15 min 46 s. The `.ci/run` of commit 614c1a1, where the adc and mux_psrr decks share their channel sources, also ended SIGNOFF PASS on both configurations, in 18 min 4 s. So did the final one, of commit ce82b66, where one reader of printed figures serves the model bench, the curves and the source sweep, in 17 min 29 s, with the same worst figures and fault figures. The worst figure of every row, the adc bench's residue and power and mux_psrr's two rejections at every corner, and the five faults' figures were the same as in the run of d34388a. The model bench took 4 min 42 s to 5 min 0 s a corner beside the other benches, within the plan's 5 minutes for it. Three earlier `.ci/run`s, of commits 69c77d3, fb68c71 and e638332, made before the shared table reader, the comparator's shared rig and the single description of the model's step, gave the same values.csv in 16 min 42 s, 17 min 9 s and 16 min 23 s. Its longest decks, the modulator and the comparator's threshold staircase, run on its two workers side by side.
 
-The final `.ci/run` of issue 15, of commit 872d3dc, with the integrator and the multiplexer drawn and extracted into every bench and their configurations signoff/integrator.toml and signoff/mux.toml added, took 19 min 46 s on 8 cores in a fresh clone with ../shared beside it and an empty HOME, and `time` gave 140 min 21 s of user and 1 min 9 s of system CPU time, 141 min 30 s in all, against 107 CPU-minutes for the run of ce82b66 and a ceiling of about 150 that keeps CI within 120 minutes on a machine of 2 cores. It was not run on 2 cores. signoff/integrator.toml, signoff/mux.toml and signoff/ota.toml ended SIGNOFF PASS, and signoff/sibtel.toml SIGNOFF OPEN with 38 of 40 specification items passed, the two open ones being the 'tool:' rows of signoff/pending, and all four of its faults caught. The figures recorded from the precheck `make signoff JOBS=6` of commit af80f66 with the tail fault's retarget (both rejection rows of the integrator and the multiplexer at every corner, the settling, clocked rejection and tracking rows, every SNDR and sndr_adc figure, the residues, the multiplexer's gate resistance and the four faults' figures) came out the same, to the digits recorded. The model bench, which now runs the adc deck at its corner for sndr_adc, took 8 min 20 s to 9 min 0 s a corner beside the other benches, within its 15 minutes but above the plan's 5 minutes for it. The rise in CPU time has two known parts, which were not timed apart: the adc deck now runs twelve times a run (eight for the rows and four inside the model bench), and every bench that holds the integrator or the multiplexer simulates their extracted netlists. Run alone on two cores (`taskset -c 0,1`), the model bench at ss_cold took 4 min 35 s of wall time and 8 min 40 s of CPU time and gave the same sndr_adc of 47.37 dB. On a machine of 2 cores signoff runs two benches at once, so the model bench would share its cores with one more bench; shared evenly, that is about 6.5 minutes a corner against its 15, an estimate, since the whole `.ci/run` was not run on 2 cores.
+The `.ci/run` of commit 872d3dc, with the integrator and the multiplexer drawn and extracted into every bench and their configurations signoff/integrator.toml and signoff/mux.toml added, took 19 min 46 s on 8 cores in a fresh clone with ../shared beside it and an empty HOME, and `time` gave 140 min 21 s of user and 1 min 9 s of system CPU time, 141 min 30 s in all, against 107 CPU-minutes for the run of ce82b66 and a ceiling of about 150 that keeps CI within 120 minutes on a machine of 2 cores. It was not run on 2 cores. signoff/integrator.toml, signoff/mux.toml and signoff/ota.toml ended SIGNOFF PASS, and signoff/sibtel.toml SIGNOFF OPEN with 38 of 40 specification items passed, the two open ones being the 'tool:' rows of signoff/pending, and all four of its faults caught. The figures recorded from the precheck `make signoff JOBS=6` of commit af80f66 with the tail fault's retarget (both rejection rows of the integrator and the multiplexer at every corner, the settling, clocked rejection and tracking rows, every SNDR and sndr_adc figure, the residues, the multiplexer's gate resistance and the four faults' figures) came out the same, to the digits recorded. The model bench, which now runs the adc deck at its corner for sndr_adc, took 8 min 20 s to 9 min 0 s a corner beside the other benches, within its 15 minutes but above the plan's 5 minutes for it. The rise in CPU time has two known parts, which were not timed apart: the adc deck now runs twelve times a run (eight for the rows and four inside the model bench), and every bench that holds the integrator or the multiplexer simulates their extracted netlists. Run alone on two cores (`taskset -c 0,1`), the model bench at ss_cold took 4 min 35 s of wall time and 8 min 40 s of CPU time and gave the same sndr_adc of 47.37 dB. On a machine of 2 cores signoff runs two benches at once, so the model bench would share its cores with one more bench; shared evenly, that is about 6.5 minutes a corner against its 15, an estimate, since the whole `.ci/run` was not run on 2 cores.
 
-The `.ci/run` of commit 0b5587f, after the review of the change (the sweep's single adc run, the row primitive's li, the pending row of the 5 MHz stretch row), ended the same way, with the same worst figure of every row and the same fault figures, but took 29 min 48 s of wall time and 214 min 18 s of CPU time (212 min 50 s user, 1 min 28 s system), half as much again as the run of 872d3dc. Its work was the same: the decks and netlists that the model bench wrote are identical to those of the earlier runs, and pytest and the layouts take seconds. The machine itself was slower then. The model bench alone on two cores at ss_cold, the same command as above on identical decks, took 6 min 43 s of wall time and 12 min 50 s of CPU time an hour after the 4 min 35 s and 8 min 40 s above, and its adc deck took 307 s of CPU time against 152 s. In that CI run the model bench took 13 min 23 s to 14 min 1 s a corner against its time-out of 15 minutes, the adc bench up to 8 min 46 s against 10 and the modulator bench up to 6 min 56 s against 10. Those time-outs are now 30, 20 and 20 minutes, about twice the slowest run seen, so that a slower machine or one of 2 cores does not time a bench out. The CPU time of a whole run therefore moves by half between runs of the same work on this machine, and the ceiling of about 150 CPU-minutes was met by the run of 872d3dc and missed by that of 0b5587f.
+The `.ci/run` of commit 0b5587f, after the review of the change (the sweep's single adc run, the row primitive's li, the pending row of the 5 MHz stretch row), ended the same way, with the same worst figure of every row and the same fault figures, but took 29 min 48 s of wall time and 214 min 18 s of CPU time (212 min 50 s user, 1 min 28 s system), half as much again as the run of 872d3dc. Its work was the same: the decks and netlists that the model bench wrote are identical to those of the earlier runs, and pytest and the layouts take seconds. The machine itself was slower then. The model bench alone on two cores at ss_cold, the same command as above on identical decks, took 6 min 43 s of wall time and 12 min 50 s of CPU time an hour after the 4 min 35 s and 8 min 40 s above, and its adc deck took 307 s of CPU time against 152 s. In that CI run the model bench took 13 min 23 s to 14 min 1 s a corner against its time-out of 15 minutes, the adc bench up to 8 min 46 s against 10 and the modulator bench up to 6 min 56 s against 10. Those time-outs are now 30, 20 and 20 minutes, about twice the slowest run seen, so that a slower machine or one of 2 cores does not time a bench out. The CPU time of a whole run therefore moves by half between runs of the same work on this machine, and the ceiling of about 150 CPU-minutes was met by the run of 872d3dc and missed by that of 0b5587f. The final `.ci/run`, of commit 3f683e6 with those time-outs, gave the same values.csv of every configuration and the same fault figures as that of 0b5587f, and its curves the same bytes, in 27 min 57 s of wall time and 205 min 36 s of CPU time (204 min 22 s user, 1 min 14 s system). Its slowest benches took 13 min 29 s (model, tt), 9 min 39 s (adc, tt) and under 10 minutes for the others, so the old time-outs of 15 and 10 minutes would have left under a minute for the adc bench.
